@@ -1,0 +1,180 @@
+# ==============================================================================
+# trim.py                       Production trim code search
+# ==============================================================================
+import math
+import numbers
+from collections.abc import Callable, Iterable, Mapping, Sequence
+from dataclasses import dataclass
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+CODES = range(16)
+
+# A count below 32 means a ring under 12.5 MHz in the 2.56 us window, far below
+# any code of a working ring. The counter is 12 bits wide.
+MINIMUM_COUNT = 32
+MAXIMUM_COUNT = 4095
+
+Measure = Callable[[int], object]
+
+
+class TrimError(ValueError):
+    """A count or a stored table that the search must not use."""
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    code: int
+    spread: int
+    measured_codes: tuple[int, ...]
+    bracketed: bool
+
+
+# ------------------------------------------------------------------------------
+# Count checks
+# ------------------------------------------------------------------------------
+def _count(value: object, code: int, minimum: int, maximum: int) -> int:
+    if value is None:
+        raise TrimError(f"code {code}: count is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimError(f"code {code}: count {value!r} is not a number")
+    if not math.isfinite(value):
+        raise TrimError(f"code {code}: count {value!r} is not finite")
+    if value != math.floor(value):
+        raise TrimError(f"code {code}: count {value!r} is not a whole number")
+    count = int(value)
+    if count < 0:
+        raise TrimError(f"code {code}: count {count} is negative")
+    if not minimum <= count <= maximum:
+        raise TrimError(f"code {code}: count {count} is outside {minimum} to {maximum}")
+    return count
+
+
+# A measurement that repeats the one made just before it at the same insertion
+# is taken as stale, because neighbouring codes move the ring by many counts.
+def _check_fresh(count: int, code: int, previous: tuple[int, int] | None) -> None:
+    if previous is not None and count == previous[1]:
+        raise TrimError(f"code {code}: count {count} repeats code {previous[0]}, stale")
+
+
+def _codes(codes: Iterable[int]) -> list[int]:
+    try:
+        listed = [int(code) for code in codes]
+    except (TypeError, ValueError) as exc:
+        raise TrimError(f"codes {codes!r} are not integers") from exc
+    if len(listed) < 2 or listed != sorted(set(listed)):
+        raise TrimError(f"codes {codes!r} must be two or more, ascending, each once")
+    return listed
+
+
+# ------------------------------------------------------------------------------
+# Insertions
+# ------------------------------------------------------------------------------
+def first_insertion(measure: Measure, codes: Iterable[int] = CODES,
+                    minimum_count: int = MINIMUM_COUNT,
+                    maximum_count: int = MAXIMUM_COUNT) -> dict[int, int]:
+    """Count the reference ring at every code, cold, and return the table."""
+    stored: dict[int, int] = {}
+    previous = None
+    for code in _codes(codes):
+        count = _count(measure(code), code, minimum_count, maximum_count)
+        _check_fresh(count, code, previous)
+        stored[code] = count
+        previous = (code, count)
+    return stored
+
+
+def _stored_table(stored: object, codes: list[int], minimum: int,
+                  maximum: int) -> dict[int, int]:
+    if isinstance(stored, Mapping):
+        if sorted(stored) != codes:
+            raise TrimError(f"stored codes {sorted(stored)} are not {codes}")
+        values = [stored[code] for code in codes]
+    elif isinstance(stored, Sequence) and not isinstance(stored, (str, bytes)):
+        if len(stored) != len(codes):
+            raise TrimError(f"{len(stored)} stored counts for {len(codes)} codes")
+        values = list(stored)
+    else:
+        raise TrimError(f"stored counts {stored!r} are missing or garbled")
+
+    table: dict[int, int] = {}
+    previous = None
+    for code, value in zip(codes, values):
+        count = _count(value, code, minimum, maximum)
+        _check_fresh(count, code, previous)
+        table[code] = count
+        previous = (code, count)
+    return table
+
+
+def second_insertion(stored: Mapping[int, object] | Sequence[object],
+                     measure: Measure, codes: Iterable[int] = CODES,
+                     minimum_count: int = MINIMUM_COUNT,
+                     maximum_count: int = MAXIMUM_COUNT) -> TrimResult:
+    """Search the hot counts against the stored cold table."""
+    listed = _codes(codes)
+    cold = _stored_table(stored, listed, minimum_count, maximum_count)
+    difference: dict[int, int] = {}
+    measured: list[int] = []
+    previous = None
+
+    def hot_minus_cold(index: int) -> int:
+        nonlocal previous
+        code = listed[index]
+        count = _count(measure(code), code, minimum_count, maximum_count)
+        _check_fresh(count, code, previous)
+        previous = (code, count)
+        measured.append(code)
+        difference[code] = count - cold[code]
+        return difference[code]
+
+    # ends and direction
+    low, high = 0, len(listed) - 1
+    low_difference = hot_minus_cold(low)
+    high_difference = hot_minus_cold(high)
+    rising = high_difference > low_difference
+
+    # past() is true from the crossing upwards, whichever way the data runs
+    def past(value: int) -> bool:
+        return value >= 0 if rising else value <= 0
+
+    # bisection
+    if low_difference == high_difference or past(low_difference):
+        candidates = [low]
+        bracketed = low_difference == 0
+    elif not past(high_difference):
+        candidates = [high]
+        bracketed = False
+    else:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if past(hot_minus_cold(middle)):
+                high = middle
+            else:
+                low = middle
+        candidates = [low, high]
+        bracketed = True
+
+    # Every measured difference must follow the direction of the two ends, so
+    # a table or a measurement out of order fails instead of picking a code.
+    ordered = [difference[code] for code in sorted(difference)]
+    steps = [after - before for before, after in zip(ordered, ordered[1:])]
+    if [step for step in steps if (step < 0 if rising else step > 0)]:
+        raise TrimError(f"differences {dict(sorted(difference.items()))} are not monotonic")
+
+    # neighbours of the crossing
+    best = min(candidates, key=lambda index: (abs(difference[listed[index]]), index))
+    code = listed[best]
+    return TrimResult(code=code, spread=abs(difference[code]),
+                      measured_codes=tuple(measured), bracketed=bracketed)
+
+
+def pick_code(measure_cold: Measure, measure_hot: Measure,
+              codes: Iterable[int] = CODES,
+              minimum_count: int = MINIMUM_COUNT,
+              maximum_count: int = MAXIMUM_COUNT) -> TrimResult:
+    """Run both insertions and return the picked code."""
+    listed = _codes(codes)
+    stored = first_insertion(measure_cold, listed, minimum_count, maximum_count)
+    return second_insertion(stored, measure_hot, listed, minimum_count, maximum_count)

@@ -1,0 +1,208 @@
+# ==============================================================================
+# whole.py        Whole-circuit transient with the pair counter
+# ==============================================================================
+"""The macro at one trim code: bias generator, ring array and the pair
+counter in Icarus through d_cosim, evaluating the four fixed pairs in turn."""
+
+import subprocess
+
+from agoring import evaluation
+from agoring.bench import EDGE_PS, PAIRS, RINGS, supply_sources, trim_sources
+from agoring.ngspice import ROOT, SimulationError, preamble, require, run
+
+CLOCK_NS = 20.0
+RESET_NS = 100.0
+FIRST_START_NS = 600.0
+START_SPACING_NS = 3400.0
+PIN_OHMS = 100.0
+ENABLE_OHMS = 200.0
+OUTPUT_LOAD = "20f"
+PIN_LOAD = "2f"
+FREQUENCY_DELAY_NS = 400.0
+FREQUENCY_PERIODS = 40
+SETTLED_FRACTION = 0.01
+SETTLED_DRIFT_V = 1e-3
+
+RTL = [ROOT / "rtl" / "agoring_counter.sv", ROOT / "bench" / "agoring_counter_cosim.sv"]
+
+# ------------------------------------------------------------------------------
+# Counter interface
+# ------------------------------------------------------------------------------
+# Bit order of the wrapper's vectors, least significant first. ngspice ties the
+# first node of a d_cosim vector to its most significant bit, so the instance
+# lists them reversed.
+INPUTS = (["clk", "rst_n", "start"] + [f"sel_a{bit}" for bit in range(3)]
+          + [f"sel_b{bit}" for bit in range(3)] + ["test_mode"]
+          + [f"ring{ring}" for ring in RINGS])
+OUTPUTS = ([f"en{ring}" for ring in RINGS] + ["busy", "done", "error", "response"]
+           + [f"count{bit}" for bit in range(12)])
+
+
+def start_times_ns():
+    return [FIRST_START_NS + index * START_SPACING_NS for index in range(len(PAIRS))]
+
+
+def stop_ns():
+    return start_times_ns()[-1] + START_SPACING_NS
+
+
+def pwl(points, vdd):
+    """A pin waveform from (time_ns, level) steps, with real edges."""
+    values = ["0", f"{points[0][1] * vdd}"]
+    level = points[0][1]
+    for time_ns, new in points[1:]:
+        if new == level:
+            continue
+        values += [f"{time_ns}n", f"{level * vdd}", f"{time_ns + EDGE_PS / 1000}n", f"{new * vdd}"]
+        level = new
+    return "pwl(" + " ".join(values) + ")"
+
+
+def control_waveforms():
+    """Steps of every control pin: reset, then one start for each pair."""
+    waves = {"rst_n": [(0, 0), (RESET_NS, 1)], "start": [(0, 0)], "test_mode": [(0, 0)]}
+    for bit in range(3):
+        waves[f"sel_a{bit}"] = [(0, 0)]
+        waves[f"sel_b{bit}"] = [(0, 0)]
+
+    half = CLOCK_NS / 2
+    for (ring_a, ring_b), start in zip(PAIRS, start_times_ns()):
+        for bit in range(3):
+            waves[f"sel_a{bit}"].append((start - 2 * CLOCK_NS, (ring_a >> bit) & 1))
+            waves[f"sel_b{bit}"].append((start - 2 * CLOCK_NS, (ring_b >> bit) & 1))
+        waves["start"] += [(start - half, 1), (start + half, 0)]
+    return waves
+
+
+def compile_counter(directory):
+    target = directory / "agoring_counter.vvp"
+    process = subprocess.run(
+        ["iverilog", "-g2012", "-s", "agoring_counter_cosim", "-o", str(target)] + [str(path) for path in RTL],
+        capture_output=True, text=True)
+    if process.returncode != 0:
+        raise SimulationError(f"iverilog failed: {process.stderr.strip()}")
+    return target
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+
+def deck(corner, code, vvp):
+    vdd = corner.vdd
+    lines = [preamble(corner, "whole circuit with the pair counter")]
+    lines += supply_sources(vdd, corner.vref)
+    lines += trim_sources(vdd, code)
+
+    # Clock and control pins
+    period = f"{CLOCK_NS}n"
+    width = f"{CLOCK_NS / 2 - EDGE_PS / 1000}n"
+    lines.append(f"vclk clk_drive 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {width} {period})")
+    for pin, points in control_waveforms().items():
+        if pin != "clk":
+            lines.append(f"v{pin} {pin}_drive 0 {pwl(points, vdd)}")
+    for pin in INPUTS:
+        if pin.startswith("ring"):
+            continue
+        lines.append(f"r{pin} {pin}_drive {pin} {PIN_OHMS}")
+        lines.append(f"c{pin} {pin} 0 {PIN_LOAD}")
+
+    # Macro
+    enables = " ".join(f"en{ring}" for ring in RINGS)
+    outputs = " ".join(f"out{ring}" for ring in RINGS)
+    lines.append(f"xtop vref t0 t1 t2 t3 {enables} {outputs} vdd 0 agoring_top")
+    lines += [f"cinput{ring} out{ring} 0 {OUTPUT_LOAD}" for ring in RINGS]
+
+    # Bridges and counter
+    inputs = " ".join(f"{pin}" if not pin.startswith("ring") else f"out{pin[4:]}" for pin in INPUTS)
+    digital_in = " ".join(f"d_{pin}" for pin in INPUTS)
+    msb_first_in = " ".join(f"d_{pin}" for pin in reversed(INPUTS))
+    msb_first_out = " ".join(f"d_{pin}" for pin in reversed(OUTPUTS))
+    lines += [
+        f"abridge_in [{inputs}] [{digital_in}] bridge_in",
+        f".model bridge_in adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd} "
+        "rise_delay=10p fall_delay=10p)",
+        f"acounter [{msb_first_in}] [{msb_first_out}] counter",
+        f'.model counter d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
+    ]
+    driven = " ".join(f"d_en{ring}" for ring in RINGS) + " d_busy d_done d_error d_response"
+    analog = " ".join(f"en{ring}_drive" for ring in RINGS) + " busy done error response"
+    lines += [
+        f"abridge_out [{driven}] [{analog}] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE_PS}p t_fall={EDGE_PS}p)",
+    ]
+    lines += [f"renable{ring} en{ring}_drive en{ring} {ENABLE_OHMS}" for ring in RINGS]
+    lines += [f"cstatus_{pin} {pin} 0 {PIN_LOAD}" for pin in ("busy", "done", "error", "response")]
+
+    # Analysis and measures
+    half = vdd / 2
+    starts = start_times_ns()
+    lines += [".control",
+              "save " + " ".join(f"v(out{ring})" for ring in RINGS)
+              + " v(xtop.vbias) v(xtop.xbias.tap) i(vsupply) i(vreference)",
+              f"tran 20p {stop_ns()}n 0 50p"]
+    first = starts[0]
+    lines += [
+        f"meas tran vbias_start find v(xtop.vbias) at={first}n",
+        f"meas tran vbias_early find v(xtop.vbias) at={first / 2}n",
+        f"meas tran tap_start find v(xtop.xbias.tap) at={first}n",
+        'echo "result vbias_start $&vbias_start"',
+        'echo "result vbias_early $&vbias_early"',
+        'echo "result tap_start $&tap_start"',
+    ]
+    for index, ((ring_a, ring_b), start) in enumerate(zip(PAIRS, starts)):
+        for ring in (ring_a, ring_b):
+            key = f"f_p{index}_r{ring}"
+            delay = start + FREQUENCY_DELAY_NS
+            lines += [
+                f"meas tran {key}_first when v(out{ring})={half} rise=1 td={delay}n",
+                f"meas tran {key}_last when v(out{ring})={half} rise={FREQUENCY_PERIODS + 1} td={delay}n",
+                f"let {key} = {FREQUENCY_PERIODS} / ({key}_last - {key}_first)",
+                f'echo "result {key} $&{key}"',
+            ]
+    window_from = first + FREQUENCY_DELAY_NS
+    window_to = first + FREQUENCY_DELAY_NS + 2000.0
+    lines += [
+        f"meas tran supply_current avg i(vsupply) from={window_from}n to={window_to}n",
+        f"meas tran reference_current avg i(vreference) from={window_from}n to={window_to}n",
+        f"let power_uw = -(supply_current * {vdd} + reference_current * {corner.vref}) * 1e6",
+        'echo "result power_uw $&power_uw"',
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+# ------------------------------------------------------------------------------
+# Run and judge
+# ------------------------------------------------------------------------------
+
+
+def run_function(corner, code):
+    vvp = compile_counter(corner.directory)
+    name = "whole"
+    results = run(corner, name, deck(corner, code, vvp))
+
+    vbias, early, tap = require(results, ["vbias_start", "vbias_early", "tap_start"], name)
+    if abs(vbias - tap) > SETTLED_FRACTION * tap or abs(vbias - early) > SETTLED_DRIFT_V:
+        raise SimulationError(
+            f"bias not settled before the first start: vbias {vbias:.4f} V, "
+            f"{early:.4f} V earlier, tap {tap:.4f} V")
+
+    frequencies = {}
+    for index, pair in enumerate(PAIRS):
+        keys = [f"f_p{index}_r{ring}" for ring in pair]
+        frequencies.update(zip(pair, require(results, keys, name)))
+
+    log = (corner.directory / f"{name}.log").read_text(errors="replace")
+    # A missing image only draws a warning from the co-simulation shim.
+    if "mismatched XSPICE/co-simulator" in log:
+        raise SimulationError("the pair counter image did not load")
+    evaluations = evaluation.read_evaluations(log)
+    if len(evaluations) != len(PAIRS):
+        raise SimulationError(f"{len(evaluations)} evaluations for {len(PAIRS)} pairs")
+    starts = start_times_ns() + [stop_ns()]
+    for index, record in enumerate(evaluations):
+        if record.t_ns >= starts[index + 1]:
+            raise SimulationError(f"evaluation {index} ended at {record.t_ns} ns, after the next start")
+
+    verdict = evaluation.judge(PAIRS, evaluations, frequencies)
+    (power_uw,) = require(results, ["power_uw"], name)
+    return verdict, power_uw

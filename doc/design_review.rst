@@ -1,0 +1,126 @@
+.. ==============================================================================
+.. design_review.rst        Findings of the plan's design review
+.. ==============================================================================
+
+========================
+agoring design review
+========================
+
+1. Findings
+===========
+
+The plan was reviewed by reading alone before any circuit was drawn, and the
+plan was fixed for each finding. Two further cases came from a second reading
+of the plan. The table below keeps every finding with its severity, the fix
+and the run or test that covers it. A finding whose covering part is not built
+yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a strong pull-up the starved swing is about \|Vthp\|, which falls
+       by about 1 mV/K, so the ring speeds up by about a third from -40 to
+       125 C at the device's ZTC bias and a window around ZTC cannot reach the
+       ring's flat bias.
+     - high
+     - Weak pull-up, so the next stage trips only after about 0.4 V of PMOS
+       overdrive, which rises with temperature. The DAC window is placed from
+       a one-ring sweep at three temperatures and three process corners.
+     - ``ring_sweep`` bench (datasheet section 3), ``temp_drift`` row
+   * - R2
+     - Curvature alone can leave both ends of the range about 5.5% from the
+       27 C frequency after a trim that equalises -40 and 125 C.
+     - high
+     - The drift budget carries curvature (3%) beside the code step (1%) and
+       ring spread (1%). The sweep measures the curvature.
+     - ``ring_sweep`` bench, ``temp_drift`` row
+   * - R3
+     - With every ring stopped all counts are zero, no pair is decided and
+       the bit error count reads zero. A failed measure can keep an old value.
+     - high
+     - The function bench also counts a pair whose count is more than two
+       from that ring's measured frequency times the window, and fails when
+       an enabled ring does not run or the bias has not settled. Every
+       measure has its own name and a missing one fails the run.
+     - ``function`` bench, ``tests/test_evaluation.py``; the planted fault
+       that stops a ring is pending
+   * - R4
+     - At ss and -40 C the lowest codes run slowly, a short run sees one
+       period, and a NaN or stale count wins the search.
+     - high
+     - Each search run measures twenty periods within a time bound, so a
+       ring slower than the bound fails the run. The trim raises on a
+       missing, non-finite, stale or implausible count.
+     - ``tests/test_trim.py``
+   * - R5
+     - vbias follows the DAC tap once the op-amp has any current, so a
+       settling figure judged against its own final value passes a dead beta
+       multiplier.
+     - high
+     - Settling is judged against vref times the tap ratio, and the bench
+       fails when the beta multiplier current is out of its band or the
+       start-up leg carries more than 1% of it.
+     - ``startup`` bench
+   * - R6
+     - The model's rings carry drawn mismatch while the extracted array
+       carries the run's own, so the 2% agreement fails by chance.
+     - high
+     - Each ring of the run's own extracted array is fitted at 0, 27 and
+       85 C and judged at -40 and 125 C.
+     - ``model_agreement`` row, pending with the model
+   * - R7
+     - The CI budget summed to about 260 CPU-minutes.
+     - high
+     - Bisection on the sign of the hot and cold difference, shared decks
+       with altered temperature, one-minute benches for faults, and a
+       measured time for every bench.
+     - README section 6
+   * - R8
+     - At 0.75% per ring most pairs differ by less than three counts.
+     - medium
+     - Starving and pull-up devices near 0.2 um^2, so a ring's sigma f/f is
+       at least 1.4%. The function bench prints the decided pairs.
+     - ``function`` bench (``decided_pairs``)
+   * - R9
+     - A slow ring outlasts a fixed warm-up and drain, so a counter that is
+       still counting is compared.
+     - medium
+     - Warm-up and drain end on acknowledges from each enabled ring, with a
+       64-cycle time-out that raises error.
+     - Icarus test with a 5 MHz ring and a stopped ring
+   * - R10
+     - sel_a equal to sel_b gives a constant bit on every die.
+     - medium
+     - Equal selects raise error and start nothing, and the model counts
+       only the select codes that the logic accepts.
+     - Icarus test; ``uniqueness`` row, pending with the model
+   * - R11
+     - With supply and curvature terms common to all rings, no bit can flip
+       with supply in the model.
+     - medium
+     - Per-ring fits of temperature and supply terms from 16 independently
+       drawn rings.
+     - ``ber_worst`` row, pending with the model
+   * - S1
+     - The trim search needs hot and cold counts of each code before it can
+       choose the next, so a die would move between the two insertion
+       temperatures about five times.
+     - high
+     - The first insertion counts all sixteen codes at -40 C and stores
+       them. The second insertion at 125 C bisects using the stored counts.
+     - ``agoring/trim.py``, ``tests/test_trim.py``, and every command bench
+       that runs the search
+   * - S2
+     - In test mode the tester leaves sel_b equal to sel_a, and a rule that
+       refuses equal selects would refuse every trim reading.
+     - medium
+     - sel_b is ignored in test mode and the equality check applies only
+       when test_mode is 0.
+     - Icarus test case with test mode and equal selects

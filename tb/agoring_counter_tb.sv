@@ -1,0 +1,203 @@
+// =============================================================================
+// agoring_counter_tb.sv         Icarus testbench of the pair counter
+// =============================================================================
+`timescale 1ns / 1ps
+
+module agoring_counter_tb;
+
+    localparam real CLK_PERIOD_NS = 20.0;
+    localparam real WINDOW_NS     = 128 * CLK_PERIOD_NS;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic [2:0]  sel_a = '0;
+    logic [2:0]  sel_b = '0;
+    logic        test_mode = 1'b0;
+    logic [7:0]  ring_out = '0;
+    logic [7:0]  ring_en;
+    logic        busy, done, error, response;
+    logic [11:0] count;
+
+    real         ring_mhz [8];
+    logic [7:0]  ring_dead = '0;
+    logic [7:0]  enabled_seen = '0;
+    logic        busy_seen = 1'b0;
+    int          passed = 0;
+    int          failed = 0;
+
+    agoring_counter dut (.*);
+
+    always #(CLK_PERIOD_NS / 2) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Ring models
+    // -------------------------------------------------------------------------
+    // Each ring starts a fraction of a period after its enable and stops low
+    // when disabled. A ring set to 0 MHz never runs, and ring_dead stops one
+    // in the middle of a run.
+    for (genvar i = 0; i < 8; i++) begin : ring
+        always begin
+            wait (ring_en[i]);
+            if (ring_mhz[i] > 0.0) begin
+                #(0.37 * 500.0 / ring_mhz[i]);
+                while (ring_en[i] && !ring_dead[i]) begin
+                    ring_out[i] = ~ring_out[i];
+                    #(500.0 / ring_mhz[i]);
+                end
+                ring_out[i] = 1'b0;
+            end
+            wait (!ring_en[i]);
+        end
+    end
+
+    always @(posedge clk) begin
+        enabled_seen <= enabled_seen | ring_en;
+        busy_seen    <= busy_seen | busy;
+    end
+
+    // -------------------------------------------------------------------------
+    // Helpers
+    // -------------------------------------------------------------------------
+    task automatic check(input string name, input bit ok);
+        if (ok) begin
+            passed++;
+            $display("PASS  %s", name);
+        end else begin
+            failed++;
+            $display("FAIL  %s  (busy=%b done=%b error=%b response=%b count=%0d ring_en=%b)",
+                     name, busy, done, error, response, count, ring_en);
+        end
+    endtask
+
+    // One start pulse, then wait for done or error with a bound of 400 cycles.
+    task automatic evaluate(input logic [2:0] a, input logic [2:0] b, input logic test);
+        @(negedge clk);
+        enabled_seen = '0;
+        busy_seen    = 1'b0;
+        sel_a        = a;
+        sel_b        = b;
+        test_mode    = test;
+        start        = 1'b1;
+        @(negedge clk);
+        start        = 1'b0;
+        repeat (400) begin
+            @(negedge clk);
+            if (!busy) break;
+        end
+        repeat (2) @(negedge clk);
+    endtask
+
+    // $isunknown is not reliable in Icarus 13, so a reduction XOR is used.
+    function automatic bit known(input logic [23:0] outputs);
+        return (^outputs) !== 1'bx;
+    endfunction
+
+    // Each end of the window moves a count by at most one ring period.
+    function automatic bit near(input int measured, input real mhz);
+        real expected = mhz * WINDOW_NS / 1000.0;
+        return measured >= $floor(expected) - 1 && measured <= $ceil(expected) + 1;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+    initial begin
+        ring_mhz = '{103.0, 0.0, 100.0, 5.0, 0.0, 97.0, 0.0, 0.0};
+
+        // reset
+        repeat (3) @(negedge clk);
+        check("reset, outputs known",
+              known({ring_en, busy, done, error, response, count}));
+        check("reset, outputs idle",
+              {ring_en, busy, done, error, response, count} == '0);
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+
+        // normal pair, both orders
+        evaluate(3'd2, 3'd5, 1'b0);
+        check("100 vs 97 MHz, done", done && !error && !busy && ring_en == '0);
+        check("100 vs 97 MHz, response 1", response == 1'b1);
+        check("100 vs 97 MHz, count of ring 2", near(count, 100.0));
+        check("100 vs 97 MHz, count of ring 5", near(dut.count_b, 97.0));
+        check("100 vs 97 MHz, final counts read",
+              count == dut.ring_count[2] && dut.count_b == dut.ring_count[5]);
+
+        evaluate(3'd5, 3'd2, 1'b0);
+        check("97 vs 100 MHz, response 0", done && !error && response == 1'b0);
+        check("97 vs 100 MHz, count of ring 5", near(count, 97.0));
+
+        // slow ring
+        evaluate(3'd3, 3'd2, 1'b0);
+        check("5 vs 100 MHz, done", done && !error);
+        check("5 vs 100 MHz, count of ring 3", near(count, 5.0));
+        check("5 vs 100 MHz, response 0", response == 1'b0);
+        check("5 vs 100 MHz, final count read", count == dut.ring_count[3]);
+
+        // stopped ring
+        evaluate(3'd2, 3'd7, 1'b0);
+        check("stopped ring, error", error && !done && !busy && ring_en == '0);
+
+        // a good run after the timeout
+        evaluate(3'd5, 3'd0, 1'b0);
+        check("recovery, 97 vs 103 MHz", done && !error && response == 1'b0 && near(count, 97.0));
+
+        // ring dies in the window, then runs again
+        fork
+            evaluate(3'd2, 3'd5, 1'b0);
+            begin
+                repeat (60) @(negedge clk);
+                ring_dead[5] = 1'b1;
+            end
+        join
+        check("ring dies in window, error", error && !done && !busy && ring_en == '0);
+        ring_dead[5] = 1'b0;
+
+        fork
+            evaluate(3'd2, 3'd5, 1'b0);
+            begin
+                wait (dut.gate);
+                ring_dead[5] = 1'b1;
+            end
+        join
+        check("ring dies as window opens, error", error && !done && !busy);
+        ring_dead[5] = 1'b0;
+
+        evaluate(3'd2, 3'd5, 1'b0);
+        check("revived ring, done", done && !error && response == 1'b1);
+        check("revived ring, counts", near(count, 100.0) && near(dut.count_b, 97.0));
+
+        // equal selects outside test mode
+        evaluate(3'd4, 3'd4, 1'b0);
+        check("equal selects, error", error && !done && !busy);
+        check("equal selects, nothing started", enabled_seen == '0 && !busy_seen);
+
+        // test mode
+        evaluate(3'd0, 3'd0, 1'b1);
+        check("test mode, done", done && !error);
+        check("test mode, ring 0 alone", enabled_seen == 8'b0000_0001);
+        check("test mode, count of ring 0", near(count, 103.0));
+
+        evaluate(3'd5, 3'd2, 1'b1);
+        check("test mode, sel_b ignored", done && !error && enabled_seen == 8'b0010_0000);
+        check("test mode, count of ring 5", near(count, 97.0) && response == 1'b0);
+
+        // reset in the middle of a run
+        fork
+            evaluate(3'd2, 3'd5, 1'b0);
+            begin
+                repeat (40) @(negedge clk);
+                #3 rst_n = 1'b0;
+                #1 check("reset mid-run, enables cleared at once", ring_en == '0 && !busy);
+                #30 rst_n = 1'b1;
+            end
+        join
+        check("reset mid-run, outputs known",
+              known({ring_en, busy, done, error, response, count}));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "agoring_counter_tb: %0d case(s) failed", failed);
+        $finish;
+    end
+
+endmodule

@@ -3,7 +3,7 @@
 # ==============================================================================
 CONFIG  := signoff/agoring.toml
 PYTHON  ?= python3
-CORNERS := tt slow_cold fast_hot
+JOBS    ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
 .PHONY: all test pytest logic signoff function ring-sweep plots clean
@@ -28,7 +28,7 @@ build/logic/counter_tb.vvp: rtl/agoring_counter.sv tb/agoring_counter_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -37,15 +37,10 @@ function:
 	signoff sim $(CONFIG) function --corner tt --samples 2
 
 ring-sweep:
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) ring_sweep --corner $$corner || exit 1; \
-	  mkdir -p build/ring_sweep && \
-	  cp build/signoff/agoring.sim.ring_sweep/spec/ring_sweep/$$corner/ring_sweep.txt \
-	     build/ring_sweep/$$corner.txt || exit 1; \
-	done
+	signoff sim $(CONFIG) ring_sweep --corner tt,slow_cold,fast_hot -j 3
 
 plots: ring-sweep
-	$(PYTHON) bench/ring_sweep_plot.py build/ring_sweep doc/plots/ring_sweep.png
+	$(PYTHON) bench/ring_sweep_plot.py
 
 clean:
 	rm -rf build

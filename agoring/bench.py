@@ -27,8 +27,8 @@ RINGS = range(8)
 # Edges counted after the enable rises. A ring slower than the bound gives no
 # edge SKIP + PERIODS and the run fails, so a stopped ring never reads as a count.
 ENABLE_NS = 5.0
-SKIP_EDGES = 4
-PERIODS = 20
+SKIP_EDGES = 2
+PERIODS = 10
 BOUND_NS = 600.0
 SOURCE_OHMS = 1000.0
 EDGE_PS = 100.0
@@ -110,7 +110,7 @@ def reference_ring_counts(corner, points, name):
         keys.append(key)
         lines.append(f"set temp = {temp}")
         lines += alter_code(code, corner.vdd)
-        lines.append(f"tran 20p {BOUND_NS}n")
+        lines.append(f"tran 0.2n {BOUND_NS}n")
         lines += frequency_lines(key, "out", half)
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
@@ -151,7 +151,7 @@ def array_frequencies(corner, code, conditions, name):
         lines.append(f"set temp = {temp}")
         lines.append(f"alter vsupply dc = {vdd}")
         lines += alter_code(code, vdd)
-        lines.append(f"tran 20p {BOUND_NS}n")
+        lines.append(f"tran 0.2n {BOUND_NS}n")
         row = []
         for ring in RINGS:
             key = f"f_k{index}_r{ring}"

@@ -102,7 +102,7 @@ def parse(text, name="deck", log_path=None):
     where = f", see {log_path}" if log_path else ""
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or " error:" in lowered or "fatal" in lowered:
+        if "error:" in lowered or lowered.startswith("error on") or "fatal" in lowered:
             raise SimulationError(f"{name}: {line.strip()}{where}")
 
     results = {}

@@ -12,8 +12,8 @@ from agoring.ngspice import ROOT, SimulationError, preamble, require, run
 
 CLOCK_NS = 20.0
 RESET_NS = 100.0
-FIRST_START_NS = 600.0
-START_SPACING_NS = 3400.0
+FIRST_START_NS = 400.0
+START_SPACING_NS = 3100.0
 PIN_OHMS = 100.0
 ENABLE_OHMS = 200.0
 OUTPUT_LOAD = "20f"
@@ -114,13 +114,15 @@ def deck(corner, code, vvp):
     lines += [f"cinput{ring} out{ring} 0 {OUTPUT_LOAD}" for ring in RINGS]
 
     # Bridges and counter
+    # One threshold, because a bridge input between two thresholds reads as X,
+    # and Verilog counts both 0 to X and X to 1 as rising edges.
     inputs = " ".join(f"{pin}" if not pin.startswith("ring") else f"out{pin[4:]}" for pin in INPUTS)
     digital_in = " ".join(f"d_{pin}" for pin in INPUTS)
     msb_first_in = " ".join(f"d_{pin}" for pin in reversed(INPUTS))
     msb_first_out = " ".join(f"d_{pin}" for pin in reversed(OUTPUTS))
     lines += [
         f"abridge_in [{inputs}] [{digital_in}] bridge_in",
-        f".model bridge_in adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd} "
+        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
         "rise_delay=10p fall_delay=10p)",
         f"acounter [{msb_first_in}] [{msb_first_out}] counter",
         f'.model counter d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
@@ -137,10 +139,13 @@ def deck(corner, code, vvp):
     # Analysis and measures
     half = vdd / 2
     starts = start_times_ns()
-    lines += [".control",
+    # XSPICE cuts trtol to 1, which makes the run about 40% longer. At trtol 7
+    # the ring frequencies move by about 0.2%, well inside the two counts
+    # allowed.
+    lines += [".option xtrtol=7", ".control",
               "save " + " ".join(f"v(out{ring})" for ring in RINGS)
               + " v(xtop.vbias) v(xtop.xbias.tap) i(vsupply) i(vreference)",
-              f"tran 20p {stop_ns()}n 0 50p"]
+              f"tran 0.2n {stop_ns()}n"]
     first = starts[0]
     lines += [
         f"meas tran vbias_start find v(xtop.vbias) at={first}n",

@@ -105,3 +105,7 @@ def test_parse_reads_results_and_rejects_garbage():
         parse("Error: no such vector f_k0\nresult f_k1 2\n")
     with pytest.raises(SimulationError):
         require({"a": 1.0}, ["a", "b"])
+
+
+def test_parse_ignores_a_node_named_error():
+    assert parse("error                                        0\nresult a 1\n") == {"a": 1.0}

@@ -1,0 +1,124 @@
+agoring startup: bias settling after a slow and a fast supply ramp
+* ==============================================================================
+* startup.spice        Bias start-up and settling
+* ==============================================================================
+.include spice/agoring_bias.spice
+
+* ------------------------------------------------------------------------------
+* Code and target
+* ------------------------------------------------------------------------------
+* Code n takes string node 170 + 3n of 240.
+.param code  = 8
+.param ratio = {(170 + 3*code)/240}
+.param bit0  = {code - 2*floor(code/2)}
+.param bit1  = {floor(code/2) - 2*floor(code/4)}
+.param bit2  = {floor(code/4) - 2*floor(code/8)}
+.param bit3  = {floor(code/8)}
+.param tramp = 1u
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+* vref follows the supply up to 1.2 V, as an on-chip reference would, so no
+* pin is driven above an unpowered vdd.
+vsup  sup   0     pwl(0 0 {tramp} {vdd})
+rsup  sup   vdd   0.5
+vrf   rf    0     pwl(0 0 {tramp*vref/vdd} {vref})
+rrf   rf    vref  100
+vt0   p0    0     pwl(0 0 {tramp} {bit0*vdd})
+vt1   p1    0     pwl(0 0 {tramp} {bit1*vdd})
+vt2   p2    0     pwl(0 0 {tramp} {bit2*vdd})
+vt3   p3    0     pwl(0 0 {tramp} {bit3*vdd})
+rt0   p0    t0    1k
+rt1   p1    t1    1k
+rt2   p2    t2    1k
+rt3   p3    t3    1k
+ven   ven   0     0
+ren   ven   en    1k
+
+* ------------------------------------------------------------------------------
+* Bias generator and stopped ring array
+* ------------------------------------------------------------------------------
+xdut  vref t0 t1 t2 t3 vbias vdd 0 agoring_bias
+xarr  en en en en en en en en vbias o0 o1 o2 o3 o4 o5 o6 o7 vdd 0 agoring_array
+
+* ------------------------------------------------------------------------------
+* Current sense
+* ------------------------------------------------------------------------------
+* Replicas of the core resistor and the start-up leg resistor give their
+* resistance at this corner, so both currents can be read from node voltages.
+xrc   rc    0     0 sky130_fd_pr__res_high_po_0p69 l=110
+vrc   rc    0     1
+xrs   rs    0     0 sky130_fd_pr__res_high_po_0p69 l=41.4
+vrs   rs    0     1
+btemp temp  0     v=temper
+rtemp temp  0     1meg
+vgoal goal  0     {vref*ratio}
+rgoal goal  0     1meg
+
+.control
+set num_threads=1
+let worst = -1
+foreach ramp 1e-6 100e-6
+  alterparam tramp = $ramp
+  reset
+  save vbias vdd goal xdut.xbeta.nr xdut.xbeta.pg xdut.xbeta.su temp vrc#branch vrs#branch
+  let tstop = $ramp + 30e-6
+  tran 5n $&tstop 0 20n
+
+  * supply crossing 90%
+  let supply = v(vdd)
+  let final = supply[length(supply) - 1]
+  let index = 0
+  while supply[$&index] lt 0.9*final
+    let index = index + 1
+  end
+  let t90 = time[$&index]
+
+  * last sample outside the 1% band
+  let last = length(time) - 1
+  let target = v(goal)[$&last]
+  let outside = abs(v(vbias) - target) gt 0.01*target
+  if outside[$&last] gt 0
+    echo "Error: ramp $ramp, vbias ends outside 1% of $&target V"
+    quit 1
+  end
+  let index = last
+  while outside[$&index] lt 1
+    let index = index - 1
+  end
+  * Zero when vbias is already in the band as the supply passes 90%
+  let next = index + 1
+  let settle = (time[$&next] - t90)*1e6
+  if settle lt 0
+    let settle = 0
+  end
+
+  * Beta multiplier current, against its PTAT law of 0.268 mV/K across the core
+  * resistor. The band is half to one and a half times that value.
+  let core_ohm = -1/vrc#branch[$&last]
+  let leg_ohm = -1/vrs#branch[$&last]
+  let kelvin = v(temp)[$&last] + 273.15
+  let core = v(xdut.xbeta.nr)[$&last]/core_ohm
+  let expected = 0.268e-3*kelvin/core_ohm
+  let leg = (v(xdut.xbeta.pg)[$&last] - v(xdut.xbeta.su)[$&last])/leg_ohm
+  let core_ua = core*1e6
+  let leg_ua = leg*1e6
+  echo "ramp $ramp: settles $&settle us after 90% supply, core $&core_ua uA, start-up leg $&leg_ua uA"
+  if (core lt 0.5*expected) | (core gt 1.5*expected)
+    echo "Error: ramp $ramp, beta multiplier core current $&core_ua uA is outside its band"
+    quit 1
+  end
+  if abs(leg) gt 0.01*core
+    echo "Error: ramp $ramp, start-up leg carries $&leg_ua uA"
+    quit 1
+  end
+  if settle gt worst
+    let worst = settle
+  end
+  destroy all
+end
+echo "settle_us = $&worst"
+.endc
+
+.end

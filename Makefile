@@ -6,7 +6,7 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic signoff function ring-sweep plots clean
+.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean
 
 all: test
 
@@ -26,6 +26,9 @@ logic: build/logic/counter_tb.vvp
 build/logic/counter_tb.vvp: rtl/agoring_counter.sv tb/agoring_counter_tb.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
+
+cosim-check:
+	ngspice -b bench/cosim_check.spice
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)

@@ -70,7 +70,7 @@ def preamble(corner, title):
     return "\n".join(lines) + "\n"
 
 
-def run(corner, name, deck, timeout_s=1800):
+def run(corner, name, deck, timeout_s=1800, tolerated=None):
     """Runs one deck in the corner's folder and returns its result lines.
 
     Any ngspice error, a non-zero exit or a malformed result line raises, so a
@@ -94,13 +94,18 @@ def run(corner, name, deck, timeout_s=1800):
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log_path}")
-    return parse(text, name, log_path)
+    return parse(text, name, log_path, tolerated)
 
 
-def parse(text, name="deck", log_path=None):
-    """Reads ``result KEY VALUE`` lines; errors and garbled values raise."""
+def parse(text, name="deck", log_path=None, tolerated=None):
+    """Reads ``result KEY VALUE`` lines; errors and garbled values raise.
+
+    tolerated is a compiled pattern of error lines that the caller judges
+    itself, so only those lines escape the error scan."""
     where = f", see {log_path}" if log_path else ""
     for line in text.splitlines():
+        if tolerated is not None and tolerated.search(line):
+            continue
         lowered = line.lower()
         if "error:" in lowered or lowered.startswith("error on") or "fatal" in lowered:
             raise SimulationError(f"{name}: {line.strip()}{where}")

@@ -4,6 +4,7 @@
 """The macro at one trim code: bias generator, ring array and the pair
 counter in Icarus through d_cosim, evaluating the four fixed pairs in turn."""
 
+import re
 import subprocess
 
 from agoring import evaluation
@@ -22,6 +23,13 @@ FREQUENCY_DELAY_NS = 400.0
 FREQUENCY_PERIODS = 40
 SETTLED_FRACTION = 0.01
 SETTLED_DRIFT_V = 1e-3
+
+# The Icarus shim cannot step back when ngspice rejects a time step after the
+# counter has advanced, and reports each case as a time reversal. Up to 50 ps
+# (under 1% of the fastest ring's half period) is accepted and reported, and
+# a miscounted edge would still show in the count check against frequency.
+REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT_S = 50e-12
 
 RTL = [ROOT / "rtl" / "agoring_counter.sv", ROOT / "bench" / "agoring_counter_cosim.sv"]
 
@@ -183,7 +191,14 @@ def deck(corner, code, vvp):
 def run_function(corner, code):
     vvp = compile_counter(corner.directory)
     name = "whole"
-    results = run(corner, name, deck(corner, code, vvp))
+    results = run(corner, name, deck(corner, code, vvp), tolerated=REVERSAL)
+    log = (corner.directory / f"{name}.log").read_text(errors="replace")
+    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
+    if reversals:
+        largest = max(reversals)
+        print(f"note: {len(reversals)} co-simulation time reversals, largest {largest * 1e12:.2f} ps")
+        if largest > REVERSAL_LIMIT_S:
+            raise SimulationError(f"co-simulation time reversal of {largest * 1e12:.1f} ps")
 
     vbias, early, tap = require(results, ["vbias_start", "vbias_early", "tap_start"], name)
     if abs(vbias - tap) > SETTLED_FRACTION * tap or abs(vbias - early) > SETTLED_DRIFT_V:
@@ -196,7 +211,6 @@ def run_function(corner, code):
         keys = [f"f_p{index}_r{ring}" for ring in pair]
         frequencies.update(zip(pair, require(results, keys, name)))
 
-    log = (corner.directory / f"{name}.log").read_text(errors="replace")
     # A missing image only draws a warning from the co-simulation shim.
     if "mismatched XSPICE/co-simulator" in log:
         raise SimulationError("the pair counter image did not load")

@@ -109,3 +109,15 @@ def test_parse_reads_results_and_rejects_garbage():
 
 def test_parse_ignores_a_node_named_error():
     assert parse("error                                        0\nresult a 1\n") == {"a": 1.0}
+
+
+def test_parse_skips_only_tolerated_errors():
+    from agoring.whole import REVERSAL
+    line = "Error: time reversal (3.160079e-06->3.160075535e-06) in Icarus Shim VPI!"
+    assert parse(line + "\nresult a 1\n", tolerated=REVERSAL) == {"a": 1.0}
+    with pytest.raises(SimulationError):
+        parse(line + "\nresult a 1\n")
+    with pytest.raises(SimulationError):
+        parse(line + "\nError: singular matrix\nresult a 1\n", tolerated=REVERSAL)
+    ahead, back = REVERSAL.search(line).groups()
+    assert float(ahead) - float(back) == pytest.approx(3.465e-12)

@@ -66,6 +66,7 @@ Other targets are listed below.
 | Target | Action |
 |---|---|
 | `make logic` | Icarus test of the pair counter |
+| `make cosim-check` | one evaluation of the counter under ngspice's d_cosim, with digital rings |
 | `make pytest` | trim search and measurement tests |
 | `make ring-sweep` | ring frequency against vbias at three corners (design step, not in CI) |
 | `make plots` | the ring sweep and doc/plots/ring_sweep.png |

@@ -6,12 +6,10 @@ search on the schematic reference ring first, because benches share no
 results, and then simulates the array or the whole circuit at that code."""
 
 import math
-import subprocess
 import sys
-from pathlib import Path
 
 from agoring import evaluation, trim
-from agoring.ngspice import ROOT, SimulationError, corner_from_environment, preamble, require, run
+from agoring.ngspice import SimulationError, corner_from_environment, preamble, require, run
 
 CODES = range(16)
 COLD_C = -40.0

@@ -6,9 +6,10 @@
 agoring datasheet
 ==================
 
-Every figure in this datasheet comes from the schematic, simulated with
-``signoff sim`` on the bench that is named beside it, with the kit's corner
-models and estimated wire loads. No block is drawn yet, so no figure comes
+Every figure in this datasheet comes from the schematic, simulated on the
+bench that is named beside it with the kit's corner models and estimated wire
+loads, in the ``signoff run`` of CI or in a ``signoff sim`` run of that bench
+where the text says so. No block is drawn yet, so no figure comes
 from an extracted layout and no figure comes from a model.
 
 1. Description
@@ -67,8 +68,8 @@ switch nfet        0.42/0.15      small load on the previous node
 node load          MIM 1 x 1 um   sets about 96 MHz at the flat bias
 ================== ============== ===========================================
 
-The ring sweep (``ring_sweep`` bench, one ring with its output buffer and a
-20 fF load) gives the flat-frequency bias at each corner, where the
+The ring sweep (a ``signoff sim`` run of the ``ring_sweep`` bench at the
+three corners, one ring with its output buffer and a 20 fF load) gives the flat-frequency bias at each corner, where the
 frequencies at -40 and 125 C are equal. The curvature b is that of
 f(T) = f27 (1 + a (T - 27) + b (T - 27)^2) at the flat bias.
 
@@ -177,21 +178,29 @@ fast_hot.
 ==========
 
 The rows of the specification are listed below with the run that made each
-figure.
+figure, all from the CI run.
 
 ================== ========= ======================== ==========================
 Row                Limit     Figure                   Run
 ================== ========= ======================== ==========================
 temp_drift         5 %       0.90, 0.66, 0.71 %       trim, tt, slow_cold,
                                                       fast_hot, schematic array
-supply_pair_shift  0.3 pp    1.18 to 1.80 pp (unmet)  supply, tt, 2 samples
+supply_pair_shift  0.3 pp    1.18 to 1.87 pp (unmet)  supply, 3 corners,
+                                                      2 samples each
 function_tt        0         0 (2 and 3 decided)      function, tt, 2 samples
+function           0         0 (2 to 4 decided)       function, 3 corners,
+                                                      2 samples each
 power              300 uW    85.9 to 88.4 uW          function, tt, 2 samples
 psrr_dc            30 dB     75.8 dB                  psrr, slow_cold
 psrr_50mhz         20 dB     33.7 dB                  psrr, fast_hot
 loop_phase_margin  45 deg    74.1 deg                 loop, fast_hot
 startup_settle     20 us     0.96 us                  startup, slow_cold
 ================== ========= ======================== ==========================
+
+With one pair running the macro draws 55 to 56 uW at slow_cold and 150 uW at
+fast_hot (function bench). The function bench at fast_hot reported one
+co-simulation time reversal of 3.5 ps in one sample, which it accepts up to
+50 ps.
 
 The temperature drift row is specified on the extracted array. It is met
 here on the schematic array only, because the array is not drawn yet. The

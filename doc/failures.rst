@@ -74,3 +74,10 @@ gives the cause and the fix, or says that the failure is still open.
      - First trim search runs took minutes for 600 ns each.
      - A 20 ps time step also set the largest step.
      - 0.2 ns step, ten periods after two settling periods.
+   * - F11
+     - The function bench failed at fast_hot in one mismatch sample, with
+       every evaluation correct.
+     - The Icarus shim reported a time reversal of 3.5 ps after ngspice
+       rejected a step, and the driver took every error line as fatal.
+     - The driver accepts that one message up to 50 ps, reports the count
+       and the largest reversal, and still fails on any other error line.

@@ -19,18 +19,18 @@ clock and returns the sign of the difference as the response bit.
 
 ## 1. Results
 
-The table below gives every row of the specification as it stands. Every figure comes from a
-`signoff sim` run of the named bench on the schematic (no block is drawn yet), with the kit's
-mismatch models where the row takes samples. The datasheet holds the block figures behind them.
+The table below gives every row of the specification as it stands. Every figure comes from the
+`signoff run` of CI on the schematic (no block is drawn yet), with the kit's mismatch models where
+the row takes samples. The datasheet holds the block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | temp_drift | ≤ 5 % | 0.90 % tt, 0.66 % slow_cold, 0.71 % fast_hot | trim bench, three corners, schematic array | met on the schematic, array not drawn |
-| supply_pair_shift | ≤ 0.3 pp | 1.18 to 1.80 pp | supply bench, tt, two mismatch samples, schematic | unmet, pending |
+| supply_pair_shift | ≤ 0.3 pp | 1.18 to 1.87 pp | supply bench, three corners, two mismatch samples each, schematic | unmet, pending |
 | psrr_dc | ≥ 30 dB | 75.8 dB worst code | psrr bench, slow_cold, schematic | met |
 | psrr_50mhz | ≥ 20 dB | 33.7 dB worst code | psrr bench, fast_hot, schematic | met |
 | function_tt | 0 bit errors | 0 (2 and 3 of 4 pairs decided) | function bench, tt, two mismatch samples, schematic | met |
-| function | 0 bit errors | see the CI log | function bench, three corners, two samples each | judged in CI |
+| function | 0 bit errors | 0 (2 to 4 of 4 pairs decided) | function bench, three corners, two mismatch samples each, schematic | met |
 | power | ≤ 300 µW | 85.9 to 88.4 µW | function bench, tt, two mismatch samples, schematic | met |
 | loop_phase_margin | ≥ 45 deg | 74.1 deg worst code | loop bench, fast_hot, schematic | met |
 | startup_settle | ≤ 20 µs | 0.96 µs | startup bench, slow_cold, schematic | met |
@@ -107,6 +107,8 @@ run is timed in section 6.
 
 ## 6. Continuous integration
 
-`.ci/run` runs `make test`. `signoff run` takes every row at its corners, so the function bench runs
-six times and the supply bench six times. The time of the whole run on 8 cores is given with the
-CI log of each landing.
+`.ci/run` runs `make test`. `signoff run` takes every row at its corners, so the trim bench runs
+three times and the supply and function benches six times each. The whole run took 21.4 minutes
+on 8 cores (126 CPU-minutes) and ended in `SIGNOFF OPEN`, with every failed item on the pending
+list. In that run the longest single runs were those of the function bench at fast_hot, at 14.3
+and 15.2 minutes of wall time with eight runs sharing the machine.

@@ -86,8 +86,9 @@ slow_cold   1.019      67.0        +0.26            0.17         8.6
 fast_hot    0.903      125.2       -1.10            0.72         22.3
 =========== ========== =========== ================ ============ ===========
 
-The output buffer draws 7.5 uW at 96 MHz into 20 fF. A stopped ring draws
-0.4 nW at tt and 32 nW at ff, 125 C and 1.98 V. In scratch mismatch runs of
+In scratch runs of the schematic ring, the output buffer drew 7.5 uW at
+96 MHz into 20 fF, and a stopped ring drew 0.4 nW at tt and 32 nW at ff,
+125 C and 1.98 V. In scratch mismatch runs of
 32 rings (16 rings at each of two seeds) the ring's sigma f/f was 2.14% at
 27 C, 2.6% at -40 C and 1.8% at 125 C, so a pair differs by about 7.7 counts
 (one sigma) in the 256-count window.
@@ -125,13 +126,14 @@ The startup bench ramps the supply in 1 us and in 100 us at code 8, with vref
 following the supply up to 1.2 V. It judges settling against vref times the
 tap ratio, and it fails when the beta multiplier's core current lies outside
 0.5 to 1.5 times its expected value or the start-up leg carries more than 1%
-of it. The start-up leg carried 4 nA or less after start in every run.
+of it. In the bias generator's own runs at the three corners the start-up
+leg carried 4 nA or less after start.
 
 Note that the core also starts through leakage with the start-up injector
 disabled, taking 13 to 16 us to settle at slow_cold (a scratch run). That is
 inside the 20 us limit, so the startup bench alone would not catch a dead
-start-up leg. At fast_hot the DAC's decoder leaks 2.8 uA from vdd, which no
-row limits.
+start-up leg. A scratch operating point at fast_hot showed 2.8 uA of
+leakage from vdd in the DAC's decoder, which no row limits.
 
 5. Pair counter
 ===============

@@ -100,15 +100,15 @@ results.
 | startup | deck, two ramps | tt | 19 s | 3 |
 | trim | command, search and array at five temperatures | tt | 5.2 min | 3 |
 | supply | command, search and array at two supplies | tt | 4.7 min | 6 |
-| function | command, search and 14.2 µs of the whole circuit | tt | 12.6 min | 6 |
+| function | command, search and 12.8 µs of the whole circuit | fast_hot | 12.5 min | 6 |
 
-The function bench was timed before its schedule was shortened from 14.2 to 12.8 µs. The whole CI
-run is timed in section 6.
+The function bench is the longest run, and fast_hot is its slowest corner. The whole CI run is
+timed in section 6.
 
 ## 6. Continuous integration
 
 `.ci/run` runs `make test`. `signoff run` takes every row at its corners, so the trim bench runs
 three times and the supply and function benches six times each. The whole run took 21.4 minutes
 on 8 cores (126 CPU-minutes) and ended in `SIGNOFF OPEN`, with every failed item on the pending
-list. In that run the longest single runs were those of the function bench at fast_hot, at 14.3
-and 15.2 minutes of wall time with eight runs sharing the machine.
+list. In that run the function bench at fast_hot took 14.3 and 15.2 minutes of wall time with eight
+runs sharing the machine, against 12.5 CPU-minutes when timed alone.

@@ -55,7 +55,7 @@ yet names its row in ``signoff/pending``.
      - At ss and -40 C the lowest codes run slowly, a short run sees one
        period, and a NaN or stale count wins the search.
      - high
-     - Each search run measures twenty periods within a time bound, so a
+     - Each search run measures ten periods within a 600 ns bound, so a
        ring slower than the bound fails the run. The trim raises on a
        missing, non-finite, stale or implausible count.
      - ``tests/test_trim.py``

@@ -110,5 +110,5 @@ timed in section 6.
 `.ci/run` runs `make test`. `signoff run` takes every row at its corners, so the trim bench runs
 three times and the supply and function benches six times each. The whole run took 19.8 minutes
 on 8 cores (123 CPU-minutes) and ended in `SIGNOFF OPEN`, with every failed item on the pending
-list. In that run the function bench at fast_hot took 14.3 and 15.2 minutes of wall time with eight
+list. In that run the function bench at fast_hot took 14.3 and 13.7 minutes of wall time with eight
 runs sharing the machine, against 12.5 CPU-minutes when timed alone.

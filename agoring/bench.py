@@ -64,14 +64,14 @@ def alter_code(code, vdd):
     return [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(4)]
 
 
-def frequency_lines(key, node, half):
-    """Measures and echoes one ring frequency under a unique key."""
-    first = SKIP_EDGES
-    last = SKIP_EDGES + PERIODS
+def frequency_lines(key, node, half, first=SKIP_EDGES, periods=PERIODS, delay_ns=None):
+    """Measures and echoes one ring frequency under a unique key, counting
+    rising edges from the start or from delay_ns on."""
+    after = "" if delay_ns is None else f" td={delay_ns}n"
     return [
-        f"meas tran {key}_first when v({node})={half} rise={first}",
-        f"meas tran {key}_last when v({node})={half} rise={last}",
-        f"let {key} = {PERIODS} / ({key}_last - {key}_first)",
+        f"meas tran {key}_first when v({node})={half} rise={first}{after}",
+        f"meas tran {key}_last when v({node})={half} rise={first + periods}{after}",
+        f"let {key} = {periods} / ({key}_last - {key}_first)",
         f'echo "result {key} $&{key}"',
     ]
 

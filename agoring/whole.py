@@ -8,7 +8,7 @@ import re
 import subprocess
 
 from agoring import evaluation
-from agoring.bench import EDGE_PS, PAIRS, RINGS, supply_sources, trim_sources
+from agoring.bench import EDGE_PS, PAIRS, RINGS, frequency_lines, supply_sources, trim_sources
 from agoring.ngspice import ROOT, SimulationError, preamble, require, run
 
 CLOCK_NS = 20.0
@@ -165,14 +165,9 @@ def deck(corner, code, vvp):
     ]
     for index, ((ring_a, ring_b), start) in enumerate(zip(PAIRS, starts)):
         for ring in (ring_a, ring_b):
-            key = f"f_p{index}_r{ring}"
-            delay = start + FREQUENCY_DELAY_NS
-            lines += [
-                f"meas tran {key}_first when v(out{ring})={half} rise=1 td={delay}n",
-                f"meas tran {key}_last when v(out{ring})={half} rise={FREQUENCY_PERIODS + 1} td={delay}n",
-                f"let {key} = {FREQUENCY_PERIODS} / ({key}_last - {key}_first)",
-                f'echo "result {key} $&{key}"',
-            ]
+            lines += frequency_lines(f"f_p{index}_r{ring}", f"out{ring}", half, first=1,
+                                     periods=FREQUENCY_PERIODS,
+                                     delay_ns=start + FREQUENCY_DELAY_NS)
     window_from = first + FREQUENCY_DELAY_NS
     window_to = first + FREQUENCY_DELAY_NS + 2000.0
     lines += [

@@ -51,8 +51,8 @@ specification's limits in `signoff/agoring.limits.toml`. Its last line is the ve
 ## 3. Set-up and use
 
 The machine image provides ngspice 45 with d_cosim, Icarus Verilog 13, the SKY130 PDK under
-`$PDK_ROOT` and `signoff`. Python 3 and pytest are the only other requirements, and `.ci/run`
-installs pytest. Two commands cover normal use, from the repository root:
+`$PDK_ROOT` and `signoff`. Python 3 and pytest are the only other requirements of the tests, and
+`.ci/run` installs pytest. `make plots` also needs matplotlib, which CI does not use. Two commands cover normal use, from the repository root:
 
 ```
 make function    # whole circuit at typical: trim search, then bias, array and counter in one transient

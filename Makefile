@@ -2,8 +2,10 @@
 # Makefile        Build, benches and tests of the agoring macro
 # ==============================================================================
 CONFIG  := signoff/agoring.toml
+ARRAY_CONFIG := signoff/agoring_array.toml
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
 .PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean
@@ -13,7 +15,7 @@ all: test
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: pytest logic signoff
+test: pytest logic layout signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
@@ -30,7 +32,8 @@ build/logic/counter_tb.vvp: rtl/agoring_counter.sv tb/agoring_counter_tb.sv
 cosim-check:
 	ngspice -b bench/cosim_check.spice
 
-signoff:
+signoff: layout
+	signoff run $(ARRAY_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ------------------------------------------------------------------------------
@@ -47,3 +50,10 @@ plots: ring-sweep
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+.PHONY: layout
+layout:
+	$(KLAYOUT_PYTHON) layout/agoring_array.py

@@ -1,165 +1,225 @@
 # ==============================================================================
-# bench.py        Command benches: trim, supply and function
+# bench.py        Command benches: trim, supply, function and pulling
 # ==============================================================================
-"""Command benches that need the picked trim code. Each one runs the trim
-search on the schematic reference ring first, because benches share no
-results, and then simulates the array or the whole circuit at that code."""
+"""Command benches that need a trim code. Each one that needs the picked code
+runs the trim search on the schematic reference ring first, because benches
+share no results, and then simulates the array or the whole circuit at that
+code."""
 
-import math
 import sys
 
-from agoring import evaluation, trim
-from agoring.ngspice import SimulationError, corner_from_environment, preamble, require, run
+from agoring import evaluation, trim, waveform, whole
+from agoring.decks import (ENABLE_NS, INPUT_LOAD, PAIRS, PERIODS, RINGS, SETTLE_NS,
+                           SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
+                           reference_ring_loads, supply_sources, trim_sources, vring_target)
+from agoring.ngspice import (Session, SimulationError, corner_from_environment, preamble,
+                             subcircuit_capacitors)
 
 CODES = range(16)
 COLD_C = -40.0
 HOT_C = 125.0
 DRIFT_TEMPS_C = (-40.0, 0.0, 27.0, 85.0, 125.0)
 SUPPLY_V = (1.62, 1.98)
-PAIRS = ((0, 1), (2, 3), (4, 5), (6, 7))
-RINGS = range(8)
+PULLING_CODE = 8
 
 # ------------------------------------------------------------------------------
-# Frequency measurement
+# Run sizing
 # ------------------------------------------------------------------------------
-# Edges counted after the enable rises. A ring slower than the bound gives no
-# edge SKIP + PERIODS and the run fails, so a stopped ring never reads as a count.
-ENABLE_NS = 5.0
-SKIP_EDGES = 2
-PERIODS = 10
-BOUND_NS = 600.0
-SOURCE_OHMS = 1000.0
-EDGE_PS = 100.0
+# A run is sized from the period that the ring is expected to have there, which
+# is the last one measured at the nearest code. The first run of a search knows
+# none and is sized for 50 MHz, about the lowest code at slow_cold. A ring
+# slower than the count's lower limit (80 ns at 32 counts) is an error.
+FIRST_PERIOD_S = 20e-9
+MARGIN = 1.25
+ATTEMPTS = 3
+SLOWEST_PERIOD_S = evaluation.WINDOW_S / trim.MINIMUM_COUNT
+
+COUNTING = waveform.Counting(start=(ENABLE_NS + SETTLE_NS) * 1e-9, skip=SKIP_EDGES,
+                             periods=PERIODS, margin=MARGIN, slowest_period=SLOWEST_PERIOD_S)
 
 
-def trim_sources(vdd, code):
-    """Trim pins driven from static levels through a driver resistance."""
-    lines = []
-    for bit in range(4):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vtrim{bit} trim{bit}_drive 0 dc {level}")
-        lines.append(f"rtrim{bit} trim{bit}_drive t{bit} {SOURCE_OHMS}")
-    return lines
+class Rings:
+    """Ring frequencies from one session, in runs sized from the last period."""
+
+    def __init__(self, session, extra=(), period=FIRST_PERIOD_S):
+        self.session = session
+        self.extra = list(extra)
+        self.period = period
+        self.retries = 0
+
+    def _run(self, stop_s, outputs):
+        vectors = [f"v({node})" for node in outputs] + self.extra
+        plot, times, values = self.session.transient(stop_s * 1e9, vectors, STEP_NS)
+        return plot, times, values
+
+    def counted(self, outputs, swing, period=None):
+        """Frequencies over the counted periods of every output, and the plot
+        number and waveforms of the run that gave them. The run is sized for
+        period, or for the slowest ring of the run before."""
+        period = period or self.period
+        for _ in range(ATTEMPTS):
+            plot, times, values = self._run(COUNTING.length(period), outputs)
+            edges = {node: waveform.rising_edges(times, values[f"v({node})"], swing)
+                     for node in outputs}
+            frequencies = {node: COUNTING.frequency(edges[node]) for node in outputs}
+            short = [node for node, frequency in frequencies.items() if frequency is None]
+            if not short:
+                self.period = max(1.0 / frequency for frequency in frequencies.values())
+                return plot, frequencies, (times, values)
+            period = max(COUNTING.next_period(edges[node], period) for node in short)
+            self.retries += 1
+        raise SimulationError(f"{self.session.name}: too few edges after {ATTEMPTS} runs")
+
+    def windowed(self, outputs, swing, length_s):
+        """Mean frequencies over a window that opens where counting starts."""
+        stop = COUNTING.start + length_s + 4 * self.period * MARGIN
+        plot, times, values = self._run(stop, outputs)
+        frequencies = {}
+        for node in outputs:
+            edges = waveform.rising_edges(times, values[f"v({node})"], swing)
+            frequencies[node] = waveform.window_frequency(edges, COUNTING.start, length_s)
+        return plot, frequencies, (times, values)
 
 
-def supply_sources(vdd, vref):
-    return [
-        f"vsupply vdd_pad 0 dc {vdd}",
-        "rsupply vdd_pad vdd 0.5",
-        f"vreference vref_pad 0 dc {vref}",
-        "rreference vref_pad vref 100",
-    ]
-
-
-def enable_source(name):
-    """An enable that rises to the supply's own level, whatever it is altered to."""
-    rise = f"min(max((time - {ENABLE_NS}n) / {EDGE_PS}p, 0), 1)"
-    return [
-        f"b{name} {name}_drive 0 v = v(vdd_pad) * {rise}",
-        f"r{name} {name}_drive {name} {SOURCE_OHMS}",
-    ]
-
-
-def alter_code(code, vdd):
-    return [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(4)]
-
-
-def frequency_lines(key, node, half, first=SKIP_EDGES, periods=PERIODS, delay_ns=None):
-    """Measures and echoes one ring frequency under a unique key, counting
-    rising edges from the start or from delay_ns on."""
-    after = "" if delay_ns is None else f" td={delay_ns}n"
-    return [
-        f"meas tran {key}_first when v({node})={half} rise={first}{after}",
-        f"meas tran {key}_last when v({node})={half} rise={first + periods}{after}",
-        f"let {key} = {periods} / ({key}_last - {key}_first)",
-        f'echo "result {key} $&{key}"',
-    ]
-
-
-def count_of(frequency_hz):
-    return math.floor(frequency_hz * evaluation.WINDOW_S)
+def vring_error_pct(waves, node, target):
+    """vring's error where counting starts, in percent of its target."""
+    times, values = waves
+    return (waveform.value_at(times, values[f"v({node})"], COUNTING.start) / target - 1.0) * 100.0
 
 # ------------------------------------------------------------------------------
 # Reference ring for the trim search
 # ------------------------------------------------------------------------------
 
 
-def reference_ring_counts(corner, points, name):
-    """Counts of the schematic reference ring at (temperature, code) points.
-
-    The ring runs with the real DAC, op-amp and beta multiplier, and with its
-    own output buffer and the counter's input load."""
+def reference_deck(corner):
+    """The schematic reference ring with the real DAC, op-amp, regulator and
+    beta multiplier, its own output buffer and the counter's input load."""
     lines = [preamble(corner, "reference ring for the trim search")]
     lines += supply_sources(corner.vdd, corner.vref)
     lines += trim_sources(corner.vdd, 0)
     lines += enable_source("en")
     lines += [
-        "xbias vref t0 t1 t2 t3 vbias vdd 0 agoring_bias",
-        "xring en vbias ring vdd 0 agoring_ring",
-        "xbuffer ring out vdd 0 agoring_outbuf",
-        "cinput out 0 20f",
-        ".control",
-        "save v(out)",
+        "xbias vref t0 t1 t2 t3 bias_out bias_out reg_div reg_div vbias vring vdd 0 agoring_bias",
+        "xring en vbias ring vring 0 agoring_ring",
+        "xbuffer ring out vring vdd 0 agoring_outbuf",
+        f"cinput out 0 {INPUT_LOAD}",
     ]
-    half = corner.vdd / 2
-    keys = []
-    for temp, code in points:
-        key = f"f_{'m' if temp < 0 else 'p'}{abs(int(temp))}_c{code}"
-        keys.append(key)
-        lines.append(f"set temp = {temp}")
-        lines += alter_code(code, corner.vdd)
-        lines.append(f"tran 0.2n {BOUND_NS}n")
-        lines += frequency_lines(key, "out", half)
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    results = run(corner, name, "\n".join(lines))
-    return [count_of(value) for value in require(results, keys, name)]
+    lines += reference_ring_loads("xring", "ring", "xbuffer", "out")
+    return "\n".join(lines + [".end", ""])
+
+
+def nearest_period(periods, code):
+    """The period last measured at the code nearest to code, the lower one on
+    a tie, or None before any."""
+    if not periods:
+        return None
+    return periods[min(periods, key=lambda known: (abs(known - code), known))]
+
+
+class ReferenceRing:
+    def __init__(self, corner, session):
+        self.corner = corner
+        self.session = session
+        self.rings = Rings(session, ["v(vring)"])
+        self.periods = {}
+        self.vring_error_pct = 0.0
+        session.send(["save v(out) v(vring)"])
+
+    def reading(self, temp, code):
+        self.session.send([f"set temp = {temp}"] + alter_code(code, self.corner.vdd))
+        plot, frequencies, waves = self.rings.counted(["out"], self.corner.vdd,
+                                                      nearest_period(self.periods, code))
+        self.periods[code] = 1.0 / frequencies["out"]
+        error = vring_error_pct(waves, "vring", vring_target(self.corner.vref))
+        self.vring_error_pct = max(self.vring_error_pct, abs(error))
+        return trim.Reading(count_of(frequencies["out"]), plot)
 
 
 def trim_search(corner):
-    """Production trim on the reference ring: all codes cold, then the search hot."""
-    cold_counts = reference_ring_counts(corner, [(COLD_C, code) for code in CODES], "trim_cold")
-    stored = trim.first_insertion(lambda code: cold_counts[code], CODES)
-
-    def measure_hot(code):
-        return reference_ring_counts(corner, [(HOT_C, code)], f"trim_hot_c{code}")[0]
-
-    return trim.second_insertion(stored, measure_hot)
+    """Production trim on the reference ring: all codes cold, then the search
+    hot, in one session. Returns the result and the slower of the ring's cold
+    and hot periods at the picked code."""
+    with Session(corner, "trim_search", reference_deck(corner)) as session:
+        ring = ReferenceRing(corner, session)
+        stored = trim.first_insertion(lambda code: ring.reading(COLD_C, code), CODES)
+        cold = dict(ring.periods)
+        picked = trim.second_insertion(stored, lambda code: ring.reading(HOT_C, code), CODES)
+    print(f"note: cold counts {[stored[code] for code in CODES]}, hot codes "
+          f"{list(picked.measured_codes)}, spread {picked.spread} at code {picked.code}"
+          f"{'' if picked.bracketed else ', not bracketed'}")
+    print(f"note: trim search in {session.runs} runs, {ring.rings.retries} of them retries; "
+          f"vring within {ring.vring_error_pct:.3f}% of its target where counting starts")
+    return picked, max(cold[picked.code], ring.periods[picked.code])
 
 # ------------------------------------------------------------------------------
-# Array at the picked code
+# Array on the whole macro
 # ------------------------------------------------------------------------------
 
 
-def array_frequencies(corner, code, conditions, name):
-    """Frequencies of all eight rings of the array, every ring enabled, at
-    each (temperature, supply) condition; returns one list per condition."""
-    lines = [preamble(corner, "array at the picked code")]
+def array_deck(corner, code, title):
+    """agoring_top with a select level on each ring's enable."""
+    lines = [preamble(corner, title)]
     lines += supply_sources(corner.vdd, corner.vref)
     lines += trim_sources(corner.vdd, code)
-    lines += enable_source("en")
-    enables = " ".join("en" for _ in RINGS)
+    for ring in RINGS:
+        lines.append(f"vselect{ring} select{ring} 0 dc 1")
+        lines += enable_source(f"en{ring}", select=f"select{ring}")
+    enables = " ".join(f"en{ring}" for ring in RINGS)
     outputs = " ".join(f"out{ring}" for ring in RINGS)
     lines.append(f"xtop vref t0 t1 t2 t3 {enables} {outputs} vdd 0 agoring_top")
-    lines += [f"cinput{ring} out{ring} 0 20f" for ring in RINGS]
-    lines += [".control", "save " + " ".join(f"v(out{ring})" for ring in RINGS)]
+    lines += [f"cinput{ring} out{ring} 0 {INPUT_LOAD}" for ring in RINGS]
+    return "\n".join(lines + [".end", ""])
 
-    keys = []
-    for index, (temp, vdd) in enumerate(conditions):
-        lines.append(f"set temp = {temp}")
-        lines.append(f"alter vsupply dc = {vdd}")
-        lines += alter_code(code, vdd)
-        lines.append(f"tran 0.2n {BOUND_NS}n")
-        row = []
-        for ring in RINGS:
-            key = f"f_k{index}_r{ring}"
-            row.append(key)
-            lines += frequency_lines(key, f"out{ring}", vdd / 2)
-        keys.append(row)
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    results = run(corner, name, "\n".join(lines))
-    return [require(results, row, name) for row in keys]
+
+class Array:
+    def __init__(self, corner, session, period=FIRST_PERIOD_S):
+        self.corner = corner
+        self.session = session
+        self.rings = Rings(session, ["v(xtop.vring)"], period)
+        self.vring_error_pct = 0.0
+        session.send(["save " + " ".join(f"v(out{ring})" for ring in RINGS) + " v(xtop.vring)"])
+
+    def _set(self, temp, vdd, code, running):
+        selects = [f"alter vselect{ring} dc = {1 if ring in running else 0}" for ring in RINGS]
+        self.session.send([f"set temp = {temp}", f"alter vsupply dc = {vdd}"]
+                          + alter_code(code, vdd) + selects)
+
+    def _vring(self, waves):
+        error = vring_error_pct(waves, "xtop.vring", vring_target(self.corner.vref))
+        self.vring_error_pct = max(self.vring_error_pct, abs(error))
+
+    def counted(self, temp, vdd, code, running=RINGS):
+        """Frequencies of the running rings, by ring."""
+        self._set(temp, vdd, code, running)
+        _, frequencies, waves = self.rings.counted([f"out{ring}" for ring in running], vdd)
+        self._vring(waves)
+        return {ring: frequencies[f"out{ring}"] for ring in running}
+
+    def windowed(self, temp, vdd, code, running, length_s):
+        self._set(temp, vdd, code, running)
+        _, frequencies, waves = self.rings.windowed([f"out{ring}" for ring in running], vdd,
+                                                    length_s)
+        self._vring(waves)
+        return {ring: frequencies[f"out{ring}"] for ring in running}
+
+
+def array_frequencies(corner, code, conditions, name, period=FIRST_PERIOD_S):
+    """Frequencies of the eight rings, all running, at each (temperature,
+    supply) condition; one list a condition. The first run is sized for
+    period."""
+    with Session(corner, name, array_deck(corner, code, "array at the picked code")) as session:
+        array = Array(corner, session, period)
+        rows = []
+        for temp, vdd in conditions:
+            frequencies = array.counted(temp, vdd, code)
+            rows.append([frequencies[ring] for ring in RINGS])
+    print(f"note: {name} in {session.runs} runs, {array.rings.retries} of them retries; "
+          f"vring within {array.vring_error_pct:.3f}% of its target where counting starts")
+    return rows
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 
 def temperature_drift_pct(rows, temps):
@@ -172,14 +232,30 @@ def temperature_drift_pct(rows, temps):
     return worst
 
 
+def fraction_pct(frequency_a, frequency_b):
+    return (frequency_a - frequency_b) / ((frequency_a + frequency_b) / 2) * 100.0
+
+
 def pair_shift_pp(low, high):
     """Largest change of a fixed pair's fractional difference between supplies."""
     worst = 0.0
     for ring_a, ring_b in PAIRS:
-        def fraction(row):
-            return (row[ring_a] - row[ring_b]) / ((row[ring_a] + row[ring_b]) / 2) * 100.0
-        worst = max(worst, abs(fraction(high) - fraction(low)))
+        shift = fraction_pct(high[ring_a], high[ring_b]) - fraction_pct(low[ring_a], low[ring_b])
+        worst = max(worst, abs(shift))
     return worst
+
+
+def closest_pair(frequencies):
+    """The fixed pair whose rings differ least, the first one on a tie."""
+    return min(PAIRS, key=lambda pair: abs(fraction_pct(frequencies[pair[0]],
+                                                        frequencies[pair[1]])))
+
+
+def pulling_shift_pp(alone, together, pair):
+    """Change of the pair's fractional difference from alone to together."""
+    ring_a, ring_b = pair
+    return abs(fraction_pct(together[ring_a], together[ring_b])
+               - fraction_pct(alone[ring_a], alone[ring_b]))
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -187,24 +263,28 @@ def pair_shift_pp(low, high):
 
 
 def bench_trim(corner):
-    picked = trim_search(corner)
+    capacitors = subcircuit_capacitors(corner.netlist.read_text(errors="replace"),
+                                       "agoring_array")
+    picked, period = trim_search(corner)
     rows = array_frequencies(corner, picked.code,
-                             [(temp, corner.vdd) for temp in DRIFT_TEMPS_C], "array_drift")
+                             [(temp, corner.vdd) for temp in DRIFT_TEMPS_C], "array_drift",
+                             period)
+    print(f"array_capacitors = {capacitors}")
     print(f"code = {picked.code}")
     print(f"drift_pct = {temperature_drift_pct(rows, list(DRIFT_TEMPS_C)):.4f}")
 
 
 def bench_supply(corner):
-    picked = trim_search(corner)
+    picked, period = trim_search(corner)
     low, high = array_frequencies(corner, picked.code,
-                                  [(corner.temp, vdd) for vdd in SUPPLY_V], "array_supply")
+                                  [(corner.temp, vdd) for vdd in SUPPLY_V], "array_supply",
+                                  period)
     print(f"code = {picked.code}")
     print(f"pair_shift_pp = {pair_shift_pp(low, high):.4f}")
 
 
 def bench_function(corner):
-    from agoring import whole
-    picked = trim_search(corner)
+    picked, _ = trim_search(corner)
     verdict, power_uw = whole.run_function(corner, picked.code)
     for fault in verdict.faults:
         print(f"fault: {fault}")
@@ -214,7 +294,40 @@ def bench_function(corner):
     print(f"power_uw = {power_uw:.3f}")
 
 
-BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function}
+def bench_pulling(corner):
+    """One fixed pair alone and together on the whole macro, at code 8. Pulling
+    comes from the coupling through vring and vbias, which a code step
+    changes by well under a percent, so no trim search is run first."""
+    title = "pulling of one fixed pair"
+    with Session(corner, "pulling", array_deck(corner, PULLING_CODE, title)) as session:
+        array = Array(corner, session)
+        conditions = (corner.temp, corner.vdd, PULLING_CODE)
+        alone = {}
+        for ring in RINGS:
+            alone.update(array.counted(*conditions, running=[ring]))
+        pair = closest_pair(alone)
+
+        # Both rings are counted over the counter's whole window, because two
+        # pulled rings beat at their difference frequency.
+        ring_a, ring_b = pair
+        alone_window = {}
+        alone_window.update(array.windowed(*conditions, [ring_a], evaluation.WINDOW_S))
+        alone_window.update(array.windowed(*conditions, [ring_b], evaluation.WINDOW_S))
+        together = array.windowed(*conditions, pair, evaluation.WINDOW_S)
+
+    for first, second in PAIRS:
+        print(f"note: pair ({first},{second}) alone differs by "
+              f"{fraction_pct(alone[first], alone[second]):+.4f}%")
+    print(f"note: vring within {array.vring_error_pct:.3f}% of its target where counting starts")
+    print(f"note: pulling measured on pair ({ring_a},{ring_b}) at code {PULLING_CODE}")
+    print(f"pair = {PAIRS.index(pair)}")
+    print(f"alone_pct = {fraction_pct(alone_window[ring_a], alone_window[ring_b]):.5f}")
+    print(f"together_pct = {fraction_pct(together[ring_a], together[ring_b]):.5f}")
+    print(f"shift_pp = {pulling_shift_pp(alone_window, together, pair):.5f}")
+
+
+BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
+           "pulling": bench_pulling}
 
 
 def main(argv):
@@ -223,7 +336,8 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[0]](corner_from_environment())
-    except (SimulationError, trim.TrimError, evaluation.EvaluationError) as failure:
+    except (SimulationError, trim.TrimError, evaluation.EvaluationError,
+            waveform.WaveformError) as failure:
         print(f"{argv[0]} failed: {failure}", file=sys.stderr)
         return 1
     return 0

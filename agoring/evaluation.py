@@ -17,8 +17,19 @@ LINE = re.compile(
     r"response=(?P<response>[01]) error=(?P<error>[01])\s*$")
 
 
+WINDOW_LINE = re.compile(
+    r"agoring_window: t_ns=(?P<t_ns>\S+) sel_a=(?P<sel_a>\d+) sel_b=(?P<sel_b>\d+)\s*$")
+
+
 class EvaluationError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Window:
+    t_ns: float
+    sel_a: int
+    sel_b: int
 
 
 @dataclass(frozen=True)
@@ -55,6 +66,25 @@ def read_evaluations(text):
             count_a=int(fields["count_a"]), count_b=int(fields["count_b"]),
             response=int(fields["response"]), error=int(fields["error"])))
     return evaluations
+
+
+def read_windows(text):
+    """Every window opening that the wrapper printed, in order."""
+    windows = []
+    for line in text.splitlines():
+        if "agoring_window:" not in line:
+            continue
+        match = WINDOW_LINE.search(line)
+        if not match:
+            raise EvaluationError(f"unreadable window line {line.strip()!r}")
+        try:
+            t_ns = float(match["t_ns"])
+        except ValueError:
+            t_ns = math.nan
+        if not math.isfinite(t_ns):
+            raise EvaluationError(f"unreadable window line {line.strip()!r}")
+        windows.append(Window(t_ns=t_ns, sel_a=int(match["sel_a"]), sel_b=int(match["sel_b"])))
+    return windows
 
 
 def expected_count(frequency_hz, window_s=WINDOW_S):

@@ -1,15 +1,20 @@
 # ==============================================================================
 # ngspice.py        Batch ngspice runs for the command benches
 # ==============================================================================
-"""Writes decks around the sign-off header and netlist, runs ngspice and reads
-the ``result KEY VALUE`` lines that the decks echo."""
+"""Writes decks around the sign-off header and netlist, runs ngspice in batch
+or drives one session run by run, and reads what the decks echo or write."""
 
 import math
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from agoring import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
@@ -21,6 +26,8 @@ set numdgt=10
 """
 
 RESULT = re.compile(r"^result\s+(\S+)\s+(\S+)\s*$")
+PLOT = re.compile(r"^run tran(\d+)\s*$", re.MULTILINE)
+QUESTION = re.compile(r"y/n|\(yes\)")
 
 
 class SimulationError(RuntimeError):
@@ -97,11 +104,11 @@ def run(corner, name, deck, timeout_s=1800, tolerated=None):
     return parse(text, name, log_path, tolerated)
 
 
-def parse(text, name="deck", log_path=None, tolerated=None):
-    """Reads ``result KEY VALUE`` lines; errors and garbled values raise.
+def check_errors(text, name="deck", log_path=None, tolerated=None):
+    """Raises on the first ngspice error line.
 
     tolerated is a compiled pattern of error lines that the caller judges
-    itself, so only those lines escape the error scan."""
+    itself, so only those lines escape the scan."""
     where = f", see {log_path}" if log_path else ""
     for line in text.splitlines():
         if tolerated is not None and tolerated.search(line):
@@ -109,6 +116,12 @@ def parse(text, name="deck", log_path=None, tolerated=None):
         lowered = line.lower()
         if "error:" in lowered or lowered.startswith("error on") or "fatal" in lowered:
             raise SimulationError(f"{name}: {line.strip()}{where}")
+
+
+def parse(text, name="deck", log_path=None, tolerated=None):
+    """Reads ``result KEY VALUE`` lines; errors and garbled values raise."""
+    where = f", see {log_path}" if log_path else ""
+    check_errors(text, name, log_path, tolerated)
 
     results = {}
     for line in text.splitlines():
@@ -136,3 +149,211 @@ def require(results, keys, name="deck"):
     if missing:
         raise SimulationError(f"{name}: no result for {', '.join(missing[:5])}")
     return [results[key] for key in keys]
+
+
+# ------------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------------
+class Session:
+    """One ngspice process in pipe mode, driven command by command, so that a
+    search or a retry needs no new kit load (about 12 s each)."""
+
+    def __init__(self, corner, name, deck, timeout_s=1800):
+        self.name = name
+        self.directory = corner.directory
+        self.directory.mkdir(parents=True, exist_ok=True)
+        (self.directory / ".spiceinit").write_text(SPICEINIT)
+        self.log_path = self.directory / f"{name}.log"
+        deck_path = self.directory / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.timeout_s = timeout_s
+        self.marks = 0
+        self.runs = 0
+
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck_path.name], cwd=self.directory, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+        self.chunks = queue.Queue()
+        self.pending = ""
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.send(["set wr_singlescale", "set wr_vecnames"])
+
+    def _read(self):
+        while chunk := os.read(self.process.stdout.fileno(), 65536):
+            self.chunks.put(chunk.decode(errors="replace"))
+        self.chunks.put(None)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+
+    def send(self, commands):
+        """Runs commands and returns what they printed; an error line raises."""
+        self.marks += 1
+        mark = f"session mark {self.marks}"
+        try:
+            self.process.stdin.write(("\n".join(commands) + f"\necho {mark}\n").encode())
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self.kill()
+            raise SimulationError(f"{self.name}: ngspice has stopped, see {self.log_path}") from None
+
+        # Outside batch mode ngspice asks before it runs a deck with errors,
+        # and would take the next commands as answers, so a question fails the
+        # session at once.
+        printed = []
+        deadline = time.monotonic() + self.timeout_s
+        while True:
+            try:
+                chunk = self.chunks.get(timeout=max(deadline - time.monotonic(), 0.0))
+            except queue.Empty:
+                self.kill()
+                raise SimulationError(f"{self.name}: ngspice ran past {self.timeout_s} s") from None
+            if chunk is None:
+                self.kill()
+                raise SimulationError(f"{self.name}: ngspice has stopped, see {self.log_path}")
+            self.log.write(chunk)
+            self.log.flush()
+            lines = (self.pending + chunk).split("\n")
+            self.pending = lines.pop()
+            if (QUESTION.search(self.pending) or self.pending.rstrip().endswith("?")
+                    or any(QUESTION.search(line) for line in lines)):
+                self.kill()
+                check_errors("".join(printed) + "\n".join(lines), self.name, self.log_path)
+                raise SimulationError(f"{self.name}: ngspice asked a question, see {self.log_path}")
+            if any(line.strip() == mark for line in lines):
+                printed += lines[:[line.strip() for line in lines].index(mark)]
+                break
+            printed += lines
+
+        text = "\n".join(printed)
+        try:
+            check_errors(text, self.name, self.log_path)
+        except SimulationError:
+            self.kill()
+            raise
+        return text
+
+    def transient(self, stop_ns, vectors, step_ns=0.2):
+        """Runs one transient and returns its plot number, time and vectors.
+
+        The plot number is ngspice's own count of analyses, so a run that did
+        not happen cannot pass for a new one."""
+        self.runs += 1
+        stop_ns = round(stop_ns, 3)
+        path = self.directory / f"{self.name}_run{self.runs}.txt"
+        path.unlink(missing_ok=True)
+        printed = self.send([f"tran {step_ns}n {stop_ns}n",
+                             'echo "run $curplot"',
+                             f"wrdata {path.name} " + " ".join(vectors)])
+        plots = PLOT.findall(printed)
+        if len(plots) != 1:
+            raise SimulationError(f"{self.name}: run {self.runs} printed no plot number")
+        try:
+            times, values = waveform.read_wrdata(path, vectors)
+        except waveform.WaveformError as failure:
+            raise SimulationError(f"{self.name}: {failure}") from None
+        if times[-1] < stop_ns * 1e-9 - 1e-15:
+            raise SimulationError(f"{self.name}: run {self.runs} ended at {times[-1]:.4g} s, "
+                                  f"not {stop_ns} ns")
+        path.unlink()
+        return int(plots[0]), times, values
+
+    def close(self):
+        try:
+            self.process.stdin.write(b"quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            code = self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.kill()
+            raise SimulationError(f"{self.name}: ngspice did not quit") from None
+        self.reader.join(timeout=10)
+        self._drain()
+        self.log.close()
+        if code != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {code}, see {self.log_path}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.reader.join(timeout=10)
+        self._drain()
+        if not self.log.closed:
+            self.log.close()
+
+    def _drain(self):
+        if self.log.closed:
+            return
+        while True:
+            try:
+                chunk = self.chunks.get_nowait()
+            except queue.Empty:
+                break
+            if chunk is not None:
+                self.log.write(chunk)
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+
+def _statements(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def subcircuit_capacitors(text, top):
+    """Capacitors placed in subcircuit top, through every level below it:
+    C elements and instances of the kit's capacitor cells."""
+    bodies = {}
+    current = None
+    for statement in _statements(text):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+    if top.lower() not in bodies:
+        raise SimulationError(f"the netlist has no subcircuit {top}")
+
+    def count(name, path):
+        if name in path:
+            raise SimulationError(f"subcircuit {name} instantiates itself")
+        total = 0
+        for words in bodies[name]:
+            kind = words[0][0].lower()
+            if kind == "c":
+                total += 1
+            elif kind == "x":
+                cell = [word for word in words[1:] if "=" not in word][-1].lower()
+                if cell in bodies:
+                    total += count(cell, path + (name,))
+                elif cell.startswith("sky130_fd_pr__cap_"):
+                    total += 1
+        return total
+
+    return count(top.lower(), ())

@@ -16,11 +16,27 @@ CODES = range(16)
 MINIMUM_COUNT = 32
 MAXIMUM_COUNT = 4095
 
-Measure = Callable[[int], object]
+# Near the flat code a step moves the ring by only one or two counts, and each
+# count is rounded down and can move by one in the counter's synchroniser. Two
+# differences may therefore step against the direction by up to two counts
+# without the ring doing so.
+NOISE_COUNTS = 2
+
+Measure = Callable[[int], "Reading"]
 
 
 class TrimError(ValueError):
     """A count or a stored table that the search must not use."""
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One count and the number of the evaluation that produced it. The
+    number must advance from one reading to the next, which is how a
+    repeated result is told from an equal one."""
+
+    count: object
+    evaluation: object
 
 
 @dataclass(frozen=True)
@@ -51,11 +67,30 @@ def _count(value: object, code: int, minimum: int, maximum: int) -> int:
     return count
 
 
-# A measurement that repeats the one made just before it at the same insertion
-# is taken as stale, because neighbouring codes move the ring by many counts.
-def _check_fresh(count: int, code: int, previous: tuple[int, int] | None) -> None:
-    if previous is not None and count == previous[1]:
-        raise TrimError(f"code {code}: count {count} repeats code {previous[0]}, stale")
+def _evaluation(value: object, code: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise TrimError(f"code {code}: evaluation number {value!r} is not an integer")
+    return int(value)
+
+
+class _Readings:
+    """Checks each reading of one insertion against the one before it."""
+
+    def __init__(self, minimum: int, maximum: int):
+        self.minimum = minimum
+        self.maximum = maximum
+        self.previous: tuple[int, int] | None = None
+
+    def take(self, reading: object, code: int) -> int:
+        if not isinstance(reading, Reading):
+            raise TrimError(f"code {code}: {reading!r} is not a reading with an evaluation number")
+        evaluation = _evaluation(reading.evaluation, code)
+        if self.previous is not None and evaluation <= self.previous[1]:
+            raise TrimError(f"code {code}: evaluation {evaluation} does not follow evaluation "
+                            f"{self.previous[1]} of code {self.previous[0]}, stale")
+        count = _count(reading.count, code, self.minimum, self.maximum)
+        self.previous = (code, evaluation)
+        return count
 
 
 def _codes(codes: Iterable[int]) -> list[int]:
@@ -75,14 +110,8 @@ def first_insertion(measure: Measure, codes: Iterable[int] = CODES,
                     minimum_count: int = MINIMUM_COUNT,
                     maximum_count: int = MAXIMUM_COUNT) -> dict[int, int]:
     """Count the reference ring at every code, cold, and return the table."""
-    stored: dict[int, int] = {}
-    previous = None
-    for code in _codes(codes):
-        count = _count(measure(code), code, minimum_count, maximum_count)
-        _check_fresh(count, code, previous)
-        stored[code] = count
-        previous = (code, count)
-    return stored
+    readings = _Readings(minimum_count, maximum_count)
+    return {code: readings.take(measure(code), code) for code in _codes(codes)}
 
 
 def _stored_table(stored: object, codes: list[int], minimum: int,
@@ -98,14 +127,7 @@ def _stored_table(stored: object, codes: list[int], minimum: int,
     else:
         raise TrimError(f"stored counts {stored!r} are missing or garbled")
 
-    table: dict[int, int] = {}
-    previous = None
-    for code, value in zip(codes, values):
-        count = _count(value, code, minimum, maximum)
-        _check_fresh(count, code, previous)
-        table[code] = count
-        previous = (code, count)
-    return table
+    return {code: _count(value, code, minimum, maximum) for code, value in zip(codes, values)}
 
 
 def second_insertion(stored: Mapping[int, object] | Sequence[object],
@@ -117,14 +139,11 @@ def second_insertion(stored: Mapping[int, object] | Sequence[object],
     cold = _stored_table(stored, listed, minimum_count, maximum_count)
     difference: dict[int, int] = {}
     measured: list[int] = []
-    previous = None
+    readings = _Readings(minimum_count, maximum_count)
 
     def hot_minus_cold(index: int) -> int:
-        nonlocal previous
         code = listed[index]
-        count = _count(measure(code), code, minimum_count, maximum_count)
-        _check_fresh(count, code, previous)
-        previous = (code, count)
+        count = readings.take(measure(code), code)
         measured.append(code)
         difference[code] = count - cold[code]
         return difference[code]
@@ -156,11 +175,12 @@ def second_insertion(stored: Mapping[int, object] | Sequence[object],
         candidates = [low, high]
         bracketed = True
 
-    # Every measured difference must follow the direction of the two ends, so
-    # a table or a measurement out of order fails instead of picking a code.
+    # Every measured difference must follow the direction of the two ends
+    # within the count noise, so a table or a measurement out of order fails
+    # instead of picking a code.
     ordered = [difference[code] for code in sorted(difference)]
     steps = [after - before for before, after in zip(ordered, ordered[1:])]
-    if [step for step in steps if (step < 0 if rising else step > 0)]:
+    if [step for step in steps if (-step if rising else step) > NOISE_COUNTS]:
         raise TrimError(f"differences {dict(sorted(difference.items()))} are not monotonic")
 
     # neighbours of the crossing

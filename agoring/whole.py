@@ -7,8 +7,9 @@ counter in Icarus through d_cosim, evaluating the four fixed pairs in turn."""
 import re
 import subprocess
 
-from agoring import evaluation
-from agoring.bench import EDGE_PS, PAIRS, RINGS, frequency_lines, supply_sources, trim_sources
+from agoring import evaluation, waveform
+from agoring.decks import (EDGE_PS, PAIRS, RINGS, frequency_lines, supply_sources, trim_sources,
+                           vring_target)
 from agoring.ngspice import ROOT, SimulationError, preamble, require, run
 
 CLOCK_NS = 20.0
@@ -23,6 +24,8 @@ FREQUENCY_DELAY_NS = 400.0
 FREQUENCY_PERIODS = 40
 SETTLED_FRACTION = 0.01
 SETTLED_DRIFT_V = 1e-3
+VRING_TOLERANCE_PCT = 1.0
+VRING_FILE = "whole_vring.txt"
 
 # The Icarus shim cannot step back when ngspice rejects a time step after the
 # counter has advanced, and reports each case as a time reversal. Up to 50 ps
@@ -152,8 +155,11 @@ def deck(corner, code, vvp):
     # allowed.
     lines += [".option xtrtol=7", ".control",
               "save " + " ".join(f"v(out{ring})" for ring in RINGS)
-              + " v(xtop.vbias) v(xtop.xbias.tap) i(vsupply) i(vreference)",
-              f"tran 0.2n {stop_ns()}n"]
+              + " v(xtop.vbias) v(xtop.xbias.tap) v(xtop.vring) i(vsupply) i(vreference)",
+              f"tran 0.2n {stop_ns()}n",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {VRING_FILE} v(xtop.vring)"]
     first = starts[0]
     lines += [
         f"meas tran vbias_start find v(xtop.vbias) at={first}n",
@@ -183,9 +189,32 @@ def deck(corner, code, vvp):
 # ------------------------------------------------------------------------------
 
 
+def vring_at_windows(waves, windows, target):
+    """Worst error of vring from its target where a window opens, in percent."""
+    if not windows:
+        raise SimulationError("no counting window opened")
+    times, values = waves
+    return max(abs(waveform.value_at(times, values, window.t_ns * 1e-9) / target - 1.0) * 100.0
+               for window in windows)
+
+
+def check_windows(windows, evaluations):
+    """One window for each evaluation, opened between its start and its end."""
+    if len(windows) != len(PAIRS):
+        raise SimulationError(f"{len(windows)} counting windows for {len(PAIRS)} pairs")
+    for index, (window, record) in enumerate(zip(windows, evaluations)):
+        if (window.sel_a, window.sel_b) != PAIRS[index]:
+            raise SimulationError(f"window {index} of ({window.sel_a},{window.sel_b}) where "
+                                  f"{PAIRS[index]} was due")
+        if not start_times_ns()[index] < window.t_ns < record.t_ns:
+            raise SimulationError(f"window {index} opened at {window.t_ns} ns, outside its "
+                                  f"evaluation")
+
+
 def run_function(corner, code):
     vvp = compile_counter(corner.directory)
     name = "whole"
+    (corner.directory / VRING_FILE).unlink(missing_ok=True)
     results = run(corner, name, deck(corner, code, vvp), tolerated=REVERSAL)
     log = (corner.directory / f"{name}.log").read_text(errors="replace")
     reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
@@ -219,4 +248,15 @@ def run_function(corner, code):
 
     verdict = evaluation.judge(PAIRS, evaluations, frequencies)
     (power_uw,) = require(results, ["power_uw"], name)
+
+    # vring where each window opens
+    windows = evaluation.read_windows(log)
+    check_windows(windows, evaluations)
+    times, columns = waveform.read_wrdata(corner.directory / VRING_FILE, ["v(xtop.vring)"])
+    target = vring_target(corner.vref)
+    worst = vring_at_windows((times, columns["v(xtop.vring)"]), windows, target)
+    print(f"note: vring within {worst:.3f}% of {target:.4f} V where each window opens")
+    if worst > VRING_TOLERANCE_PCT:
+        raise SimulationError(f"vring is {worst:.2f}% from its target where a window opens, "
+                              f"over {VRING_TOLERANCE_PCT}%")
     return verdict, power_uw

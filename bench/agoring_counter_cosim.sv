@@ -61,4 +61,12 @@ module agoring_counter_cosim (
             pending <= 1'b0;
         end
 
+    // -------------------------------------------------------------------------
+    // Window line
+    // -------------------------------------------------------------------------
+    // The bench checks vring at the time that each counting window opens.
+    always @(posedge counter.gate)
+        $display("agoring_window: t_ns=%0.3f sel_a=%0d sel_b=%0d",
+                 $realtime, counter.sel_a_held, counter.sel_b_held);
+
 endmodule

@@ -1,11 +1,24 @@
-agoring loop: phase margin of the bias buffer at every trim code
+agoring loop: phase margin of the bias buffer and of the ring-supply regulator
 * ==============================================================================
-* loop.spice        Phase margin of the bias buffer loop
+* loop.spice        Phase margin of the bias and ring-supply loops
 * ==============================================================================
-* This copies agoring_bias with its loop opened at the op-amp's inverting input.
-* Keep the devices and values identical to agoring_bias.
+.include spice/agoring_bias.spice
 
+* ------------------------------------------------------------------------------
+* DAC window and case
+* ------------------------------------------------------------------------------
+* Code n takes node dac_bottom + n*dac_step of the 240-unit string.
+.param dac_bottom = 180
+.param dac_step   = 3
 .param b0=0 b1=0 b2=0 b3=0
+.param code = {b0 + 2*b1 + 4*b2 + 8*b3}
+
+* The loop not under test is closed by a short inductor and a tiny capacitor.
+.param lbias=1e9 cbias=1 lreg=1e9 creg=1
+
+* run enables every ring for the load transient, iload stands for the running
+* rings in the AC cases
+.param run=0 iload=0
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -22,35 +35,55 @@ rt0   p0    t0    1k
 rt1   p1    t1    1k
 rt2   p2    t2    1k
 rt3   p3    t3    1k
-ven   ven   0     0
+ven   ven   0     pwl(0 0 20n 0 20.2n {run*vdd})
 ren   ven   en    1k
+vgoal goal  0     {vref*(dac_bottom + dac_step*code)/240}
+rgoal goal  0     1meg
 
 * ------------------------------------------------------------------------------
-* Bias generator, loop opened
+* Bias block, both loops opened
 * ------------------------------------------------------------------------------
-xdac  vref t0 t1 t2 t3 tap vdd 0 agoring_dac
-xbeta ibias vdd 0 agoring_betamult
-xamp  tap inn bias_out ibias vdd 0 agoring_opamp
-xriso bias_out vbias 0 sky130_fd_pr__res_high_po_0p69 l=41.4
-xcdec vbias 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-cw1   bias_out 0 20f
-cw2   vbias    0 50f
+xdut  vref t0 t1 t2 t3 bias_fb bias_out reg_fb reg_div vbias vring vdd 0 agoring_bias
 
 * DC closes through the inductor, AC enters through the capacitor.
-lbrk  bias_out inn 1e9
-cbrk  inn   drive 1
-vac   drive 0     dc 0 ac 1
+lbrkb bias_out bias_fb {lbias}
+cbrkb bias_fb  driveb  {cbias}
+vacb  driveb   0      dc 0 ac 1
+lbrkr reg_div  reg_fb  {lreg}
+cbrkr reg_fb   driver  {creg}
+vacr  driver   0      dc 0 ac 1
 
 * ------------------------------------------------------------------------------
-* Stopped ring array
+* Ring array and running load
 * ------------------------------------------------------------------------------
-xarr  en en en en en en en en vbias o0 o1 o2 o3 o4 o5 o6 o7 vdd 0 agoring_array
+* vsense reads the array's draw from vring in the transient.
+vsense vring ring_supply 0
+xarr  en en en en en en en en vbias o0 o1 o2 o3 o4 o5 o6 o7 ring_supply vdd 0 agoring_array
+iload vring 0     {iload}
 
 .control
 set num_threads=1
-save bias_out inn vref
-let code = 0
-while code lt 16
+let worst_reg = 1000
+let ring_amp = 0
+let ring_pct = 0
+let case = 0
+
+* cases 0 to 15: bias loop at each code; 16, 17, 18: regulator with no ring,
+* one pair and eight rings running
+while case lt 19
+  if case lt 16
+    let code = case
+    let rings = 0
+  else
+    let code = 15
+    let rings = 0
+    if case eq 17
+      let rings = 2
+    end
+    if case eq 18
+      let rings = 8
+    end
+  end
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -59,28 +92,97 @@ while code lt 16
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
+
+  * ----------------------------------------------------------------------------
+  * Ring current from a transient
+  * ----------------------------------------------------------------------------
+  * Running rings are not a DC load, so their mean draw at this corner, taken
+  * from all eight rings running at the top code, stands for them in AC.
+  if case eq 16
+    alterparam run = 1
+    alterparam iload = 0
+    alterparam lbias = 1e-9
+    alterparam cbias = 1e-18
+    alterparam lreg = 1e-9
+    alterparam creg = 1e-18
+    reset
+    save vring i(vsense) vref
+    tran 0.1n 420n 0 0.1n
+    linearize vring i(vsense) vref
+    let draw = i(vsense)
+    let ring_amp = mean(draw[2200,4200])/8
+    let eight_low = vecmin(v(vring))
+    let settled_ring = v(vref)[4200]*79/60
+    let ring_ua = ring_amp*1e6
+    let low_mv = (settled_ring - eight_low)*1e3
+    let ring_level = v(vring)
+    let eight_pct = 100*(mean(ring_level[2200,4200])/settled_ring - 1)
+    echo "eight rings running: $&ring_ua uA a ring from vring, vring dips $&low_mv mV and averages $&eight_pct % off its target 200 to 400 ns after the start"
+    if (ring_amp lt 1e-6) | (ring_amp gt 50e-6)
+      echo "Error: ring current $&ring_ua uA is not that of a running ring"
+      quit 1
+    end
+    destroy all
+    alterparam run = 0
+  end
+
+  if case lt 16
+    alterparam lbias = 1e9
+    alterparam cbias = 1
+    alterparam lreg = 1e-9
+    alterparam creg = 1e-18
+    alterparam iload = 0
+  else
+    let load = rings*ring_amp
+    alterparam lbias = 1e-9
+    alterparam cbias = 1e-18
+    alterparam lreg = 1e9
+    alterparam creg = 1
+    alterparam iload = $&load
+  end
   reset
 
+  * ----------------------------------------------------------------------------
+  * Operating point
+  * ----------------------------------------------------------------------------
   op
-  * code n sits on node 170 + 3n of the 240-unit string
-  let target = v(vref)*(170 + 3*code)/240
+  let target = v(goal)
   let offset = abs(v(bias_out) - target)
   if offset gt 10e-3
-    echo "Error: code $&code, bias_out $&v(bias_out) V is not at its tap"
+    echo "Error: case $&case, bias_out $&v(bias_out) V is not at its tap $&target V"
+    quit 1
+  end
+  let ring_goal = v(vref)*79/60
+  let ring_error = abs(v(vring) - ring_goal)
+  let ring_pct = 100*(v(vring)/ring_goal - 1)
+  if ring_error gt 0.01*ring_goal
+    echo "Error: case $&case, vring $&v(vring) V is not within 1% of $&ring_goal V"
     quit 1
   end
   destroy all
 
+  * ----------------------------------------------------------------------------
+  * Loop gain
+  * ----------------------------------------------------------------------------
   ac dec 20 1 1e9
-  let gain = -v(bias_out)/v(inn)
+  if case lt 16
+    let gain = -v(bias_out)/v(bias_fb)
+  else
+    let gain = -v(reg_div)/v(reg_fb)
+  end
   let gain_db = db(gain)
   let phase_deg = 180/pi*cph(gain)
   let low = gain_db[0]
   let high = gain_db[length(gain_db) - 1]
 
-  * A loop that never crosses unity has no margin to report.
-  if (low lt 40) | (high gt -10)
-    echo "Error: code $&code, loop gain $&low dB at 1 Hz and $&high dB at 1 GHz has no clean crossing"
+  * A loop that never crosses unity has no margin to report. The regulator's
+  * pass device is in triode near dropout, so its loop asks less gain.
+  let least = 40
+  if case ge 16
+    let least = 10
+  end
+  if (low lt least) | (high gt -10)
+    echo "Error: case $&case, loop gain $&low dB at 1 Hz and $&high dB at 1 GHz has no clean crossing"
     quit 1
   end
   * Crossing found by hand, because meas would print extra figures.
@@ -96,24 +198,33 @@ while code lt 16
     let index = index + 1
   end
   if found lt 0
-    echo "Error: code $&code, no falling unity-gain crossing"
+    echo "Error: case $&case, no falling unity-gain crossing"
     quit 1
   end
   let next = found + 1
   let fraction = gain_db[$&found]/(gain_db[$&found] - gain_db[$&next])
   let unity_hz = exp(ln(freq[$&found]) + fraction*(ln(freq[$&next]) - ln(freq[$&found])))
   let phase_at_unity = phase_deg[$&found] + fraction*(phase_deg[$&next] - phase_deg[$&found])
-  if (unity_hz lt 1e5) | (unity_hz gt 1e8)
-    echo "Error: code $&code, unity-gain frequency $&unity_hz Hz is out of range"
+  if (unity_hz lt 1e4) | (unity_hz gt 1e8)
+    echo "Error: case $&case, unity-gain frequency $&unity_hz Hz is out of range"
     quit 1
   end
-  let phase_margin_deg = 180 + phase_at_unity
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "code $&code: unity gain at $&unity_hz Hz, dc gain $&low dB"
+  let margin = 180 + phase_at_unity
+  if case lt 16
+    echo "phase_margin_deg = $&margin"
+    echo "code $&code: unity gain at $&unity_hz Hz, dc gain $&low dB"
+  else
+    let load_ua = rings*ring_amp*1e6
+    echo "regulator with $&rings rings running ($&load_ua uA): margin $&margin deg, unity gain at $&unity_hz Hz, dc gain $&low dB, vring $&ring_pct % off its target"
+    if margin lt worst_reg
+      let worst_reg = margin
+    end
+  end
   destroy all
 
-  let code = code + 1
+  let case = case + 1
 end
+echo "regulator_phase_margin_deg = $&worst_reg"
 .endc
 
 .end

@@ -6,7 +6,10 @@ ring sweep of one agoring_ring against starving bias and temperature
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vring    ring_src   0          {vdd}
+* The ring and the buffer's first inverter run on vring, the buffer's second
+* inverter on vdd. vring is the regulator's target, vref times 79/60.
+.param vring_target = {vref*79/60}
+vring    ring_src   0          {vring_target}
 rring    ring_src   vdd_ring   1
 vbuf     buf_src    0          {vdd}
 rbuf     buf_src    vdd_buf    1
@@ -25,7 +28,7 @@ ren      en_src     en         1k
 * Ring and its load
 * ------------------------------------------------------------------------------
 xring    en  vbias  tap  vdd_ring  0  agoring_ring
-xbuf     tap  out  vdd_buf  0  agoring_outbuf
+xbuf     tap  out  vdd_ring  vdd_buf  0  agoring_outbuf
 cload    out  0  20f
 
 .control
@@ -35,9 +38,9 @@ save tap ring_src vring#branch
 * ------------------------------------------------------------------------------
 * Grid
 * ------------------------------------------------------------------------------
-let vlow    = 0.800
+let vlow    = 0.850
 let vstep   = 0.025
-let npoint  = 15
+let npoint  = 19
 let fcold   = vector(npoint)
 let froom   = vector(npoint)
 let fhot    = vector(npoint)
@@ -69,8 +72,8 @@ foreach celsius -40 27 125
       let tfirst = -1
       let tlast  = -1
       let iavg   = 1
-      meas tran tfirst when v(tap)=0.9 rise=3 > /dev/null
-      meas tran tlast  when v(tap)=0.9 rise=8 > /dev/null
+      meas tran tfirst when v(tap)=0.79 rise=3 > /dev/null
+      meas tran tlast  when v(tap)=0.79 rise=8 > /dev/null
       if tfirst > 0 and tlast > tfirst
         meas tran iavg avg i(vring) from=tfirst to=tlast > /dev/null
       end
@@ -107,8 +110,11 @@ end
 * ------------------------------------------------------------------------------
 * Flat bias
 * ------------------------------------------------------------------------------
-* f(-40) - f(125) rises through zero with bias. At three temperatures the
-* parabola gives b = r/6566, where r = f(-40)/f(27) - 1 = f(125)/f(27) - 1.
+* f(-40) - f(125) rises through zero with bias where the ring has a flat bias.
+* Where it has none, the grid point with the least |f(-40) - f(125)| is taken,
+* which is the code that the trim would pick. With rc and rh the fractional
+* changes at -40 and 125 C, the parabola through three temperatures gives
+* b = (98 rc + 67 rh)/1083390.
 let found = 0
 if bad = 0
   let k = 1
@@ -117,28 +123,55 @@ if bad = 0
     let dhigh = (fcold[k] - fhot[k])/froom[k]
     if found = 0 and dlow < 0 and dhigh >= 0
       let x      = dlow/(dlow - dhigh)
-      let vflat  = vlow + (k - 1 + x)*vstep
-      let fflat  = froom[k-1] + x*(froom[k] - froom[k-1])
-      let rlow   = fcold[k-1]/froom[k-1] - 1
-      let rhigh  = fcold[k]/froom[k] - 1
-      let rflat  = rlow + x*(rhigh - rlow)
-      let pflat  = proom[k-1] + x*(proom[k] - proom[k-1])
-      let curv   = rflat/6566*1e6
-      let drift  = abs(rflat)*100
       let found  = 1
+      let kflat  = k - 1
     end
     let k = k + 1
   end
-end
-
-if found = 1
+  if found = 0
+    let best = 1e9
+    let k = 0
+    while k < npoint
+      let spread = abs(fcold[k] - fhot[k])/froom[k]
+      if spread < best
+        let best  = spread
+        let kflat = k
+      end
+      let k = k + 1
+    end
+    let x = 0
+    if kflat = npoint - 1
+      let kflat = npoint - 2
+      let x = 1
+    end
+  end
+  let knext  = kflat + 1
+  let vflat  = vlow + (kflat + x)*vstep
+  let fflat  = froom[kflat] + x*(froom[knext] - froom[kflat])
+  let pflat  = proom[kflat] + x*(proom[knext] - proom[kflat])
+  let cold0  = fcold[kflat]/froom[kflat] - 1
+  let cold1  = fcold[knext]/froom[knext] - 1
+  let hot0   = fhot[kflat]/froom[kflat] - 1
+  let hot1   = fhot[knext]/froom[knext] - 1
+  let rcold  = cold0 + x*(cold1 - cold0)
+  let rhot   = hot0 + x*(hot1 - hot0)
+  let curv   = (98*rcold + 67*rhot)/1083390*1e6
+  let cold_pct = rcold*100
+  let hot_pct  = rhot*100
+  let drift  = abs(rcold)*100
+  if abs(rhot) > abs(rcold)
+    let drift = abs(rhot)*100
+  end
+  echo "crossing = $&found"
   echo "flat_vbias = $&vflat"
   echo "freq_flat_mhz = $&fflat"
   echo "curvature_ppm_k2 = $&curv"
+  echo "cold_pct = $&cold_pct"
+  echo "hot_pct = $&hot_pct"
   echo "drift_flat_pct = $&drift"
   echo "ring_power_uw = $&pflat"
 else
-  echo "no flat bias in the band ($&bad points failed)"
+  echo "Error: $&bad points of the sweep did not oscillate"
 end
 .endc
 

@@ -49,6 +49,18 @@ def read_table(path):
     return curves
 
 
+def dac_window(path=pathlib.Path("spice/agoring_dac.spice"), vref=1.2, units=240):
+    """Taps of code 0 and code 15, read from the switches of the DAC netlist."""
+    taps = {}
+    for line in path.read_text().split("\n"):
+        fields = line.split()
+        if fields and fields[0] in ("xg00n", "xg15n"):
+            taps[fields[0]] = int(fields[1].lstrip("s")) * vref / units
+    if len(taps) != 2:
+        raise ValueError(f"{path}: no switches of codes 0 and 15")
+    return taps["xg00n"], taps["xg15n"]
+
+
 def flat_bias(curves):
     """Bias where f(-40) equals f(125), by linear interpolation, or None."""
     cold = dict(curves[-40])
@@ -80,6 +92,11 @@ def main():
         except ValueError as error:
             sys.exit(str(error))
 
+    try:
+        window = dac_window()
+    except (OSError, ValueError) as error:
+        sys.exit(str(error))
+
     # Frequency against bias
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3), sharey=True)
     styles = {-40: ("tab:blue", "-"), 27: ("black", "--"), 125: ("tab:red", "-")}
@@ -89,6 +106,7 @@ def main():
             color, line = styles[temp]
             axis.plot(bias, freq, color=color, linestyle=line, linewidth=1,
                       label=f"{temp} C")
+        axis.axvspan(*window, color="tab:green", alpha=0.08, linewidth=0)
         flat = flat_bias(tables[corner])
         if flat is not None:
             axis.axvline(flat, color="grey", linewidth=0.8)

@@ -1,15 +1,17 @@
-agoring startup: bias settling after a slow and a fast supply ramp
+agoring startup: bias and ring supply settling after a slow and a fast supply ramp
 * ==============================================================================
-* startup.spice        Bias start-up and settling
+* startup.spice        Bias and ring-supply start-up
 * ==============================================================================
 .include spice/agoring_bias.spice
 
 * ------------------------------------------------------------------------------
 * Code and target
 * ------------------------------------------------------------------------------
-* Code n takes string node 170 + 3n of 240.
+* Code n takes node dac_bottom + n*dac_step of the 240-unit string.
+.param dac_bottom = 180
+.param dac_step   = 3
 .param code  = 8
-.param ratio = {(170 + 3*code)/240}
+.param ratio = {(dac_bottom + dac_step*code)/240}
 .param bit0  = {code - 2*floor(code/2)}
 .param bit1  = {floor(code/2) - 2*floor(code/4)}
 .param bit2  = {floor(code/4) - 2*floor(code/8)}
@@ -37,10 +39,10 @@ ven   ven   0     0
 ren   ven   en    1k
 
 * ------------------------------------------------------------------------------
-* Bias generator and stopped ring array
+* Bias block and stopped ring array
 * ------------------------------------------------------------------------------
-xdut  vref t0 t1 t2 t3 vbias vdd 0 agoring_bias
-xarr  en en en en en en en en vbias o0 o1 o2 o3 o4 o5 o6 o7 vdd 0 agoring_array
+xdut  vref t0 t1 t2 t3 bias_out bias_out reg_div reg_div vbias vring vdd 0 agoring_bias
+xarr  en en en en en en en en vbias o0 o1 o2 o3 o4 o5 o6 o7 vring vdd 0 agoring_array
 
 * ------------------------------------------------------------------------------
 * Current sense
@@ -55,14 +57,18 @@ btemp temp  0     v=temper
 rtemp temp  0     1meg
 vgoal goal  0     {vref*ratio}
 rgoal goal  0     1meg
+vrgl  ring_goal 0 {vref*79/60}
+rrgl  ring_goal 0 1meg
 
 .control
 set num_threads=1
 let worst = -1
+let kick_peak = 0
+let core_end = 0
 foreach ramp 1e-6 100e-6
   alterparam tramp = $ramp
   reset
-  save vbias vdd goal xdut.xbeta.nr xdut.xbeta.pg xdut.xbeta.su temp vrc#branch vrs#branch
+  save vbias vring vdd goal ring_goal xdut.xbeta.nr xdut.xbeta.pg xdut.xbeta.su temp vrc#branch vrs#branch
   let tstop = $ramp + 30e-6
   tran 5n $&tstop 0 20n
 
@@ -75,19 +81,20 @@ foreach ramp 1e-6 100e-6
   end
   let t90 = time[$&index]
 
-  * last sample outside the 1% band
+  * last sample outside the 1% band, of vbias and of vring
   let last = length(time) - 1
   let target = v(goal)[$&last]
-  let outside = abs(v(vbias) - target) gt 0.01*target
+  let ring_target = v(ring_goal)[$&last]
+  let outside = (abs(v(vbias) - target) gt 0.01*target) | (abs(v(vring) - ring_target) gt 0.01*ring_target)
   if outside[$&last] gt 0
-    echo "Error: ramp $ramp, vbias ends outside 1% of $&target V"
+    echo "Error: ramp $ramp, vbias ends outside 1% of $&target V or vring outside 1% of $&ring_target V"
     quit 1
   end
   let index = last
   while outside[$&index] lt 1
     let index = index - 1
   end
-  * Zero when vbias is already in the band as the supply passes 90%
+  * Zero when both are already in the band as the supply passes 90%
   let next = index + 1
   let settle = (time[$&next] - t90)*1e6
   if settle lt 0
@@ -104,7 +111,9 @@ foreach ramp 1e-6 100e-6
   let leg = (v(xdut.xbeta.pg)[$&last] - v(xdut.xbeta.su)[$&last])/leg_ohm
   let core_ua = core*1e6
   let leg_ua = leg*1e6
-  echo "ramp $ramp: settles $&settle us after 90% supply, core $&core_ua uA, start-up leg $&leg_ua uA"
+  let kick = vecmax((v(xdut.xbeta.pg) - v(xdut.xbeta.su))/leg_ohm)
+  let kick_ua = kick*1e6
+  echo "ramp $ramp: settles $&settle us after 90% supply, core $&core_ua uA, start-up leg $&leg_ua uA at the end and $&kick_ua uA at its peak"
   if (core lt 0.5*expected) | (core gt 1.5*expected)
     echo "Error: ramp $ramp, beta multiplier core current $&core_ua uA is outside its band"
     quit 1
@@ -113,10 +122,23 @@ foreach ramp 1e-6 100e-6
     echo "Error: ramp $ramp, start-up leg carries $&leg_ua uA"
     quit 1
   end
+  if kick gt kick_peak
+    let kick_peak = kick
+  end
+  let core_end = core
   if settle gt worst
     let worst = settle
   end
   destroy all
+end
+
+* A slow ramp lets the core follow the supply up from weak inversion, so the
+* start-up leg has to act in one of the two ramps only. A leg that never
+* conducts would pass unseen, so its peak must reach a fifth of the core.
+if kick_peak lt 0.2*core_end
+  let kick_peak_ua = kick_peak*1e6
+  echo "Error: start-up leg peaks at only $&kick_peak_ua uA in both ramps"
+  quit 1
 end
 echo "settle_us = $&worst"
 .endc

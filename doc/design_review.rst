@@ -10,8 +10,10 @@ agoring design review
 ===========
 
 The plan was reviewed by reading alone before any circuit was drawn, and the
-plan was fixed for each finding. Two further cases came from a second reading
-of the plan. The table below keeps every finding with its severity, the fix
+plan was fixed for each finding. Two further cases (S1, S2) came from a second
+reading of the plan. The regulated ring supply was reviewed the same way
+before it was built (R12 to R18), after the first cut had shown that the rings
+on vdd move too far with the supply. The table below keeps every finding with its severity, the fix
 and the run or test that covers it. A finding whose covering part is not built
 yet names its row in ``signoff/pending``.
 
@@ -124,3 +126,65 @@ yet names its row in ``signoff/pending``.
      - sel_b is ignored in test mode and the equality check applies only
        when test_mode is 0.
      - Icarus test case with test mode and equal selects
+   * - R12
+     - With about 10 uA in all the regulator's output pole sits near 9 kHz
+       with no ring running and the pass gate's pole near 1.8 MHz, so the
+       loop has about 14 degrees of margin idle and 6 degrees with eight
+       rings at fast_hot.
+     - high
+     - A minimum load of about one pair's current keeps the pass device's
+       gm up, the dominant pole sits in the error amplifier, and the
+       regulator's budget rises to 30 uA.
+     - ``regulator_phase_margin`` row (``loop`` bench) at no ring, one pair
+       and eight rings
+   * - R13
+     - A pair's step of 10 to 16 uA on C_ring leaves vring 40 to 60 mV low
+       when the window opens, and a PMOS pass device cannot pull vring down
+       after release.
+     - high
+     - The counter's window opens only once vring has recovered, and the
+       minimum load pulls vring back after a release.
+     - ``function`` bench, which fails unless vring is within 1% of its
+       target as each window opens
+   * - R14
+     - At a 1.5 V ring supply no pull-up length gives the ring a flat bias,
+       because the weak pull-up's own temperature coefficient turns
+       positive at that overdrive.
+     - high
+     - vring sits at 1.58 V, 40 mV under the lowest vdd. The pull-up and
+       the DAC window were chosen again from ring sweeps at that supply
+       (failure F12).
+     - ``ring_sweep`` bench, ``temp_drift`` row
+   * - R15
+     - The pass device sized at ss and -40 C alone. Its largest current is
+       at ff, 125 C and 1.62 V with eight rings.
+     - medium
+     - The pass device is sized for eight rings at the lowest supply at
+       every corner and crossing, and no bench loads one regulator with
+       more than one array.
+     - crossing runs (datasheet section 9)
+   * - R16
+     - The AC operating point of an enabled ring is its stalled DC point,
+       so an AC loop bench cannot see running rings.
+     - medium
+     - Running rings are represented by their average current at that
+       corner, taken from a transient, and each case is confirmed by a
+       transient load step.
+     - ``loop`` bench
+   * - R17
+     - CI on a machine three times slower per core ran past the function
+       bench's time-out, because every trim run simulated 600 ns whatever
+       the ring's speed.
+     - high
+     - Trim runs are sized from the expected period with a bounded retry by
+       edge count, and each command bench's time-out is at least twice its
+       time with every core busy.
+     - README sections 5 and 6, the CI run
+   * - R18
+     - The trim took a count equal to the one before it as stale. Near the
+       new window the ring moves one or two counts a code, so two honest
+       neighbours can be equal and a good die is refused.
+     - medium
+     - A stale reading is detected from an evaluation number that must
+       advance, not from the ring's slope.
+     - ``tests/test_trim.py`` (equal honest neighbours, a stale reading)

@@ -81,3 +81,17 @@ gives the cause and the fix, or says that the failure is still open.
        rejected a step, and the driver took every error line as fatal.
      - The driver accepts that one message up to 50 ps, reports the count
        and the largest reversal, and still fails on any other error line.
+   * - F12
+     - Ring sweep on the 1.58 V ring supply with the first-cut stage
+       (0.42/1.3 um pull-up, 1 x 1 um MIM node load): no flat bias from
+       0.85 to 1.30 V at tt (best -1.8% and +2.7%) or fast_hot (best -3.2%
+       and +4.0%). A 1.8 um pull-up with the MIM still had none, and ran at
+       67 MHz at tt.
+     - At 1.58 V the pull-up's overdrive on a rising edge is only about
+       0.6 V, so the rising edges speed up with temperature and the ring
+       does too at every bias.
+     - MIM load removed and pull-up lengthened to 1.6 um, so the pull-up's
+       own gate is most of the node's load. The ring now crosses at 1.019 V
+       at tt and 0.955 V at slow_cold, and is flattest at 1.05 V at
+       fast_hot (-0.9% and +2.1%). A shorter starving device (0.42/0.4 um)
+       was tried and lost the crossing at tt.

@@ -2,9 +2,9 @@
 * agoring_betamult.spice        Beta-multiplier bias with start-up
 * ==============================================================================
 
-* ibias sources a copy of the core current (about 1.5 uA at 27 C) into the
-* op-amp's NMOS diode.
-.subckt agoring_betamult ibias vdd vss
+* ibias and ibias_ldo each source a copy of the core current (about 1.5 uA at
+* 27 C), into the op-amp's and the regulator's NMOS diodes.
+.subckt agoring_betamult ibias ibias_ldo vdd vss
 
 * ------------------------------------------------------------------------------
 * Core
@@ -30,17 +30,19 @@ xp4   pg    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  a
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
-* 1:1 copy of the core
+* 1:1 copies of the core
 xp5   ibias pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp6   ibias_ldo pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 * The pull-up shares the detector's gate, so it weakens as the core starts and
 * draws little after. Two long devices in series are used because a single
-* l=20 device has no valid model at ss.
-xp7a  det   ng    pu    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xp7b  pu    ng    vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* l=20 device has no valid model at ss. Low-Vt, because a pfet_01v8 pull-up
+* lifts det too late in a 1 us ramp and the leg never conducts at 27 C.
+xp7a  det   ng    pu    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xp7b  pu    ng    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
 * twice the core current, well above the pull-up at every corner
 xn6a  det   ng    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xn6b  det   ng    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -57,5 +59,6 @@ cw1   ng    vss   10f
 cw2   pg    vss   10f
 cw3   det   vss   5f
 cw4   ibias vss   20f
+cw5   ibias_ldo vss 20f
 
 .ends agoring_betamult

@@ -5,7 +5,7 @@
 """Writes spice/agoring_dac.spice, which is generated and committed with this
 script. Run it from the repository root after changing UNITS, BOTTOM or STEP."""
 UNITS = 240
-BOTTOM, STEP = 170, 3
+BOTTOM, STEP = 180, 3
 def mos(name, d, g, s, b, typ, w, l):
     ad = w * 0.29
     pd = 2 * (w + 0.29)
@@ -26,7 +26,8 @@ o(f"* {UNITS} equal units of about 670 ohm, so s<k> sits at vref*k/{UNITS} (5 mV
 o("* 1.2 V) and the string draws about 7.5 uA. Code n takes node s<B + n*S>, here")
 o(f"* B = {BOTTOM} units below code 0 and S = {STEP} units a step, which leaves {UNITS-BOTTOM-15*STEP} units above")
 o("* code 15. To move the window, set B and S in the generator (S = 3, 4 or 5 for")
-o("* steps of 15, 20 or 25 mV) and keep code 15 at or under s220 (1.1 V). The")
+o("* steps of 15, 20 or 25 mV) and keep every code at or above s160 (0.80 V). From")
+o("* 0.80 to 1.25 V the op-amp follows its input within 0.2 mV at slow_cold. The")
 o("* string itself never changes. The psrr, loop and startup testbenches compute")
 o("* their tap targets from the same B and S.")
 for k in range(UNITS):

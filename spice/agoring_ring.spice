@@ -34,11 +34,4 @@ xstage3  node2  node3  vbias vdd vss  agoring_stage
 xstage4  node3  node4  vbias vdd vss  agoring_stage
 xstage5  node4  back   vbias vdd vss  agoring_stage
 
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-cloop    loop  vss  0.5f
-cnand    nand  vss  0.1f
-cout     out   vss  0.5f
-
 .ends agoring_ring

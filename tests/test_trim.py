@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from agoring.trim import TrimError, first_insertion, pick_code, second_insertion
+from agoring.trim import Reading, TrimError, first_insertion, pick_code, second_insertion
 
 COLD = [200 + 10 * code for code in range(16)]
 
@@ -14,12 +14,18 @@ def hot_from(differences):
     return [cold + difference for cold, difference in zip(COLD, differences)]
 
 
-def recorder(counts):
+def recorder(counts, repeat_at=None, first_evaluation=1):
+    """A measure whose evaluation number advances on every call, except at
+    code repeat_at, where it hands back the reading before."""
     calls = []
+    readings = []
 
     def measure(code):
         calls.append(code)
-        return counts[code]
+        if code == repeat_at and readings:
+            return readings[-1]
+        readings.append(Reading(counts[code], first_evaluation + len(calls)))
+        return readings[-1]
 
     return measure, calls
 
@@ -79,13 +85,44 @@ def test_bad_hot_count(value):
         second_insertion(COLD, recorder(hot)[0])
 
 
-def test_stale_duplicate():
+# Stale and equal readings
+def test_stale_reading():
     with pytest.raises(TrimError, match="stale"):
-        first_insertion(recorder(COLD[:5] + [COLD[4]] + COLD[6:])[0])
+        first_insertion(recorder(COLD, repeat_at=5)[0])
     hot = hot_from([3 * code - 26 for code in range(16)])
-    hot[7] = hot[15]  # code 7 is measured right after code 15
+    # code 7 is measured right after code 15
     with pytest.raises(TrimError, match="stale"):
-        second_insertion(COLD, recorder(hot)[0])
+        second_insertion(COLD, recorder(hot, repeat_at=7)[0])
+
+
+def test_evaluation_going_back_is_stale():
+    readings = iter([Reading(200 + code, 10 - code) for code in range(16)])
+    with pytest.raises(TrimError, match="stale"):
+        first_insertion(lambda code: next(readings))
+
+
+def test_equal_honest_neighbours_pass():
+    cold = COLD[:5] + [COLD[4]] + COLD[6:]
+    measure, calls = recorder(cold)
+    assert first_insertion(measure) == dict(enumerate(cold))
+    assert calls == list(range(16))
+
+    # The hot ring moves less with the code than the cold one, so the
+    # difference falls, and codes 9 and 8 are read last with equal counts.
+    cold = [250 + 3 * code for code in range(16)]
+    hot = [267 + code - (code >= 9) for code in range(16)]
+    measure, calls = recorder(hot)
+    result = second_insertion(cold, measure)
+    assert calls[-2:] == [9, 8] and hot[9] == hot[8]
+    assert (result.code, result.spread, result.bracketed) == (8, 1, True)
+
+
+@pytest.mark.parametrize("reading", [260, None, (260, 3), Reading(260, None),
+                                     Reading(260, 2.5), Reading(260, True), Reading(260, "3")])
+def test_reading_without_evaluation_number(reading):
+    counts = [reading] + [Reading(count, 100 + code) for code, count in enumerate(COLD)][1:]
+    with pytest.raises(TrimError):
+        first_insertion(lambda code: counts[code])
 
 
 @pytest.mark.parametrize("stored", [None, COLD[:15], dict(enumerate(COLD[:15])), "200 210"])
@@ -100,3 +137,30 @@ def test_out_of_order_differences():
     differences[11] = -40
     with pytest.raises(TrimError, match="monotonic"):
         second_insertion(COLD, recorder(hot_from(differences))[0])
+
+
+# The falling differences of a simulated die near the flat code, where a count
+# of rounding steps them back by one or two.
+FLAT = {0: 18, 7: 1, 11: 2, 12: -2, 13: -2, 15: 0}
+
+
+def flat_differences(at_12=-2):
+    return [18, 15, 12, 9, 6, 4, 2, 1, 1, 1, 1, 2, at_12, -2, -2, 0]
+
+
+def test_count_noise_against_the_direction_passes():
+    differences = flat_differences()
+    assert {code: differences[code] for code in FLAT} == FLAT
+    measure, calls = recorder(hot_from(differences))
+    result = second_insertion(COLD, measure)
+    assert calls == [0, 15, 7, 11, 13, 12]
+    assert (result.code, result.spread, result.bracketed) == (11, 2, True)
+
+
+def test_step_back_beyond_the_noise_fails():
+    with pytest.raises(TrimError, match="monotonic"):
+        second_insertion(COLD, recorder(hot_from(flat_differences(at_12=5)))[0])
+    rising = [3 * code - 26 for code in range(16)]
+    rising[9] = rising[11] + 3
+    with pytest.raises(TrimError, match="monotonic"):
+        second_insertion(COLD, recorder(hot_from(rising))[0])

@@ -8,7 +8,7 @@ agoring loop: phase margin of the bias buffer and of the ring-supply regulator
 * DAC window and case
 * ------------------------------------------------------------------------------
 * Code n takes node dac_bottom + n*dac_step of the 240-unit string.
-.param dac_bottom = 180
+.param dac_bottom = 189
 .param dac_step   = 3
 .param b0=0 b1=0 b2=0 b3=0
 .param code = {b0 + 2*b1 + 4*b2 + 8*b3}
@@ -59,7 +59,9 @@ vacr  driver   0      dc 0 ac 1
 * vsense reads the array's draw from vring in the transient.
 vsense vring ring_supply 0
 xarr  en en en en en en en en vbias o0 o1 o2 o3 o4 o5 o6 o7 ring_supply vdd 0 agoring_array
-iload vring 0     {iload}
+* iload steps by istep at 100 ns in the load-step transients
+.param istep=0
+iload vring 0     pwl(0 {iload} 100n {iload} 100.1n {iload + istep})
 
 .control
 set num_threads=1
@@ -221,6 +223,55 @@ while case lt 19
     end
   end
   destroy all
+
+  * ----------------------------------------------------------------------------
+  * Load step
+  * ----------------------------------------------------------------------------
+  * The closed regulator takes one more ring's current in 0.1 ns on top of this
+  * case's load. Its recovery must overshoot the final level by less than half
+  * of the dip, which a loop with a 45 degree margin does, and must settle.
+  if case ge 16
+    alterparam lreg = 1e-9
+    alterparam creg = 1e-18
+    alterparam istep = $&ring_amp
+    reset
+    save vring
+    tran 0.5n 1100n 0 0.5n
+    linearize vring
+    let level = v(vring)
+    let before = level[199]
+    let final = mean(level[1800,2200])
+    let dip_index = 200
+    let lowest = level[200]
+    let index = 200
+    while index lt 2200
+      if level[$&index] lt lowest
+        let lowest = level[$&index]
+        let dip_index = index
+      end
+      let index = index + 1
+    end
+    let dip = final - lowest
+    let after_dip = level[$&dip_index,2200]
+    let overshoot = vecmax(after_dip) - final
+    let ratio = overshoot/dip
+    * recovery to within 0.1% of the final level
+    let index = 2200
+    while abs(level[$&index] - final) lt 1e-3*final
+      let index = index - 1
+    end
+    let recover_ns = (index + 1)*0.5 - 100
+    let dip_mv = dip*1e3
+    let shift_mv = (before - final)*1e3
+    let ratio_pct = ratio*100
+    echo "load step of one ring with $&rings running: dip $&dip_mv mV, recovers within 0.1% in $&recover_ns ns, overshoot $&ratio_pct % of the dip, final level $&shift_mv mV lower"
+    if (dip le 0) | (ratio gt 0.5) | (recover_ns gt 900)
+      echo "Error: case $&case, the load step does not confirm a stable regulator"
+      quit 1
+    end
+    alterparam istep = 0
+    destroy all
+  end
 
   let case = case + 1
 end

@@ -8,7 +8,7 @@ agoring psrr: supply rejection of vbias at every trim code and of vring
 * DAC window and code
 * ------------------------------------------------------------------------------
 * Code n takes node dac_bottom + n*dac_step of the 240-unit string.
-.param dac_bottom = 180
+.param dac_bottom = 189
 .param dac_step   = 3
 .param b0=0 b1=0 b2=0 b3=0
 .param code = {b0 + 2*b1 + 4*b2 + 8*b3}

@@ -31,6 +31,20 @@ xring    en  vbias  tap  vdd_ring  0  agoring_ring
 xbuf     tap  out  vdd_ring  vdd_buf  0  agoring_outbuf
 cload    out  0  20f
 
+* Wire loads of the drawn ring: each node's total capacitance in the
+* capacitance-only extraction of ring 0 of agoring_array, as in the trim
+* search's reference ring (agoring/decks.py).
+cw1      xring.node1  0  1.18f
+cw2      xring.node2  0  1.17f
+cw3      xring.node3  0  1.17f
+cw4      xring.node4  0  1.17f
+cwback   xring.back   0  0.87f
+cwloop   xring.loop   0  0.89f
+cwnand   xring.nand   0  0.02f
+cwtap    tap          0  5.58f
+cwmid    xbuf.mid     0  0.96f
+cwout    out          0  0.74f
+
 .control
 set num_threads=1
 save tap ring_src vring#branch

@@ -50,15 +50,16 @@ def read_table(path):
 
 
 def dac_window(path=pathlib.Path("spice/agoring_dac.spice"), vref=1.2, units=240):
-    """Taps of code 0 and code 15, read from the switches of the DAC netlist."""
+    """Taps of code 0 and code 15, read from the first-level switches of the
+    DAC's tree: xg0_0l takes code 0 and xg0_7h code 15."""
     taps = {}
     for line in path.read_text().split("\n"):
         fields = line.split()
-        if fields and fields[0] in ("xg00n", "xg15n"):
+        if fields and fields[0] in ("xg0_0ln", "xg0_7hn"):
             taps[fields[0]] = int(fields[1].lstrip("s")) * vref / units
     if len(taps) != 2:
         raise ValueError(f"{path}: no switches of codes 0 and 15")
-    return taps["xg00n"], taps["xg15n"]
+    return taps["xg0_0ln"], taps["xg0_7hn"]
 
 
 def flat_bias(curves):

@@ -8,7 +8,7 @@ agoring startup: bias and ring supply settling after a slow and a fast supply ra
 * Code and target
 * ------------------------------------------------------------------------------
 * Code n takes node dac_bottom + n*dac_step of the 240-unit string.
-.param dac_bottom = 180
+.param dac_bottom = 189
 .param dac_step   = 3
 .param code  = 8
 .param ratio = {(dac_bottom + dac_step*code)/240}
@@ -59,6 +59,11 @@ vgoal goal  0     {vref*ratio}
 rgoal goal  0     1meg
 vrgl  ring_goal 0 {vref*79/60}
 rrgl  ring_goal 0 1meg
+
+* Zero-current state of the beta multiplier for the run with uic. With
+* zero_state at 0 the ramps' operating point at 0 V supply is left as it is.
+.param zero_state = 0
+.ic v(xdut.xbeta.pg)={zero_state*vdd} v(xdut.xbeta.su)={zero_state*vdd} v(xdut.xbeta.ng)=0 v(xdut.xbeta.nr)=0 v(xdut.xbeta.det)=0
 
 .control
 set num_threads=1
@@ -132,14 +137,46 @@ foreach ramp 1e-6 100e-6
   destroy all
 end
 
-* A slow ramp lets the core follow the supply up from weak inversion, so the
-* start-up leg has to act in one of the two ramps only. A leg that never
-* conducts would pass unseen, so its peak must reach a fifth of the core.
-if kick_peak lt 0.2*core_end
-  let kick_peak_ua = kick_peak*1e6
-  echo "Error: start-up leg peaks at only $&kick_peak_ua uA in both ramps"
+* ------------------------------------------------------------------------------
+* Release from the zero-current state
+* ------------------------------------------------------------------------------
+* In a ramp the core can also start through leakage and through the ramp's own
+* coupling, and at ff and 125 C it does so before the leg conducts, so the ramps
+* alone do not show that the leg works. Here the supply is already up and the
+* core starts from its zero-current state (pg and su at vdd, ng, nr and det at 0 V,
+* every other node at 0 V). The leg must lift pg's pull-down to a fifth of the
+* final core current and then let go.
+alterparam tramp = 1e-9
+alterparam zero_state = 1
+reset
+save xdut.xbeta.nr xdut.xbeta.pg xdut.xbeta.su vrc#branch vrs#branch temp
+tran 5n 10u 0 5n uic
+let last = length(time) - 1
+let core_ohm = -1/vrc#branch[$&last]
+let leg_ohm = -1/vrs#branch[$&last]
+let kelvin = v(temp)[$&last] + 273.15
+let core = v(xdut.xbeta.nr)[$&last]/core_ohm
+let expected = 0.268e-3*kelvin/core_ohm
+let leg = (v(xdut.xbeta.pg)[$&last] - v(xdut.xbeta.su)[$&last])/leg_ohm
+let kick = vecmax((v(xdut.xbeta.pg) - v(xdut.xbeta.su))/leg_ohm)
+let core_ua = core*1e6
+let leg_ua = leg*1e6
+let kick_ua = kick*1e6
+echo "zero-current state: core $&core_ua uA after 10 us, start-up leg $&kick_ua uA at its peak and $&leg_ua uA at the end"
+if (core lt 0.5*expected) | (core gt 1.5*expected)
+  echo "Error: from the zero-current state the core reaches only $&core_ua uA"
   quit 1
 end
+if abs(leg) gt 0.01*core
+  echo "Error: from the zero-current state the start-up leg still carries $&leg_ua uA"
+  quit 1
+end
+if kick lt 0.2*core
+  echo "Error: from the zero-current state the start-up leg peaks at only $&kick_ua uA"
+  quit 1
+end
+let ramp_peak_ua = kick_peak*1e6
+echo "start-up leg peak in the ramps $&ramp_peak_ua uA, from the zero-current state $&kick_ua uA"
 echo "settle_us = $&worst"
 .endc
 

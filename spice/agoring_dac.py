@@ -5,7 +5,13 @@
 """Writes spice/agoring_dac.spice, which is generated and committed with this
 script. Run it from the repository root after changing UNITS, BOTTOM or STEP."""
 UNITS = 240
-BOTTOM, STEP = 180, 3
+BOTTOM, STEP = 189, 3
+# The string is built of identical elements of STEP units each, so BOTTOM and
+# UNITS must be multiples of STEP. One unit is about 673 ohm. A res_high_po_1p41
+# of length l measures about 233 + 259*l ohm at 27 C (l in um), so an element
+# of STEP units has the length below (6.9 um, 2.02 kohm, for STEP = 3).
+ELEMENT_L = round((673 * STEP - 233) / 259, 1)
+assert UNITS % STEP == 0 and BOTTOM % STEP == 0
 def mos(name, d, g, s, b, typ, w, l):
     ad = w * 0.29
     pd = 2 * (w + 0.29)
@@ -23,22 +29,23 @@ o("* " + "-" * 78)
 o("* String")
 o("* " + "-" * 78)
 o(f"* {UNITS} equal units of about 670 ohm, so s<k> sits at vref*k/{UNITS} (5 mV a unit at")
-o("* 1.2 V) and the string draws about 7.5 uA. Code n takes node s<B + n*S>, here")
+o(f"* 1.2 V) and the string draws about 7.5 uA. It is built of {UNITS // STEP} identical elements of")
+o(f"* S units each (l = {ELEMENT_L:g} um), which give the nodes that codes can take. Code n takes node s<B + n*S>, here")
 o(f"* B = {BOTTOM} units below code 0 and S = {STEP} units a step, which leaves {UNITS-BOTTOM-15*STEP} units above")
 o("* code 15. To move the window, set B and S in the generator (S = 3, 4 or 5 for")
-o("* steps of 15, 20 or 25 mV) and keep every code at or above s160 (0.80 V). From")
-o("* 0.80 to 1.25 V the op-amp follows its input within 0.2 mV at slow_cold. The")
+o("* steps of 15, 20 or 25 mV, B a multiple of S) and keep every code at or above s160 (0.80 V). From")
+o("* 0.80 to 1.25 V the op-amp follows its input (bench/opamp_range.spice). The")
 o("* string itself never changes. The psrr, loop and startup testbenches compute")
 o("* their tap targets from the same B and S.")
-for k in range(UNITS):
-    lo = "vss" if k == 0 else f"s{k:03d}"
-    hi = "vref" if k == UNITS - 1 else f"s{k+1:03d}"
-    o(f"xr{k:03d}  {lo:<5} {hi:<5} vss sky130_fd_pr__res_high_po_1p41 l=1.7")
+for j in range(UNITS // STEP):
+    lo = "vss" if j == 0 else f"s{j*STEP:03d}"
+    hi = "vref" if j == UNITS // STEP - 1 else f"s{(j+1)*STEP:03d}"
+    o(f"xr{j:03d}  {lo:<5} {hi:<5} vss sky130_fd_pr__res_high_po_1p41 l={ELEMENT_L:g}")
 o("")
 o("* " + "-" * 78)
 o("* Input buffers")
 o("* " + "-" * 78)
-o("* minimum size, the code is static")
+o("* minimum size, the code is static; t<b>t is the bit, t<b>b its complement")
 for b in range(4):
     o(mos(f"xib{b}n", f"t{b}b", f"t{b}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
     o(mos(f"xib{b}p", f"t{b}b", f"t{b}", "vdd", "vdd", "pfet_01v8", 0.84, 0.15))
@@ -46,27 +53,27 @@ for b in range(4):
     o(mos(f"xit{b}p", f"t{b}t", f"t{b}b", "vdd", "vdd", "pfet_01v8", 0.84, 0.15))
 o("")
 o("* " + "-" * 78)
-o("* Decoder and switches")
+o("* Switch tree")
 o("* " + "-" * 78)
-o("* Low-Vt switches of both types, because at ss, -40 C and 1.62 V the standard")
-o("* devices leave a 1 Mohm gap near 0.9 V. The worst on-resistance is then about")
-o("* 25 kohm. Each code has a NAND4 with its series NMOS at twice the minimum")
-o("* width, and an inverter, both otherwise minimum size.")
-for n in range(16):
-    node = f"s{BOTTOM + n*STEP:03d}"
-    bits = [f"t{b}t" if (n >> b) & 1 else f"t{b}b" for b in range(4)]
-    sb, s = f"selb{n:02d}", f"sel{n:02d}"
-    o(f"* code {n}")
-    # NAND4: series NMOS
-    chain = [sb, f"d{n:02d}a", f"d{n:02d}b", f"d{n:02d}c", "vss"]
-    for i, bit in enumerate(bits[::-1]):
-        o(mos(f"xd{n:02d}n{i}", chain[i], bit, chain[i+1], "vss", "nfet_01v8", 0.84, 0.15))
-    for i, bit in enumerate(bits[::-1]):
-        o(mos(f"xd{n:02d}p{i}", sb, bit, "vdd", "vdd", "pfet_01v8", 0.42, 0.15))
-    o(mos(f"xs{n:02d}n", s, sb, "vss", "vss", "nfet_01v8", 0.42, 0.15))
-    o(mos(f"xs{n:02d}p", s, sb, "vdd", "vdd", "pfet_01v8", 0.84, 0.15))
-    o(mos(f"xg{n:02d}n", node, s, "tap", "vss", "nfet_01v8_lvt", 1, 0.15))
-    o(mos(f"xg{n:02d}p", node, sb, "tap", "vdd", "pfet_01v8_lvt", 1, 0.35))
+o("* Bit b chooses between pairs of level-b nodes, so a code passes four")
+o("* transmission gates. Low-Vt switches of both types, because at ss, -40 C and")
+o("* 1.62 V the standard devices leave a 1 Mohm gap near 0.9 V; the worst gate is")
+o("* then about 25 kohm, 100 kohm for the path, which only charges the op-amp's")
+o("* input. A tree needs 60 switch devices where a decoder per code needs 192.")
+def tg(name, a, z, on_high, on_low):
+    """Transmission gate between a and z, on when on_high is high."""
+    o(mos(f"{name}n", a, on_high, z, "vss", "nfet_01v8_lvt", 1, 0.15))
+    o(mos(f"{name}p", a, on_low, z, "vdd", "pfet_01v8_lvt", 1, 0.35))
+level = [f"s{BOTTOM + n*STEP:03d}" for n in range(16)]
+for b in range(4):
+    o(f"* bit {b}")
+    upper = []
+    for k in range(len(level) // 2):
+        z = "tap" if b == 3 else f"m{b+1}_{k}"
+        tg(f"xg{b}_{k}l", level[2*k], z, f"t{b}b", f"t{b}t")
+        tg(f"xg{b}_{k}h", level[2*k + 1], z, f"t{b}t", f"t{b}b")
+        upper.append(z)
+    level = upper
 o("")
 o("* " + "-" * 78)
 o("* Estimated wiring")

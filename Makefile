@@ -3,12 +3,13 @@
 # ==============================================================================
 CONFIG  := signoff/agoring.toml
 ARRAY_CONFIG := signoff/agoring_array.toml
+DESIGN_CONFIG := signoff/agoring_design.toml
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean
+.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range
 
 all: test
 
@@ -44,6 +45,12 @@ function:
 
 ring-sweep:
 	signoff sim $(CONFIG) ring_sweep --corner tt,slow_cold,fast_hot -j 3
+
+pulling: layout
+	signoff sim $(DESIGN_CONFIG) pulling --corner tt --samples 2 -j 2
+
+opamp-range:
+	signoff sim $(DESIGN_CONFIG) opamp_range --corner tt,slow_cold,fast_hot -j 3
 
 plots: ring-sweep
 	$(PYTHON) bench/ring_sweep_plot.py

@@ -37,14 +37,26 @@ SLOWEST_PERIOD_S = evaluation.WINDOW_S / trim.MINIMUM_COUNT
 COUNTING = waveform.Counting(start=(ENABLE_NS + SETTLE_NS) * 1e-9, skip=SKIP_EDGES,
                              periods=PERIODS, margin=MARGIN, slowest_period=SLOWEST_PERIOD_S)
 
+# The supply bench compares pairs to a few hundredths of a percent, so it counts
+# once vring has recovered from the step of eight rings starting (about 250 ns
+# to 0.1% in the loop bench's load steps), and over 40 periods, in which rings
+# that differ by more than 0.25% slip by a whole period and so average out most
+# of the pull that they exert on each other through vring.
+SUPPLY_SETTLE_NS = 400.0
+SUPPLY_PERIODS = 40
+SUPPLY_COUNTING = waveform.Counting(start=(ENABLE_NS + SUPPLY_SETTLE_NS) * 1e-9,
+                                    skip=SKIP_EDGES, periods=SUPPLY_PERIODS, margin=MARGIN,
+                                    slowest_period=SLOWEST_PERIOD_S)
+
 
 class Rings:
     """Ring frequencies from one session, in runs sized from the last period."""
 
-    def __init__(self, session, extra=(), period=FIRST_PERIOD_S):
+    def __init__(self, session, extra=(), period=FIRST_PERIOD_S, counting=COUNTING):
         self.session = session
         self.extra = list(extra)
         self.period = period
+        self.counting = counting
         self.retries = 0
 
     def _run(self, stop_s, outputs):
@@ -57,34 +69,36 @@ class Rings:
         number and waveforms of the run that gave them. The run is sized for
         period, or for the slowest ring of the run before."""
         period = period or self.period
+        counting = self.counting
         for _ in range(ATTEMPTS):
-            plot, times, values = self._run(COUNTING.length(period), outputs)
+            plot, times, values = self._run(counting.length(period), outputs)
             edges = {node: waveform.rising_edges(times, values[f"v({node})"], swing)
                      for node in outputs}
-            frequencies = {node: COUNTING.frequency(edges[node]) for node in outputs}
+            frequencies = {node: counting.frequency(edges[node]) for node in outputs}
             short = [node for node, frequency in frequencies.items() if frequency is None]
             if not short:
                 self.period = max(1.0 / frequency for frequency in frequencies.values())
                 return plot, frequencies, (times, values)
-            period = max(COUNTING.next_period(edges[node], period) for node in short)
+            period = max(counting.next_period(edges[node], period) for node in short)
             self.retries += 1
         raise SimulationError(f"{self.session.name}: too few edges after {ATTEMPTS} runs")
 
     def windowed(self, outputs, swing, length_s):
         """Mean frequencies over a window that opens where counting starts."""
-        stop = COUNTING.start + length_s + 4 * self.period * MARGIN
+        start = self.counting.start
+        stop = start + length_s + 4 * self.period * MARGIN
         plot, times, values = self._run(stop, outputs)
         frequencies = {}
         for node in outputs:
             edges = waveform.rising_edges(times, values[f"v({node})"], swing)
-            frequencies[node] = waveform.window_frequency(edges, COUNTING.start, length_s)
+            frequencies[node] = waveform.window_frequency(edges, start, length_s)
         return plot, frequencies, (times, values)
 
 
-def vring_error_pct(waves, node, target):
+def vring_error_pct(waves, node, target, counting=COUNTING):
     """vring's error where counting starts, in percent of its target."""
     times, values = waves
-    return (waveform.value_at(times, values[f"v({node})"], COUNTING.start) / target - 1.0) * 100.0
+    return (waveform.value_at(times, values[f"v({node})"], counting.start) / target - 1.0) * 100.0
 
 # ------------------------------------------------------------------------------
 # Reference ring for the trim search
@@ -172,10 +186,10 @@ def array_deck(corner, code, title):
 
 
 class Array:
-    def __init__(self, corner, session, period=FIRST_PERIOD_S):
+    def __init__(self, corner, session, period=FIRST_PERIOD_S, counting=COUNTING):
         self.corner = corner
         self.session = session
-        self.rings = Rings(session, ["v(xtop.vring)"], period)
+        self.rings = Rings(session, ["v(xtop.vring)"], period, counting)
         self.vring_error_pct = 0.0
         session.send(["save " + " ".join(f"v(out{ring})" for ring in RINGS) + " v(xtop.vring)"])
 
@@ -185,7 +199,8 @@ class Array:
                           + alter_code(code, vdd) + selects)
 
     def _vring(self, waves):
-        error = vring_error_pct(waves, "xtop.vring", vring_target(self.corner.vref))
+        error = vring_error_pct(waves, "xtop.vring", vring_target(self.corner.vref),
+                                self.rings.counting)
         self.vring_error_pct = max(self.vring_error_pct, abs(error))
 
     def counted(self, temp, vdd, code, running=RINGS):
@@ -203,12 +218,13 @@ class Array:
         return {ring: frequencies[f"out{ring}"] for ring in running}
 
 
-def array_frequencies(corner, code, conditions, name, period=FIRST_PERIOD_S):
+def array_frequencies(corner, code, conditions, name, period=FIRST_PERIOD_S,
+                      counting=COUNTING):
     """Frequencies of the eight rings, all running, at each (temperature,
     supply) condition; one list a condition. The first run is sized for
     period."""
     with Session(corner, name, array_deck(corner, code, "array at the picked code")) as session:
-        array = Array(corner, session, period)
+        array = Array(corner, session, period, counting)
         rows = []
         for temp, vdd in conditions:
             frequencies = array.counted(temp, vdd, code)
@@ -278,7 +294,14 @@ def bench_supply(corner):
     picked, period = trim_search(corner)
     low, high = array_frequencies(corner, picked.code,
                                   [(corner.temp, vdd) for vdd in SUPPLY_V], "array_supply",
-                                  period)
+                                  period, SUPPLY_COUNTING)
+    for vdd, row in zip(SUPPLY_V, (low, high)):
+        print(f"note: at {vdd} V the rings run at "
+              + " ".join(f"{frequency / 1e6:.3f}" for frequency in row) + " MHz")
+    for ring_a, ring_b in PAIRS:
+        print(f"note: pair ({ring_a},{ring_b}) differs by "
+              f"{fraction_pct(low[ring_a], low[ring_b]):+.4f}% at {SUPPLY_V[0]} V and "
+              f"{fraction_pct(high[ring_a], high[ring_b]):+.4f}% at {SUPPLY_V[1]} V")
     print(f"code = {picked.code}")
     print(f"pair_shift_pp = {pair_shift_pp(low, high):.4f}")
 

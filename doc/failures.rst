@@ -34,9 +34,11 @@ gives the cause and the fix, or says that the failure is still open.
        their current depends strongly on vdd. The ring moves by about 72%/V
        with a spread of 3.4%/V between rings. The plan's claim that the
        swing is independent of vdd to first order does not hold.
-     - Open. A strong pull-up gives about 0.5 pp rms but moves the flat bias
-       above the 1.1 V top tap. A regulated ring supply is the likely fix
-       and needs an architecture review.
+     - The rings, their NAND and the first inverter of each output buffer
+       now run from vring, regulated from vref by agoring_ldo, after a
+       second architecture review. The supply bench then gave 0.28 to
+       0.33 pp at tt (F16), and 0.04 to 0.19 pp once it counted on a
+       settled vring.
    * - F3
      - Op-amp and beta multiplier out of headroom at ss, -40 C and 1.62 V.
      - pfet_01v8 has a \|Vth\| of about 1.1 to 1.2 V there.
@@ -95,3 +97,51 @@ gives the cause and the fix, or says that the failure is still open.
        at tt and 0.955 V at slow_cold, and is flattest at 1.05 V at
        fast_hot (-0.9% and +2.1%). A shorter starving device (0.42/0.4 um)
        was tried and lost the crossing at tt.
+   * - F13
+     - With the drawn array's extracted loads on the trim search's reference
+       ring, the ring ran about 21% slower and lost its crossing at tt: the
+       hot count stayed 3 counts above the cold one at every code, and the
+       flattest point (+1.3%) fell on the top code of the 0.900 to 1.125 V
+       window.
+     - The estimated wire loads were 0.5 fF a node; the extraction gives
+       1.17 fF on each inner node and 5.6 fF on the tap, which reach the
+       buffer and the vring rail.
+     - The reference ring and the ring sweep carry the extracted totals of
+       ring 0, and the DAC window moves up three steps to 0.945 to 1.170 V,
+       which holds the tt minimum (1.10 to 1.15 V), the slow_cold crossing
+       (0.985 V) and the fast_hot flattest point (1.075 V).
+   * - F14
+     - The trim, supply and function benches stopped at once with an
+       unknown subcircuit, agoring_outbuf.
+     - The reference ring has its own output buffer, and the benches' cell
+       lists named only the ring and the array.
+     - agoring_outbuf is listed in each of the three benches.
+   * - F15
+     - The function bench ran past its 20-minute time-out at tt in both
+       samples: its trim search took 4 minutes and its whole-circuit
+       transient had reached 9 of 12.8 us after 15 minutes, with eight runs
+       sharing the machine.
+     - The DAC's 240 string resistors and its decoder of 208 devices were
+       simulated at every time step, although they are static. Without the
+       decoder a 1.6 us slice of the whole circuit took 68 s instead of 96 s,
+       and without the whole DAC 44 s.
+     - The string is built of 80 identical elements of three units, and a
+       tree of transmission gates replaces the decoder per code, which
+       leaves 156 elements. The same slice takes 74 s.
+   * - F16
+     - Supply pair shift of 0.28 to 0.33 pp at tt through the regulator.
+     - The bench counted ten periods 200 ns after all eight rings started
+       together. At 1.62 V vring was then still about 1% low and
+       recovering, so the rings ran about 1% slower than at 1.98 V, and
+       rings that start in phase pull each other through vring for the
+       first periods.
+     - The supply bench counts 40 periods from 400 ns after the enable.
+   * - F17
+     - The startup bench failed at fast_hot: the start-up leg peaked at only
+       3 nA in both ramps.
+     - At ff and 125 C the core starts through leakage and through the
+       ramp's own coupling before the leg conducts, so a ramp cannot show
+       that the leg works there.
+     - The bench also releases the core from its zero-current state with
+       the supply already up, where the leg must reach a fifth of the core
+       current and let go. It peaks at 2.2 to 3.6 uA.

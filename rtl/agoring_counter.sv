@@ -22,9 +22,14 @@ module agoring_counter (
 
     localparam int WINDOW_CYCLES  = 128;
     localparam int TIMEOUT_CYCLES = 64;
+    // Two rings starting draw a step of current from the ring supply, which
+    // dips by about 1.5% and is back within 1% of its target some 150 ns
+    // later (function bench, tt). The window therefore opens no earlier than
+    // eight cycles after the enables rise, with the flush and clear after them.
+    localparam int SETTLE_CYCLES  = 8;
 
     typedef enum logic [2:0] {
-        IDLE, FLUSH, CLEAR, WINDOW, DRAIN, LATCH, RESULT
+        IDLE, SETTLE, FLUSH, CLEAR, WINDOW, DRAIN, LATCH, RESULT
     } state_t;
 
     state_t            state;
@@ -162,8 +167,15 @@ module agoring_counter (
                             ring_en    <= (8'd1 << sel_a) | (test_mode ? 8'd0 : 8'd1 << sel_b);
                             gate_seen  <= '0;
                             timer      <= '0;
-                            state      <= FLUSH;
+                            state      <= SETTLE;
                         end
+                    end
+
+                // The ring supply recovers from the rings' start.
+                SETTLE:
+                    if (timer == 7'(SETTLE_CYCLES - 1)) begin
+                        timer <= '0;
+                        state <= FLUSH;
                     end
 
                 // Warm-up waits first for old acknowledges to drop, because a

@@ -56,6 +56,17 @@ module agoring_counter_tb;
         busy_seen    <= busy_seen | busy;
     end
 
+    // Cycles from the enables rising to the window opening, of the last run
+    int settle_count = 0;
+    int window_after = -1;
+    logic gate_before = 1'b0;
+    always @(posedge clk) begin
+        gate_before <= dut.gate;
+        if (ring_en == '0)                settle_count <= 0;
+        else                              settle_count <= settle_count + 1;
+        if (dut.gate && !gate_before)     window_after <= settle_count;
+    end
+
     // -------------------------------------------------------------------------
     // Helpers
     // -------------------------------------------------------------------------
@@ -117,6 +128,8 @@ module agoring_counter_tb;
         // normal pair, both orders
         evaluate(3'd2, 3'd5, 1'b0);
         check("100 vs 97 MHz, done", done && !error && !busy && ring_en == '0);
+        check("100 vs 97 MHz, window opens 8 or more cycles after the enables",
+              window_after >= 8);
         check("100 vs 97 MHz, response 1", response == 1'b1);
         check("100 vs 97 MHz, count of ring 2", near(count, 100.0));
         check("100 vs 97 MHz, count of ring 5", near(dut.count_b, 97.0));

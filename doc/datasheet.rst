@@ -6,11 +6,13 @@
 agoring datasheet
 ==================
 
-Every figure in this datasheet comes from the schematic, simulated on the
-bench that is named beside it with the kit's corner models and estimated wire
-loads, in the ``signoff run`` of CI or in a ``signoff sim`` run of that bench
-where the text says so. No block is drawn yet, so no figure comes
-from an extracted layout and no figure comes from a model.
+Each figure names the run that made it and says whether it comes from the
+schematic or from the extracted array. The ring array is drawn and extracted
+with capacitance only, and every bench that holds the array simulates that
+extraction. The bias generator, the regulator and the trim search's reference
+ring are schematic, and no figure comes from a model yet. A "CI run" is the
+``signoff run`` of ``.ci/run`` recorded in the README, and a "design run" is a
+``signoff sim`` run of the named bench outside CI.
 
 1. Description
 ==============
@@ -19,17 +21,18 @@ agoring derives a response bit from the sign of the frequency difference of
 two of eight matched ring oscillators. Each ring has five current-starved
 stages, an enable NAND and one plain inverter, so it oscillates only while its
 enable is high and rests with every node at a rail otherwise. The starving
-NFETs of all rings share one gate voltage, vbias, which is set near the
+NFETs of all rings share one gate voltage, vbias, set near the
 zero-temperature-coefficient point of nfet_01v8. A 4-bit trim code picks that
-voltage from a resistor string on the 1.2 V reference, and a unity-gain
-two-stage Miller op-amp buffers it onto the array through a 20 kohm and 5 pF
-low-pass.
+voltage from a resistor string on the 1.2 V reference, and a two-stage Miller
+op-amp buffers it onto the array through a 20 kohm and 5 pF low-pass.
 
+The rings, their NANDs and the first inverter of each output buffer run from
+vring, a 1.58 V supply regulated from vref by agoring_ldo. The second inverter
+of each buffer runs from vdd and restores the full swing for the pair counter.
 Only the falling edges are starved. A starved fall ends when the next stage
-trips, which happens about \|Vthp\| plus the pull-up's overdrive below vdd.
-The pull-up is long (0.42/1.3 um), so the overdrive needed to beat the starved
-current rises with temperature and cancels the fall of \|Vthp\|. The ring's
-flat-frequency bias therefore lies close to the device's own ZTC point.
+trips, which happens about \|Vthp\| plus the pull-up's overdrive below vring.
+The pull-up is long (0.42/1.6 um), so the overdrive needed to beat the starved
+current rises with temperature and offsets the fall of \|Vthp\|.
 
 2. Pins
 =======
@@ -40,7 +43,8 @@ The macro's pins are listed below. Digital pins are 1.8 V CMOS on vdd.
 Pin             Direction Description
 =============== ========= ====================================================
 vdd, vss        supply    1.62 to 1.98 V, one supply for analog and logic
-vref            input     1.2 V reference, 7.5 uA typical
+vref            input     1.2 V reference, about 8 uA (DAC string and the
+                          regulator's input)
 trim[3:0]       input     DAC code, static during operation
 clk             input     50 MHz clock of the pair counter
 rst_n           input     asynchronous reset, active low
@@ -57,85 +61,152 @@ count[11:0]     output    count of ring sel_a in the last window
 3. Ring oscillator
 ==================
 
-The stage sizes are given below.
+The stage and buffer sizes are listed below.
 
 ================== ============== ===========================================
 Device             W/L (um)       Reason
 ================== ============== ===========================================
-starving nfet      0.42/0.5       0.21 um^2 for a ring spread near 2%
-pull-up pfet       0.42/1.3       weak, sets the flat bias near 0.95 V
+starving nfet      0.42/0.5       0.21 um^2 of gate for the ring's spread
+pull-up pfet       0.42/1.6       weak, so the ring has a flat bias on vring
 switch nfet        0.42/0.15      small load on the previous node
-node load          MIM 1 x 1 um   sets about 96 MHz at the flat bias
+buffer, first      0.42/0.15 both on vring, small load on the ring's tap
+buffer, second     1.68/0.3 p,    on vdd; the long PMOS leaks little with its
+                   0.42/0.15 n    gate at vring
 ================== ============== ===========================================
 
-The ring sweep (a ``signoff sim`` run of the ``ring_sweep`` bench at the
-three corners, one ring with its output buffer and a 20 fF load) gives the flat-frequency bias at each corner, where the
-frequencies at -40 and 125 C are equal. The curvature b is that of
-f(T) = f27 (1 + a (T - 27) + b (T - 27)^2) at the flat bias.
+The ring sweep (design run of ``ring_sweep`` at tt, slow_cold and fast_hot)
+simulates one schematic ring with its output buffer and a 20 fF load on an
+ideal 1.58 V vring, with each node's wire load taken from the extraction of
+ring 0 of the drawn array. Its flattest bias is listed below, with the
+frequency there and the drift against 27 C at -40 and 125 C.
+
+=========== =========== ========== ============== ============== ===========
+Corner      Flat bias   f at 27 C  Drift at       Drift at       Ring power
+            (V)         (MHz)      -40 C (%)      125 C (%)      (uW)
+=========== =========== ========== ============== ============== ===========
+tt          1.125       93.6       -0.01          +1.32          11.4
+slow_cold   0.985       69.5       +0.37          +0.37          8.4
+fast_hot    1.075       110.5      -1.78          +3.06          13.6
+=========== =========== ========== ============== ============== ===========
+
+At slow_cold the -40 and 125 C curves cross at 0.985 V. At tt the ring has no
+crossing, and its drift stays within 1.32 to 1.38% from 1.10 to 1.175 V. At
+fast_hot the hot ring stays at least 4.8% above the cold one at every bias, so
+the trim there can only pick the flattest end of the window.
 
 .. image:: plots/ring_sweep.png
 
-The flat-bias figures of the three corners are listed below.
-
-=========== ========== =========== ================ ============ ===========
-Corner      Flat bias  f at 27 C   Curvature b      Drift at     Ring power
-            (V)        (MHz)       (ppm/K^2)        flat (%)     (uW)
-=========== ========== =========== ================ ============ ===========
-tt          0.946      96.2        -0.44            0.29         14.4
-slow_cold   1.019      67.0        +0.26            0.17         8.6
-fast_hot    0.903      125.2       -1.10            0.72         22.3
-=========== ========== =========== ================ ============ ===========
-
-In scratch runs of the schematic ring, the output buffer drew 7.5 uW at
-96 MHz into 20 fF, and a stopped ring drew 0.4 nW at tt and 32 nW at ff,
-125 C and 1.98 V. In scratch mismatch runs of
-32 rings (16 rings at each of two seeds) the ring's sigma f/f was 2.14% at
-27 C, 2.6% at -40 C and 1.8% at 125 C, so a pair differs by about 7.7 counts
-(one sigma) in the 256-count window.
-
-Supply sensitivity is the ring's weak point. Its frequency moves by about
-72%/V at tt, and the slope spreads by 3.4%/V between rings, so a fixed pair
-shifts by more than 1 pp between 1.62 and 1.98 V (section 7).
+The extracted rings run about 21% slower than the schematic rings without
+wire loads (a scratch transient of the extracted and the schematic array at
+vbias = 1.0 V gave 88.7 against 112.3 MHz at tt). Their node capacitance
+rose from the estimated 0.5 fF to 1.17 fF on each inner node and 5.6 fF on
+the tap. The eight extracted rings agree within 0.15% in that run, without
+mismatch. In a scratch mismatch run of 32 schematic rings (two seeds, tt,
+vbias = 1.02 V) sigma f/f was 1.32%.
 
 4. Bias generator
 =================
 
-The DAC string has 240 equal res_high_po units, so each unit is 5 mV at
-1.2 V. Code n takes node 170 + 3n, which gives taps from 0.850 V (code 0) to
-1.075 V (code 15) in 15 mV steps. That window holds the flat bias of every
-corner (0.903 to 1.019 V) with more than three steps to spare on each side.
-The switches are low-Vt transmission gates, because standard devices barely
-conduct near 0.9 V at ss, -40 C and 1.62 V.
+The DAC string holds 240 units of about 670 ohm, built as 80 identical
+res_high_po elements of three units, so each unit is 5 mV at 1.2 V. Code n
+takes node 189 + 3n, which gives taps from 0.945 V (code 0) to 1.170 V
+(code 15) in 15 mV steps. A tree of low-Vt transmission gates selects the tap,
+four gates in series. The op-amp has an nfet_01v8_lvt input pair and low-Vt
+PMOS throughout, a Miller capacitor and a nulling resistor. A beta multiplier
+on res_high_po feeds it and the regulator about 1.5 uA each at 27 C.
 
-The op-amp has an nfet_01v8_lvt input pair and low-Vt PMOS throughout, a
-1.8 pF Miller capacitor and a 15 kohm nulling resistor. A beta multiplier on
-res_high_po feeds it about 1.5 uA. The sixteen-code figures of the bias
-generator are listed below, from the psrr, loop and startup benches, each at
-its worst code.
+The op-amp follows its input within 0.15 mV from 0.895 to 1.220 V, which is
+the window with 50 mV to spare at each end (design run of ``opamp_range`` at
+tt, slow_cold, fast_hot and the four crossings, worst 0.150 mV at ss, -40 C,
+1.62 V with low resistors). The bias generator's figures at each corner are
+listed below, from the CI run, each at its worst code.
 
 ================== ========= ========= ========= ======== =====================
 Figure             tt        slow_cold fast_hot  Limit    Bench
 ================== ========= ========= ========= ======== =====================
-PSRR at DC         80.3 dB   75.8 dB   79.0 dB   30 dB    psrr
-PSRR at 50 MHz     35.4 dB   36.7 dB   33.7 dB   20 dB    psrr
-Phase margin       76.4 deg  78.9 deg  74.1 deg  45 deg   loop
-Settling           0.49 us   0.96 us   0.34 us   20 us    startup
+PSRR at DC         @TT_DC    @SC_DC    @FH_DC    30 dB    psrr
+PSRR at 50 MHz     @TT_HF    @SC_HF    @FH_HF    20 dB    psrr
+Phase margin       @TT_PM    @SC_PM    @FH_PM    45 deg   loop
+Settling           @TT_ST    @SC_ST    @FH_ST    20 us    startup
 ================== ========= ========= ========= ======== =====================
 
 The startup bench ramps the supply in 1 us and in 100 us at code 8, with vref
-following the supply up to 1.2 V. It judges settling against vref times the
-tap ratio, and it fails when the beta multiplier's core current lies outside
-0.5 to 1.5 times its expected value or the start-up leg carries more than 1%
-of it. In the bias generator's own runs at the three corners the start-up
-leg carried 4 nA or less after start.
+following the supply up to 1.2 V, and judges settling of both vbias and vring.
+In a ramp the core can start through leakage before the start-up leg
+conducts, and at fast_hot it does. The bench therefore also releases the core
+from its zero-current state with the supply already up. There the start-up
+leg peaks at 2.2 to 3.6 uA and carries under 10 pA once the core runs, at the
+three corners.
 
-Note that the core also starts through leakage with the start-up injector
-disabled, taking 13 to 16 us to settle at slow_cold (a scratch run). That is
-inside the 20 us limit, so the startup bench alone would not catch a dead
-start-up leg. A scratch operating point at fast_hot showed 2.8 uA of
-leakage from vdd in the DAC's decoder, which no row limits.
+5. Ring-supply regulator
+========================
 
-5. Pair counter
+agoring_ldo compares a divided vring with vref in an NMOS-input error
+amplifier and drives a pass device of sixteen pfet_01v8_lvt of 16/1 um. A
+79-unit res_high_po divider sets vring to vref times 79/60 (1.58 V) and is
+also the minimum load, about 17 uA at 27 C, close to one pair's current. A
+3.3 pF Miller capacitor with a 15 kohm series resistor across the pass device
+makes the gate the dominant pole, and C_ring (26 pF of MIM) holds vring
+during ring switching. Its sizes are listed below.
+
+================== ============== ===========================================
+Device             W/L (um)       Reason
+================== ============== ===========================================
+input pair         8/2 lvt        gm, and headroom for vref = 1.2 V
+mirror load        16/2 lvt       lifts the gate to within 0.15 V of vdd
+tail               3 x 4/2        three times ibias
+pass device        16 x 16/1 lvt  eight rings at 1.62 V with 40 mV across it
+divider            79 x 0p69 l=1  ratio 79/60, about 20 uA at 27 C
+C_ring             5 x 50x50 MIM  about 26 pF
+================== ============== ===========================================
+
+The regulator draws 24.8 uA at tt, 21.7 uA at slow_cold and 29.2 uA at
+fast_hot with every ring stopped, divider included (a scratch operating point
+of agoring_ldo and agoring_betamult at each corner). Its loop and rejection
+figures are listed below, from the CI run. The loop bench opens the loop at
+the error amplifier's input and represents running rings by their mean
+current from a transient of all eight rings at that corner.
+
+======================== ========= ========= ========= =====================
+Figure                   tt        slow_cold fast_hot  Bench
+======================== ========= ========= ========= =====================
+Phase margin, no ring    @R0_TT    @R0_SC    @R0_FH    loop
+Phase margin, one pair   @R2_TT    @R2_SC    @R2_FH    loop
+Phase margin, 8 rings    @R8_TT    @R8_SC    @R8_FH    loop
+Ring current (uA)        @RI_TT    @RI_SC    @RI_FH    loop, transient
+DC rejection of vdd      @VD_TT    @VD_SC    @VD_FH    psrr
+======================== ========= ========= ========= =====================
+
+The limits are 45 deg of margin, and 40 dB of rejection at tt and fast_hot
+and 25 dB at 1.62 V. In the same runs the loop bench applied one more ring's
+current as a 0.1 ns step on top of each case. vring dipped by 2.4 to 13.7 mV,
+recovered within 0.1% in 140 to 360 ns and overshot by under 3% of the dip.
+With all eight rings started at once vring dipped by 39 to 79 mV. At
+slow_cold, where vdd is 1.62 V, vring stayed within 0.05% of its target with
+the eight rings' mean current (loop bench operating point).
+
+When a pair is enabled vring dips by about 1.5% and is back within 1% some
+150 ns later (function bench, tt). The pair counter therefore waits eight
+clock cycles after raising the enables before it clears and opens the
+window, which costs 160 ns of each evaluation. In the CI run vring was
+within @WIN of its target where each window opened.
+
+6. Output buffer
+================
+
+The second inverter of each buffer sees a high input at vring, up to 0.4 V
+under its own supply. Its figures are listed below, from the CI run of the
+``outbuf`` bench, which holds one buffer's input at vring and one at 0 V and
+runs a ring at code 8 into a 20 fF load.
+
+=================== ========= ========= ========= ==========
+Figure              tt        slow_cold fast_hot  Limit
+=================== ========= ========= ========= ==========
+static current (uA) @BS_TT    @BS_SC    @BS_FH    1
+duty cycle (%)      @BD_TT    @BD_SC    @BD_FH    40 to 60
+=================== ========= ========= ========= ==========
+
+7. Pair counter
 ===============
 
 The pair counter has one 12-bit counter for each ring, clocked by that ring,
@@ -146,6 +217,7 @@ Step       Cycles             Action
 ========== ================== ==============================================
 start      1                  latch the selects and test_mode, raise busy
                               and the ring enables
+settle     8                  wait for vring to recover from the rings' start
 flush      until acknowledged wait until old acknowledges from the ring
                               domains are low
 clear      until acknowledged each enabled ring clears its counter and
@@ -162,65 +234,82 @@ evaluation. A start with sel_a equal to sel_b raises error and starts nothing
 when test_mode is 0. In test mode sel_b is ignored and only ring sel_a runs.
 rst_n clears the ring enables at once.
 
-6. Trim
+8. Trim
 =======
 
-The production trim counts the reference ring (ring 0) at all sixteen codes
-at the first insertion (-40 C) and stores the counts. At the second insertion
+The production trim counts the reference ring at all sixteen codes at the
+first insertion (-40 C) and stores the counts. At the second insertion
 (125 C) it bisects on the sign of the hot count minus the stored cold count,
 then picks the code next to the crossing with the smaller difference, the
-lower code on a tie. A missing, non-finite, stale or implausible count stops
-the search with an error. In the benches the search runs on the schematic
-reference ring with the real DAC, op-amp and beta multiplier, and a count is
-the simulated frequency times the 2.56 us window, rounded down. The codes
-picked by the trim bench (no mismatch) were 6 at tt, 11 at slow_cold and 4 at
-fast_hot.
+lower code on a tie. A missing, non-finite, implausible or stale count stops
+the search with an error. A reading is stale when its evaluation number does
+not advance, so two honest neighbouring codes may give equal counts.
 
-7. Results
-==========
+In the benches the search runs on a schematic reference ring with its own
+output buffer, the extracted wire loads of ring 0, and the real DAC, op-amp,
+regulator and beta multiplier. A count is the simulated frequency over ten
+periods, from 200 ns after the enable, times the 2.56 us window, rounded
+down. Each run is sized from the period last measured at the nearest code,
+with up to three runs when too few edges are seen. In the CI run the trim
+bench picked @CODES.
+
+9. Layout
+=========
+
+agoring_array is drawn by layout/agoring_array.py with klayout.db. Stage k of
+every ring stands in column k, then the NAND and inverter, then the output
+buffer. The rings are placed in the order 0 4 1 5 2 6 3 7 from the bottom,
+with a dummy ring below and above, and every device has the same
+orientation. vbias runs as one strap, and vring and vdd as separate rails.
+
+.. image:: plots/agoring_array_layout.png
+
+The figures of the drawn array are listed below, from the CI run of
+``signoff/agoring_array.toml``.
+
+=============================== =========================================
+Figure                          Value
+=============================== =========================================
+area                            1041.9 um^2 (23.80 x 43.79 um)
+DRC, KLayout and Magic          0 errors
+LVS, netgen                     match, 200 devices, 52 dummy devices dropped
+extracted capacitors            780
+stopped power from vring        @IDLE
+=============================== =========================================
+
+C_ring, the regulator and the bias generator stay outside the drawn core, in
+the schematic bias block.
+
+10. Results
+===========
 
 The rows of the specification are listed below with the run that made each
-figure, all from the CI run.
+figure, all from the CI run with two mismatch samples where the row takes
+them.
 
-================== ========= ======================== ==========================
-Row                Limit     Figure                   Run
-================== ========= ======================== ==========================
-temp_drift         5 %       0.90, 0.66, 0.71 %       trim, tt, slow_cold,
-                                                      fast_hot, schematic array
-supply_pair_shift  0.3 pp    1.18 to 1.87 pp (unmet)  supply, 3 corners,
-                                                      2 samples each
-function_tt        0         0 (2 and 3 decided)      function, tt, 2 samples
-function           0         0 (2 to 4 decided)       function, 3 corners,
-                                                      2 samples each
-power              300 uW    85.9 to 88.4 uW          function, tt, 2 samples
-psrr_dc            30 dB     75.8 dB                  psrr, slow_cold
-psrr_50mhz         20 dB     33.7 dB                  psrr, fast_hot
-loop_phase_margin  45 deg    74.1 deg                 loop, fast_hot
-startup_settle     20 us     0.96 us                  startup, slow_cold
-================== ========= ======================== ==========================
+@RESULTS
 
-With one pair running the macro draws 55 to 56 uW at slow_cold and 150 uW at
-fast_hot (function bench). The function bench at fast_hot reported one
-co-simulation time reversal of 3.5 ps in one sample, which it accepts up to
-50 ps.
+11. Pulling
+===========
 
-The temperature drift row is specified on the extracted array. It is met
-here on the schematic array only, because the array is not drawn yet. The
-model's rows, the logic bench, the reset test and the flow are not built
-yet, and stand in the pending list with their reasons.
+Two rings that share vring pull each other through its ripple at their own
+frequency. The pulling run (``make pulling``, design run at tt, seeds 1 and
+2) counts each ring alone and then the closest fixed pair together over the
+counter's 2.56 us window, at code 8. The pair's fractional difference moved
+by 0.35 pp (pair (2,3), -0.41% alone and -0.75% together) and by 0.23 pp
+(seed 2), against the plan's 0.1 pp. With four times C_ring a scratch draw
+moved by 0.09 pp, but the regulator's phase margin then fell to 37 deg at tt,
+so that change was not kept. This figure is unmet and stands in the pending
+list.
 
-8. Crossing runs
-================
+12. Crossing runs
+=================
 
-The bias generator's benches were run once by hand at three crossings: ss
-with low resistors and capacitors at -40 C and 1.62 V, ff with low resistors
-and capacitors at 125 C and 1.62 V, and ff with high resistors and
-capacitors at 125 C and 1.62 V. The worst figures there were 70.7 dB at DC,
-32.4 dB at 50 MHz, 73.0 deg of phase margin and 0.74 us of settling, all
-within the limits. These runs used an earlier DAC window (0.80 to 1.10 V in
-20 mV steps).
+Each block's shortest bench was run once outside CI at four crossings: ss at
+-40 C and 1.62 V with low resistors and capacitors (ss_cold_lowrc), ff at
+125 C and 1.62 V with low resistors and capacitors (ff_hot_lowvdd), ss at
+27 C and 1.8 V with low resistors and capacitors (ss_lowr), and ff at 27 C
+and 1.8 V with high resistors and capacitors (ff_highr). The worst figure of
+each bench is listed below.
 
-The ring sweep at ss and 1.98 V gave a flat bias of 0.939 V with 1.34% drift.
-At ff, 125 C and 1.62 V the ring has no flat bias inside the band; its best
-point, at the top of the band, drifts by -1.97% and +2.75%. The other
-crossings of the ring, and every crossing of the whole circuit, were not run.
+@CROSSINGS

@@ -162,7 +162,7 @@ yet names its row in ``signoff/pending``.
      - The pass device is sized for eight rings at the lowest supply at
        every corner and crossing, and no bench loads one regulator with
        more than one array.
-     - crossing runs (datasheet section 9)
+     - crossing runs (datasheet section 12), ``loop`` bench at slow_cold
    * - R16
      - The AC operating point of an enabled ring is its stalled DC point,
        so an AC loop bench cannot see running rings.

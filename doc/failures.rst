@@ -145,3 +145,19 @@ gives the cause and the fix, or says that the failure is still open.
      - The bench also releases the core from its zero-current state with
        the supply already up, where the leg must reach a fifth of the core
        current and let go. It peaks at 2.2 to 3.6 uA.
+   * - F18
+     - Pulling run at tt: the closest fixed pair's fractional difference
+       moved by 0.35 pp (pair (2,3), -0.41% alone, -0.75% together, seed 1)
+       and 0.23 pp (seed 2) from each ring alone to both running, against
+       0.1 pp. A scratch run on the netlist before the DAC's switch tree,
+       whose mismatch draws differ, moved pair (6,7) from 0.127% to 0.032%.
+     - The rings share vring, and each ring's switching leaves a ripple at
+       its own frequency on C_ring (26 pF). The ring moves about 1% for 1%
+       of vring, so a close pair pulls itself together or apart within the
+       2.56 us window, which is about one beat period for rings 0.4% apart.
+     - Open after three attempts, all at tt on the pulling bench: the design
+       as drawn (0.23 and 0.35 pp); four times C_dec on vbias (0.22 pp, one
+       scratch draw), which shows that vbias is not the main path; four
+       times C_ring, 104 pF (0.09 pp, one scratch draw), but the regulator's
+       phase margin then falls to 37 deg at tt and 44.9 deg at fast_hot, so
+       it was not kept. A larger C_ring needs the regulator recompensated.

@@ -11,11 +11,12 @@
 * Bias mirror
 * ------------------------------------------------------------------------------
 xmb   ibias ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-* tail at four times ibias, for gm and slew into the pass gate
+* Tail at three times ibias, for gm and slew into the pass gate. With the
+* divider that keeps the regulator within 30 uA at ff and 125 C, where ibias
+* is about 2.2 uA and the low-resistor divider draws about 22 uA.
 xmta  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmtb  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmtc  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmtd  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Error amplifier

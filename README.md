@@ -9,57 +9,54 @@ op-amp buffers it, and a production trim picks the code that holds ring frequenc
 clock and returns the sign of the difference as the response bit.
 
 ```
- vref ──► trim DAC (res_high_po string, 16 taps) ──tap──► op-amp buffer ──bias_out──R_iso──┬──► vbias
- trim[3:0] ──┘                                              ▲ ibias                         C_dec
-                                                beta multiplier + start-up
- vbias ──► 8 × [NAND(en) → INV → 5 starved stages] ──► 8 output buffers ──► ring_out[7:0]
+ vref ──► trim DAC (res_high_po string, switch tree) ──tap──► op-amp buffer ──R_iso──┬──► vbias
+ trim[3:0] ──┘                                                   ▲ ibias              C_dec
+ vref ──► ring-supply regulator (agoring_ldo, divider 79/60) ──► vring 1.58 V ── C_ring
+                        beta multiplier + start-up (ibias, ibias_ldo)
+ vbias, vring ──► 8 × [NAND(en) → INV → 5 starved stages] ──► 8 output buffers ──► ring_out[7:0]
  ring_en[7:0] ◄── pair counter ◄── ring_out[7:0], clk, rst_n, start, sel_a, sel_b, test_mode
                   pair counter ──► response, done, busy, error, count[11:0]
 ```
 
+The rings, their NANDs and the first inverter of each output buffer run from vring, which the
+regulator holds at vref times 79/60. The ring array is drawn and extracted, and every bench that
+holds it simulates the extraction.
+
 ## 1. Results
 
-The table below gives every row of the specification as it stands. Every figure comes from the
-`signoff run` of CI on the schematic (no block is drawn yet), with the kit's mismatch models where
-the row takes samples. The datasheet holds the block figures behind them.
+The table below gives every row of the specification as it stands, from the CI run recorded in
+section 6, with the kit's mismatch models where the row takes samples. A figure from the
+extracted array says so; the blocks around the array are schematic. The datasheet holds the block
+figures behind them.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| temp_drift | ≤ 5 % | 0.90 % tt, 0.66 % slow_cold, 0.71 % fast_hot | trim bench, three corners, schematic array | met on the schematic, array not drawn |
-| supply_pair_shift | ≤ 0.3 pp | 1.18 to 1.87 pp | supply bench, three corners, two mismatch samples each, schematic | unmet, pending |
-| psrr_dc | ≥ 30 dB | 75.8 dB worst code | psrr bench, slow_cold, schematic | met |
-| psrr_50mhz | ≥ 20 dB | 33.7 dB worst code | psrr bench, fast_hot, schematic | met |
-| function_tt | 0 bit errors | 0 (2 and 3 of 4 pairs decided) | function bench, tt, two mismatch samples, schematic | met |
-| function | 0 bit errors | 0 (2 to 4 of 4 pairs decided) | function bench, three corners, two mismatch samples each, schematic | met |
-| power | ≤ 300 µW | 85.9 to 88.4 µW | function bench, tt, two mismatch samples, schematic | met |
-| loop_phase_margin | ≥ 45 deg | 74.1 deg worst code | loop bench, fast_hot, schematic | met |
-| startup_settle | ≤ 20 µs | 0.96 µs | startup bench, slow_cold, schematic | met |
-| uniqueness, model_agreement | | not built | model | pending |
-| logic and flow rows | | not built | logic bench, reset test, flow | pending |
-
-The power figure holds the analog macro only (supply and vref). The pair counter runs in Icarus
-inside the transient, so its own power is not in the figure.
+@RESULTS
 
 ## 2. Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It
-runs every bench of `signoff/agoring.toml` at the locked corners and holds each figure to the
-specification's limits in `signoff/agoring.limits.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, with its reason.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
+`make signoff` runs it on both configurations in `signoff/`. `signoff/agoring_array.toml` judges
+the drawn array alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction and the
+stopped array's power. `signoff/agoring.toml` runs every bench at the locked corners and holds each
+figure to the specification's limits in `signoff/agoring.limits.toml`. The last line of each run
+is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, with its reason. `signoff/agoring_design.toml` adds the
+design runs that CI does not make (pulling and the op-amp's range).
 
 ## 3. Set-up and use
 
-The machine image provides ngspice 45 with d_cosim, Icarus Verilog 13, the SKY130 PDK under
-`$PDK_ROOT` and `signoff`. Python 3 and pytest are the only other requirements of the tests, and
-`.ci/run` installs pytest. `make plots` also needs matplotlib, which CI does not use. Two commands cover normal use, from the repository root:
+The machine image provides ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout, the
+SKY130 PDK under `$PDK_ROOT` and `signoff`. The layout script needs the klayout Python module of
+`$PYTHON_EXE`. pytest is the only other requirement of the tests, and `.ci/run` installs it.
+`make plots` also needs matplotlib, which CI does not use. Two commands cover normal use, from the
+repository root:
 
 ```
 make function    # whole circuit at typical: trim search, then bias, array and counter in one transient
-make test        # pytest, the counter's Icarus test, signoff run, and the pending list
+make test        # pytest, the counter's Icarus test, the layout, and signoff run on both configurations
 ```
 
-`bash .ci/run` is what CI runs. It installs what the tests use and then calls `make test`.
+`bash .ci/run` is what CI runs. It checks the tools, installs what the tests use and then calls
+`make test`.
 
 Other targets are listed below.
 
@@ -68,9 +65,13 @@ Other targets are listed below.
 | `make logic` | Icarus test of the pair counter |
 | `make cosim-check` | one evaluation of the counter under ngspice's d_cosim, with digital rings |
 | `make pytest` | trim search and measurement tests |
-| `make ring-sweep` | ring frequency against vbias at three corners (design step, not in CI) |
+| `make layout` | draws build/gds/agoring_array.gds |
+| `make ring-sweep` | ring frequency against vbias at three corners (design run, not in CI) |
+| `make pulling` | one fixed pair alone and together, tt, two seeds (design run, not in CI) |
+| `make opamp-range` | the op-amp's follower error over the DAC window (design run, not in CI) |
 | `make plots` | the ring sweep and doc/plots/ring_sweep.png |
 | `python3 spice/agoring_dac.py` | regenerates spice/agoring_dac.spice |
+| `$PYTHON_EXE layout/agoring_array_plot.py` | regenerates doc/plots/agoring_array_layout.png |
 
 ## 4. Repository
 
@@ -79,11 +80,12 @@ The folders are listed below.
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file, and the DAC's generator |
+| layout/ | the array's layout script and its plot |
 | bench/ | ngspice decks, the counter's d_cosim wrapper and the ring sweep plot |
 | rtl/, tb/ | pair counter and its Icarus test |
-| agoring/ | trim search, command benches and the ngspice driver |
-| signoff/ | configuration, the locked limits copy and the pending list |
-| tests/ | pytest |
+| agoring/ | trim search, command benches, deck pieces and the ngspice driver |
+| signoff/ | configurations, the locked limits copy and the pending list |
+| tests/ | pytest, with its own cases in tests/cases/ |
 | doc/ | datasheet, design review, failure notes and plots |
 
 ## 5. Benches and CPU time

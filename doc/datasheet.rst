@@ -121,14 +121,14 @@ tt, slow_cold, fast_hot and the four crossings, worst 0.150 mV at ss, -40 C,
 1.62 V with low resistors). The bias generator's figures at each corner are
 listed below, from the CI run, each at its worst code.
 
-================== ========= ========= ========= ======== =====================
-Figure             tt        slow_cold fast_hot  Limit    Bench
-================== ========= ========= ========= ======== =====================
-PSRR at DC         @TT_DC    @SC_DC    @FH_DC    30 dB    psrr
-PSRR at 50 MHz     @TT_HF    @SC_HF    @FH_HF    20 dB    psrr
-Phase margin       @TT_PM    @SC_PM    @FH_PM    45 deg   loop
-Settling           @TT_ST    @SC_ST    @FH_ST    20 us    startup
-================== ========= ========= ========= ======== =====================
+============== ======== ========= ======== ====== =======
+Figure         tt       slow_cold fast_hot Limit  Bench
+============== ======== ========= ======== ====== =======
+PSRR at DC     78.9 dB  71.7 dB   78.0 dB  30 dB  psrr
+PSRR at 50 MHz 35.2 dB  36.6 dB   33.6 dB  20 dB  psrr
+Phase margin   76.4 deg 78.1 deg  74.3 deg 45 deg loop
+Settling       0.36 us  9.82 us   0.47 us  20 us  startup
+============== ======== ========= ======== ====== =======
 
 The startup bench ramps the supply in 1 us and in 100 us at code 8, with vref
 following the supply up to 1.2 V, and judges settling of both vbias and vring.
@@ -144,21 +144,21 @@ three corners.
 agoring_ldo compares a divided vring with vref in an NMOS-input error
 amplifier and drives a pass device of sixteen pfet_01v8_lvt of 16/1 um. A
 79-unit res_high_po divider sets vring to vref times 79/60 (1.58 V) and is
-also the minimum load, about 17 uA at 27 C, close to one pair's current. A
+also the minimum load, about 20 uA at 27 C, a little above one pair's current. A
 3.3 pF Miller capacitor with a 15 kohm series resistor across the pass device
 makes the gate the dominant pole, and C_ring (26 pF of MIM) holds vring
 during ring switching. Its sizes are listed below.
 
-================== ============== ===========================================
-Device             W/L (um)       Reason
-================== ============== ===========================================
-input pair         8/2 lvt        gm, and headroom for vref = 1.2 V
-mirror load        16/2 lvt       lifts the gate to within 0.15 V of vdd
-tail               3 x 4/2        three times ibias
-pass device        16 x 16/1 lvt  eight rings at 1.62 V with 40 mV across it
-divider            79 x 0p69 l=1  ratio 79/60, about 20 uA at 27 C
-C_ring             5 x 50x50 MIM  about 26 pF
-================== ============== ===========================================
+=========== ============= ==========================================
+Device      W/L (um)      Reason
+=========== ============= ==========================================
+input pair  8/2 lvt       gm, and headroom for vref = 1.2 V
+mirror load 16/2 lvt      lifts the gate to within 0.15 V of vdd
+tail        3 x 4/2       three times ibias
+pass device 16 x 16/1 lvt eight rings at 1.62 V with 40 mV across it
+divider     79 x 0p69 l=1 ratio 79/60, about 20 uA at 27 C
+C_ring      5 x 50x50 MIM about 26 pF
+=========== ============= ==========================================
 
 The regulator draws 24.8 uA at tt, 21.7 uA at slow_cold and 29.2 uA at
 fast_hot with every ring stopped, divider included (a scratch operating point
@@ -167,29 +167,29 @@ figures are listed below, from the CI run. The loop bench opens the loop at
 the error amplifier's input and represents running rings by their mean
 current from a transient of all eight rings at that corner.
 
-======================== ========= ========= ========= =====================
-Figure                   tt        slow_cold fast_hot  Bench
-======================== ========= ========= ========= =====================
-Phase margin, no ring    @R0_TT    @R0_SC    @R0_FH    loop
-Phase margin, one pair   @R2_TT    @R2_SC    @R2_FH    loop
-Phase margin, 8 rings    @R8_TT    @R8_SC    @R8_FH    loop
-Ring current (uA)        @RI_TT    @RI_SC    @RI_FH    loop, transient
-DC rejection of vdd      @VD_TT    @VD_SC    @VD_FH    psrr
-======================== ========= ========= ========= =====================
+====================== ======== ========= ======== ===============
+Figure                 tt       slow_cold fast_hot Bench
+====================== ======== ========= ======== ===============
+Phase margin, no ring  67.3 deg 88.0 deg  64.1 deg loop
+Phase margin, one pair 79.2 deg 92.6 deg  74.6 deg loop
+Phase margin, 8 rings  93.6 deg 95.7 deg  89.6 deg loop
+Ring current (uA)      7.18     5.63      9.79     loop, transient
+DC rejection of vdd    64.0 dB  34.2 dB   50.9 dB  psrr
+====================== ======== ========= ======== ===============
 
 The limits are 45 deg of margin, and 40 dB of rejection at tt and fast_hot
 and 25 dB at 1.62 V. In the same runs the loop bench applied one more ring's
-current as a 0.1 ns step on top of each case. vring dipped by 2.4 to 13.7 mV,
-recovered within 0.1% in 140 to 360 ns and overshot by under 3% of the dip.
-With all eight rings started at once vring dipped by 39 to 79 mV. At
-slow_cold, where vdd is 1.62 V, vring stayed within 0.05% of its target with
-the eight rings' mean current (loop bench operating point).
+current as a 0.1 ns step on top of each case. vring dipped by 2.4 to 15.2 mV,
+recovered within 0.1% in 160 to 420 ns and overshot by under 3% of the dip.
+With all eight rings started at once vring dipped by 41 to 86 mV. At
+slow_cold, where vdd is 1.62 V, vring stayed within 0.08% of its target with
+the eight rings' mean current (loop bench operating point, CI run).
 
 When a pair is enabled vring dips by about 1.5% and is back within 1% some
 150 ns later (function bench, tt). The pair counter therefore waits eight
 clock cycles after raising the enables before it clears and opens the
 window, which costs 160 ns of each evaluation. In the CI run vring was
-within @WIN of its target where each window opened.
+within 0.74% of its target where each window opened.
 
 6. Output buffer
 ================
@@ -199,12 +199,12 @@ under its own supply. Its figures are listed below, from the CI run of the
 ``outbuf`` bench, which holds one buffer's input at vring and one at 0 V and
 runs a ring at code 8 into a 20 fF load.
 
-=================== ========= ========= ========= ==========
-Figure              tt        slow_cold fast_hot  Limit
-=================== ========= ========= ========= ==========
-static current (uA) @BS_TT    @BS_SC    @BS_FH    1
-duty cycle (%)      @BD_TT    @BD_SC    @BD_FH    40 to 60
-=================== ========= ========= ========= ==========
+=================== ======== ========= ======== ========
+Figure              tt       slow_cold fast_hot Limit
+=================== ======== ========= ======== ========
+static current (uA) 2.1e-6   1.7e-6    0.020    1
+duty cycle (%)      47.6     46.6      48.1     40 to 60
+=================== ======== ========= ======== ========
 
 7. Pair counter
 ===============
@@ -251,7 +251,7 @@ regulator and beta multiplier. A count is the simulated frequency over ten
 periods, from 200 ns after the enable, times the 2.56 us window, rounded
 down. Each run is sized from the period last measured at the nearest code,
 with up to three runs when too few edges are seen. In the CI run the trim
-bench picked @CODES.
+bench picked code 15 at tt and fast_hot and code 3 at slow_cold, in both samples.
 
 9. Layout
 =========
@@ -267,15 +267,15 @@ orientation. vbias runs as one strap, and vring and vdd as separate rails.
 The figures of the drawn array are listed below, from the CI run of
 ``signoff/agoring_array.toml``.
 
-=============================== =========================================
-Figure                          Value
-=============================== =========================================
-area                            1041.9 um^2 (23.80 x 43.79 um)
-DRC, KLayout and Magic          0 errors
-LVS, netgen                     match, 200 devices, 52 dummy devices dropped
-extracted capacitors            780
-stopped power from vring        @IDLE
-=============================== =========================================
+======================== =====================================================================
+Figure                   Value
+======================== =====================================================================
+area                     1041.9 um^2 (23.80 x 43.79 um)
+DRC, KLayout and Magic   0 errors
+LVS, netgen              match, 200 devices, 52 dummy devices dropped
+extracted capacitors     780
+stopped power from vring 0.00033 uW tt, 0.00019 uW slow_cold, 0.148 uW fast_hot (limit 0.8 uW)
+======================== =====================================================================
 
 C_ring, the regulator and the bias generator stay outside the drawn core, in
 the schematic bias block.
@@ -287,7 +287,35 @@ The rows of the specification are listed below with the run that made each
 figure, all from the CI run with two mismatch samples where the row takes
 them.
 
-@RESULTS
+====================== ============ ========================== ===========================
+Row                    Limit        Figure                     Run
+====================== ============ ========================== ===========================
+temp_drift             5 %          1.79 and 2.19 % tt,        trim, extracted array,
+                                    0.97 and 0.95 % slow_cold, two samples at each corner
+                                    3.89 and 4.03 % fast_hot
+supply_pair_shift      0.3 pp       0.066 to 0.190 pp          supply, extracted array,
+                                                               two samples at each corner
+psrr_dc                30 dB        71.7 dB                    psrr, slow_cold, worst code
+psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, worst code
+function_tt            0            0 (3 of 4 pairs decided)   function, tt, two samples
+function               0            0 (3 of 4 pairs decided)   function, two samples at
+                                                               each corner
+power                  300 uW       130.8 and 132.7 uW         function, tt, two samples
+loop_phase_margin      45 deg       74.3 deg                   loop, fast_hot, worst code
+regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
+startup_settle         20 us        9.82 us                    startup, slow_cold
+uniqueness             0.45 to 0.55 not built                  model, pending
+model_agreement        2 %          not built                  model, pending
+logic and flow rows                 not built                  pending
+====================== ============ ========================== ===========================
+
+The function, supply and trim benches hold the extracted array, and every
+other block in them is schematic. With one pair running the macro draws 92.5
+to 93.9 uW at slow_cold and 189.8 to 192.2 uW at fast_hot (function bench).
+The power figure holds the analog macro only, because the pair counter runs in
+Icarus inside the transient. The temperature drift at fast_hot is close to its
+limit because the ring has no flat bias there (section 3), and the trim picks
+the top code.
 
 11. Pulling
 ===========
@@ -312,4 +340,29 @@ Each block's shortest bench was run once outside CI at four crossings: ss at
 and 1.8 V with high resistors and capacitors (ff_highr). The worst figure of
 each bench is listed below.
 
-@CROSSINGS
+======================= ============= ============= ======= ============
+Figure                  ss_cold_lowrc ff_hot_lowvdd ss_lowr ff_highr
+======================= ============= ============= ======= ============
+PSRR at DC (dB)         70.2          66.7          78.5    78.9
+PSRR at 50 MHz (dB)     32.3          33.7          32.7    37.6
+bias loop margin (deg)  72.6          72.8          73.5    78.1
+regulator margin (deg)  86.9          90.8          66.2    68.1
+vring DC rejection (dB) 33.7          21.8          65.1    62.7
+settling (us)           6.82          10.25         0.21    0.96
+op-amp range error (mV) 0.150         0.122         0.085   0.070
+buffer static (uA)      1.7e-6        6.5e-5        1.8e-6  2.5e-6
+buffer duty cycle (%)   46.6          46.9          48.1    47.1
+stopped array (uW)      0.00019       0.148         0.00021 0.0019
+ring flat bias (V)      0.985         1.075         0.985   1.075
+ring drift there (%)    +0.37         -1.78, +3.05  +0.37   -1.78, +3.06
+======================= ============= ============= ======= ============
+
+Every locked row holds at the crossings. The regulator's rejection of vdd at
+ff, 125 C and 1.62 V is 21.8 dB, under the plan's 25 dB near dropout. There
+the pass device's gate sits close to vdd with every ring stopped, and the
+error amplifier has little gain left. This miss stands in the pending list.
+The ring sweep runs on an ideal vring, so its crossings repeat the process
+corners of section 3 (ss as slow_cold, ff as fast_hot). The stopped array was
+run on the analog configuration of the array (``array_idle``), the other
+benches on the macro's configuration.
+

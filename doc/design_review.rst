@@ -142,10 +142,12 @@ yet names its row in ``signoff/pending``.
        when the window opens, and a PMOS pass device cannot pull vring down
        after release.
      - high
-     - The counter's window opens only once vring has recovered, and the
-       minimum load pulls vring back after a release.
+     - The counter waits eight clock cycles after raising the enables
+       before it clears and opens the window, and the minimum load pulls
+       vring back after a release.
      - ``function`` bench, which fails unless vring is within 1% of its
-       target as each window opens
+       target as each window opens, and the Icarus case that the window
+       opens eight or more cycles after the enables
    * - R14
      - At a 1.5 V ring supply no pull-up length gives the ring a flat bias,
        because the weak pull-up's own temperature coefficient turns
@@ -153,7 +155,8 @@ yet names its row in ``signoff/pending``.
      - high
      - vring sits at 1.58 V, 40 mV under the lowest vdd. The pull-up and
        the DAC window were chosen again from ring sweeps at that supply
-       (failure F12).
+       (failure F12), and the window moved again once the rings carried
+       their extracted loads (failure F13).
      - ``ring_sweep`` bench, ``temp_drift`` row
    * - R15
      - The pass device sized at ss and -40 C alone. Its largest current is

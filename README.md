@@ -29,7 +29,29 @@ section 6, with the kit's mismatch models where the row takes samples. A figure 
 extracted array says so; the blocks around the array are schematic. The datasheet holds the block
 figures behind them.
 
-@RESULTS
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| temp_drift | ≤ 5 % | 1.79 to 2.19 % tt, 0.95 to 0.97 % slow_cold, 3.89 to 4.03 % fast_hot | trim bench, extracted array, three corners, two samples each | met |
+| supply_pair_shift | ≤ 0.3 pp | 0.066 to 0.190 pp | supply bench, extracted array, three corners, two samples each | met |
+| psrr_dc | ≥ 30 dB | 71.7 dB worst code | psrr bench, slow_cold, schematic bias block | met |
+| psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
+| function_tt | 0 bit errors | 0 (3 of 4 pairs decided) | function bench, tt, two samples, extracted array | met |
+| function | 0 bit errors | 0 (3 of 4 pairs decided in each run) | function bench, three corners, two samples each, extracted array | met |
+| power | ≤ 300 µW | 130.8 to 132.7 µW | function bench, tt, two samples, extracted array | met |
+| loop_phase_margin | ≥ 45 deg | 74.3 deg worst code | loop bench, fast_hot, schematic bias block | met |
+| regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
+| startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
+| uniqueness, model_agreement | | not built | model | pending |
+| logic and flow rows | | not built | logic bench, reset test, flow | pending |
+
+Four rows of the project's own are met in the same runs: the output buffer's static current from
+vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.1 %,
+40 to 60 %) and, in the array's own configuration, the stopped array's power from vring (0.148 µW
+at fast_hot, at most 0.8 µW). The power figure holds the analog macro only (vdd and vref), because
+the pair counter runs in Icarus inside the transient. Two figures of the plan are not met and
+stand in `signoff/pending` with their reasons: the pulling of a close pair through vring (0.23 and
+0.35 pp against 0.1 pp, design run) and the regulator's rejection of vdd at the ff, 125 C, 1.62 V
+crossing (21.8 dB against 25 dB, design run).
 
 ## 2. Sign-off
 
@@ -90,27 +112,32 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-Each bench below was timed once at one corner with `time signoff sim`, on one core a run. The
-trim, supply and function benches each run the trim search first, because benches share no
-results.
+The times below are the wall times of each run in the CI run of section 6, in which eight runs
+shared the eight cores, so they are the times with every core busy. Every run is one ngspice
+thread, so its CPU time is close to its wall time. The trim, supply and function benches each run
+the trim search first, because benches share no results, and each command bench's time-out is at
+least twice its longest time here.
 
-| Bench | Kind | Corner | CPU time a run | Runs in CI |
+| Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| ring_sweep | deck | tt | 46 s | 0 |
-| psrr | deck, 16 codes | tt | 17 s | 3 |
-| loop | deck, 16 codes | tt | 20 s | 3 |
-| startup | deck, two ramps | tt | 19 s | 3 |
-| trim | command, search and array at five temperatures | tt | 5.2 min | 3 |
-| supply | command, search and array at two supplies | tt | 4.7 min | 6 |
-| function | command, search and 12.8 µs of the whole circuit | fast_hot | 12.5 min | 6 |
+| psrr | deck, 16 codes | 17 to 22 s | 3 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | 56 to 62 s | 3 | default |
+| startup | deck, two ramps and a release from zero current | 26 to 28 s | 3 | default |
+| outbuf | deck, static buffers and one running ring | 3 to 4 s | 3 | default |
+| trim | command, search and array at five temperatures | 3.1 to 3.7 min | 6 | 20 min |
+| supply | command, search and array at two supplies | 3.1 to 3.9 min | 6 | 15 min |
+| function | command, search and 12.8 µs of the whole circuit | 9.7 to 10.8 min | 6 | 30 min |
+| array DRC, LVS, extraction, array_idle | analog configuration | 11 s in all | 1 | default |
+| ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
+| pulling | command, design run | about 8 min a sample | 0 | 40 min |
 
-The function bench is the longest run, and fast_hot is its slowest corner. The whole CI run is
-timed in section 6.
+The function bench is the longest run, at 10.8 minutes at fast_hot.
 
 ## 6. Continuous integration
 
-`.ci/run` runs `make test`. `signoff run` takes every row at its corners, so the trim bench runs
-three times and the supply and function benches six times each. The whole run took 19.8 minutes
-on 8 cores (123 CPU-minutes) and ended in `SIGNOFF OPEN`, with every failed item on the pending
-list. In that run the function bench at fast_hot took 14.3 and 13.7 minutes of wall time with eight
-runs sharing the machine, against 12.5 CPU-minutes when timed alone.
+`.ci/run` checks the tools, installs pytest and runs `make test`: pytest, the counter's Icarus
+test, the layout script, `signoff run` on the array's configuration and then on the macro's. The
+last CI run, on a clean clone of this repository with an empty HOME on an 8-core machine, took
+17.2 minutes of wall time and 108.7 CPU-minutes (user and system time of every process). It ended
+in `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the macro, with every failed item on the
+pending list, which CI prints last.

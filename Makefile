@@ -25,6 +25,7 @@ pytest:
 
 logic: build/logic/counter_tb.vvp
 	vvp -n build/logic/counter_tb.vvp
+	$(PYTHON) tb/run_logic.py --strict
 
 build/logic/counter_tb.vvp: rtl/agoring_counter.sv tb/agoring_counter_tb.sv
 	mkdir -p build/logic

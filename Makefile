@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range
+.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range flow
 
 all: test
 
@@ -49,6 +49,9 @@ ring-sweep:
 
 pulling: layout
 	signoff sim $(DESIGN_CONFIG) pulling --corner tt --samples 2 -j 2
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 opamp-range:
 	signoff sim $(DESIGN_CONFIG) opamp_range --corner tt,slow_cold,fast_hot -j 3

@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range flow
+.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range flow model
 
 all: test
 
@@ -52,6 +52,9 @@ pulling: layout
 
 flow:
 	$(PYTHON) flow/run_flow.py
+
+model: layout
+	signoff sim $(DESIGN_CONFIG) model --corner tt --samples 2 -j 2
 
 opamp-range:
 	signoff sim $(DESIGN_CONFIG) opamp_range --corner tt,slow_cold,fast_hot -j 3

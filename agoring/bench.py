@@ -1,19 +1,24 @@
 # ==============================================================================
-# bench.py        Command benches: trim, supply, function and pulling
+# bench.py        Command benches: trim, supply, function, pulling and model
 # ==============================================================================
 """Command benches that need a trim code. Each one that needs the picked code
 runs the trim search on the schematic reference ring first, because benches
 share no results, and then simulates the array or the whole circuit at that
 code."""
 
+import math
+import re
 import sys
 
-from agoring import evaluation, trim, waveform, whole
-from agoring.decks import (ENABLE_NS, INPUT_LOAD, PAIRS, PERIODS, RINGS, SETTLE_NS,
-                           SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
-                           reference_ring_loads, supply_sources, trim_sources, vring_target)
-from agoring.ngspice import (Session, SimulationError, corner_from_environment, preamble,
-                             subcircuit_capacitors)
+import numpy
+
+from agoring import evaluation, model, trim, waveform, whole
+from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, PERIODS, RINGS,
+                           SETTLE_NS, SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
+                           macro_ring, macro_sources, reference_ring_loads, supply_sources,
+                           trim_sources, vring_target)
+from agoring.ngspice import (Session, SimulationError, corner_from_environment, parse, preamble,
+                             require, subcircuit_capacitors)
 
 CODES = range(16)
 COLD_C = -40.0
@@ -170,9 +175,12 @@ def trim_search(corner):
 # ------------------------------------------------------------------------------
 
 
-def array_deck(corner, code, title):
-    """agoring_top with a select level on each ring's enable."""
+def array_deck(corner, code, title, mismatch=True):
+    """agoring_top with a select level on each ring's enable; without
+    mismatch, the nominal array."""
     lines = [preamble(corner, title)]
+    if not mismatch:
+        lines.append(MISMATCH_OFF)
     lines += supply_sources(corner.vdd, corner.vref)
     lines += trim_sources(corner.vdd, code)
     for ring in RINGS:
@@ -274,6 +282,195 @@ def pulling_shift_pp(alone, together, pair):
                - fraction_pct(alone[ring_a], alone[ring_b]))
 
 # ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+# Two macros give sixteen independently drawn rings, each macro on its own
+# bias block and regulator, so no regulator carries more than its own eight
+# rings. The fit and the judged temperatures run at 1.8 V, and the supply
+# points at 27 C.
+FIT_TEMPS_C = (0.0, 27.0, 85.0)
+JUDGED_TEMPS_C = (-40.0, 125.0)
+NOMINAL_VDD = 1.8
+NOISE_FILE = "model_noise.txt"
+NOISE_START_HZ = 1.0
+NOISE_STOP_HZ = 10e9
+NOISE_POINTS = 20
+INTEGRATED = re.compile(r"^integrated noise(\d+)\s*$", re.MULTILINE)
+
+
+def model_deck(corner, code, title):
+    """Two agoring_top macros with a select level on each ring's enable."""
+    lines = [preamble(corner, title)]
+    lines += macro_sources(corner.vdd, corner.vref, MACROS)
+    lines += trim_sources(corner.vdd, code)
+    for macro in MACROS:
+        names = [macro_ring(macro, ring) for ring in RINGS]
+        for name in names:
+            lines.append(f"vselect{name} select{name} 0 dc 1")
+            lines += enable_source(f"en{name}", select=f"select{name}")
+        enables = " ".join(f"en{name}" for name in names)
+        outputs = " ".join(f"out{name}" for name in names)
+        lines.append(f"xtop{macro} vref{macro} t0 t1 t2 t3 {enables} {outputs} vdd{macro} 0 "
+                     "agoring_top")
+        lines += [f"cinput{name} out{name} 0 {INPUT_LOAD}" for name in names]
+    return "\n".join(lines + [".end", ""])
+
+
+class Macros:
+    """Both macros of the model deck, counted together in one session."""
+
+    def __init__(self, corner, session, period):
+        self.corner = corner
+        self.session = session
+        self.rings = Rings(session, [f"v(xtop{macro}.vring)" for macro in MACROS], period)
+        self.vring_error_pct = 0.0
+        outputs = [f"v(out{macro_ring(macro, ring)})" for macro in MACROS for ring in RINGS]
+        vrings = [f"v(xtop{macro}.vring)" for macro in MACROS]
+        session.send(["save " + " ".join(outputs + vrings)])
+
+    def counted(self, temp, vdd, code, running, counting):
+        """Frequencies of the running rings, by (macro, ring)."""
+        selects = [f"alter vselect{macro_ring(macro, ring)} dc = "
+                   f"{1 if (macro, ring) in running else 0}"
+                   for macro in MACROS for ring in RINGS]
+        self.session.send([f"set temp = {temp}", f"alter vsupply dc = {vdd}"]
+                          + alter_code(code, vdd) + selects)
+        self.rings.counting = counting
+        _, frequencies, waves = self.rings.counted(
+            [f"out{macro_ring(macro, ring)}" for macro, ring in running], vdd)
+        for macro in MACROS:
+            error = vring_error_pct(waves, f"xtop{macro}.vring",
+                                    vring_target(self.corner.vref), counting)
+            self.vring_error_pct = max(self.vring_error_pct, abs(error))
+        return {(macro, ring): frequencies[f"out{macro_ring(macro, ring)}"]
+                for macro, ring in running}
+
+
+def model_frequencies(corner, code, period):
+    """Frequencies of the drawn rings by (temperature, supply), then by
+    (macro, ring). Only the first macro runs at the judged temperatures."""
+    every = [(macro, ring) for macro in MACROS for ring in RINGS]
+    first = [(0, ring) for ring in RINGS]
+    conditions = ([(temp, NOMINAL_VDD, every, COUNTING) for temp in FIT_TEMPS_C]
+                  + [(model.NOMINAL_TEMP_C, vdd, every, SUPPLY_COUNTING) for vdd in SUPPLY_V]
+                  + [(temp, NOMINAL_VDD, first, COUNTING) for temp in JUDGED_TEMPS_C])
+    title = "two drawn macros for the model"
+    with Session(corner, "model_rings", model_deck(corner, code, title)) as session:
+        macros = Macros(corner, session, period)
+        measured = {}
+        for temp, vdd, running, counting in conditions:
+            measured[(temp, vdd)] = macros.counted(temp, vdd, code, running, counting)
+    print(f"note: model_rings in {session.runs} runs, {macros.rings.retries} of them retries; "
+          f"vring within {macros.vring_error_pct:.3f}% of its target where counting starts")
+    return measured
+
+
+def nominal_frequencies(corner, code, period):
+    """The array without mismatch at 27 C and 1.8 V, in ring order."""
+    title = "array without mismatch at the picked code"
+    with Session(corner, "model_nominal", array_deck(corner, code, title, mismatch=False)) \
+            as session:
+        array = Array(corner, session, period)
+        frequencies = array.counted(model.NOMINAL_TEMP_C, NOMINAL_VDD, code)
+    print(f"note: nominal array at 27 C and {NOMINAL_VDD} V runs at "
+          + " ".join(f"{frequencies[ring] / 1e6:.3f}" for ring in RINGS) + " MHz")
+    return [frequencies[ring] for ring in RINGS]
+
+# ------------------------------------------------------------------------------
+# Stage noise
+# ------------------------------------------------------------------------------
+
+
+def noise_deck(corner, code):
+    """The bias block at the picked code, and one starved stage whose falling
+    output is held at half of vring through a current sense. The stage is
+    fed from sources that are set to the bias block's levels, so only its own
+    devices make noise."""
+    lines = [preamble(corner, "one starved stage for .noise")]
+    lines += supply_sources(corner.vdd, corner.vref)
+    lines += trim_sources(corner.vdd, code)
+    lines += [
+        "xbias vref t0 t1 t2 t3 bias_out bias_out reg_div reg_div vbias vring vdd 0 agoring_bias",
+        "vstage_bias stage_bias 0 dc 1.0 ac 1",
+        "vstage_supply stage_supply 0 dc 1.58",
+        "xstage stage_supply falling stage_bias stage_supply 0 agoring_stage",
+        "vmeter falling hold dc 0",
+        "vhold hold 0 dc 0.79",
+        "hsense sense 0 vmeter 1",
+    ]
+    return "\n".join(lines + [".end", ""])
+
+
+def read_spectrum(path):
+    """(frequency, density) rows from wrdata of onoise_spectrum; a missing,
+    garbled or short file raises."""
+    if not path.is_file():
+        raise SimulationError(f"model_noise: {path.name} was not written")
+    rows = path.read_text(errors="replace").split("\n")
+    if [word.lower() for word in rows[0].split()] != ["frequency", "onoise_spectrum"]:
+        raise SimulationError(f"model_noise: {path.name} does not hold onoise_spectrum")
+    spectrum = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not row.strip():
+            continue
+        try:
+            values = [float(word) for word in row.split()]
+        except ValueError:
+            values = []
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"model_noise: {path.name} line {number} is garbled: "
+                                  f"{row.strip()!r}")
+        spectrum.append(tuple(values))
+    if len(spectrum) < 2:
+        raise SimulationError(f"model_noise: {path.name} holds fewer than two points")
+    return spectrum
+
+
+def stage_noise(corner, code, ring_hz):
+    """Count noise of a ring over the window, estimated from .noise of one
+    stage at the corner."""
+    with Session(corner, "model_noise", noise_deck(corner, code)) as session:
+        levels = require(parse(session.send([
+            "op",
+            "let stage_bias = v(vbias)",
+            "let stage_supply = v(vring)",
+            'echo "result stage_bias $&stage_bias"',
+            'echo "result stage_supply $&stage_supply"']), "model_noise"),
+            ["stage_bias", "stage_supply"], "model_noise")
+        bias, supply = levels
+        error = abs(supply / vring_target(corner.vref) - 1.0) * 100.0
+        if error > 1.0:
+            raise SimulationError(f"model_noise: vring {supply:.4f} V is {error:.2f}% "
+                                  "from its target")
+        path = corner.directory / NOISE_FILE
+        path.unlink(missing_ok=True)
+        printed = session.send([
+            f"alter vstage_bias dc = {bias}",
+            f"alter vstage_supply dc = {supply}",
+            f"alter vhold dc = {supply / 2}",
+            "op",
+            "let stage_current = i(vmeter)",
+            'echo "result stage_current $&stage_current"',
+            f"noise v(sense) vstage_bias dec {NOISE_POINTS} {NOISE_START_HZ} {NOISE_STOP_HZ}",
+            'echo "integrated $curplot"'])
+        (current,) = require(parse(printed, "model_noise"), ["stage_current"], "model_noise")
+
+        # .noise leaves two plots, the spectrum and then the integrated noise,
+        # numbered on from every analysis before them.
+        plots = INTEGRATED.findall(printed)
+        if len(plots) != 1:
+            raise SimulationError("model_noise: .noise made no plot")
+        session.send([f"setplot noise{int(plots[0]) - 1}", f"wrdata {NOISE_FILE} onoise_spectrum"])
+    spectrum = read_spectrum(path)
+    try:
+        noise = model.count_noise(spectrum, current, ring_hz)
+    except model.ModelError as failure:
+        raise SimulationError(f"model_noise: {failure}") from None
+    print(f"note: stage at vbias {bias:.4f} V and vring {supply:.4f} V draws "
+          f"{abs(current) * 1e6:.3f} uA with its output at half of vring")
+    return noise
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -285,6 +482,9 @@ def bench_trim(corner):
     rows = array_frequencies(corner, picked.code,
                              [(temp, corner.vdd) for temp in DRIFT_TEMPS_C], "array_drift",
                              period)
+    for temp, row in zip(DRIFT_TEMPS_C, rows):
+        print(f"note: at {temp:g} C the rings run at "
+              + " ".join(f"{frequency / 1e6:.3f}" for frequency in row) + " MHz")
     print(f"array_capacitors = {capacitors}")
     print(f"code = {picked.code}")
     print(f"drift_pct = {temperature_drift_pct(rows, list(DRIFT_TEMPS_C)):.4f}")
@@ -349,8 +549,71 @@ def bench_pulling(corner):
     print(f"shift_pp = {pulling_shift_pp(alone_window, together, pair):.5f}")
 
 
+def bench_model(corner):
+    picked, period = trim_search(corner)
+    code = picked.code
+    measured = model_frequencies(corner, code, period)
+    nominal = nominal_frequencies(corner, code, period)
+
+    # fits
+    def ring_law(macro, ring):
+        return model.fit_ring(
+            {temp: measured[(temp, NOMINAL_VDD)][(macro, ring)] for temp in FIT_TEMPS_C},
+            {vdd: measured[(model.NOMINAL_TEMP_C, vdd)][(macro, ring)] for vdd in SUPPLY_V})
+
+    rings = [[ring_law(macro, ring) for ring in RINGS] for macro in MACROS]
+    judged = {temp: [measured[(temp, NOMINAL_VDD)][(0, ring)] for ring in RINGS]
+              for temp in JUDGED_TEMPS_C}
+    agreement = model.agreement_pct(rings[0], judged)
+
+    # noise and population
+    every = [ring.frequency for macro in rings for ring in macro]
+    noise = stage_noise(corner, code, sum(every) / len(every))
+    parameters = model.population(rings, nominal, noise.count_sigma)
+    dies = model.draw_dies(parameters)
+    result = model.figures(dies)
+    shift = float(numpy.median(model.pair_shift_pp(dies)))
+    first_shift = float(model.pair_shift_pp(model.die_of(rings[0]))[0])
+
+    for macro in MACROS:
+        for label, key in (("f(27 C)", "frequency"), ("a", "a"), ("b", "b"), ("g", "g")):
+            values = [getattr(ring, key) for ring in rings[macro]]
+            scale = 1e-6 if key == "frequency" else 1.0
+            print(f"note: macro {macro} {label} " + " ".join(f"{value * scale:.5g}"
+                                                            for value in values))
+    for temp in JUDGED_TEMPS_C:
+        print(f"note: first macro at {temp:g} C, simulated "
+              + " ".join(f"{value / 1e6:.3f}" for value in judged[temp]) + " MHz, model "
+              + " ".join(f"{ring.at(temp) / 1e6:.3f}" for ring in rings[0]) + " MHz")
+    print(f"note: f0 {parameters.f0 / 1e6:.3f} MHz, mismatch sigma "
+          f"{parameters.mismatch * 100:.3f}%, systematic offsets "
+          + " ".join(f"{value * 100:+.3f}" for value in parameters.s) + " %")
+    for key in ("a", "b", "g"):
+        spread = getattr(parameters, key)
+        print(f"note: {key} mean {spread.mean:.4g}, sigma {spread.sigma:.4g}")
+    print(f"note: count noise is an estimate from .noise of one stage at the corner: period "
+          f"jitter {noise.period_jitter_s * 1e15:.1f} fs, count sigma "
+          f"{noise.count_sigma:.4f} over the {evaluation.WINDOW_S * 1e6:.2f} us window, drift "
+          f"slower than {NOISE_START_HZ:g} Hz left out")
+    print(f"note: {model.DIES} model dies, seeds {model.DIE_SEED} and {model.EVALUATION_SEED}, "
+          f"{len(model.SELECTS)} select codes; {result.decided_share * 100:.1f}% of bits "
+          f"differ by more than "
+          f"{evaluation.DECISION_COUNTS} counts at enrolment and only those are judged; "
+          f"without that mask the native rate is {result.ber_native_unmasked * 100:.3f}%")
+    print(f"note: worst bit error rate at {result.worst_temp:g} C and {result.worst_vdd:g} V")
+    print(f"note: model pair shift over supply, to set beside supply.pair_shift_pp: "
+          f"{shift:.4f} pp median over the dies, {first_shift:.4f} pp on the first macro's "
+          "fitted rings")
+    print(f"code = {code}")
+    print(f"uniqueness = {result.uniqueness:.4f}")
+    print(f"agreement_pct = {agreement:.4f}")
+    print(f"ber_native_pct = {result.ber_native * 100:.4f}")
+    print(f"ber_worst_pct = {result.ber_worst * 100:.4f}")
+    print(f"model_pair_shift_pp = {shift:.4f}")
+
+
 BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
-           "pulling": bench_pulling}
+           "pulling": bench_pulling, "model": bench_model}
 
 
 def main(argv):
@@ -360,7 +623,7 @@ def main(argv):
     try:
         BENCHES[argv[0]](corner_from_environment())
     except (SimulationError, trim.TrimError, evaluation.EvaluationError,
-            waveform.WaveformError) as failure:
+            waveform.WaveformError, model.ModelError) as failure:
         print(f"{argv[0]} failed: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -7,6 +7,17 @@ from agoring import evaluation
 
 PAIRS = ((0, 1), (2, 3), (4, 5), (6, 7))
 RINGS = range(8)
+MACROS = range(2)
+
+# The kit scales every mismatch draw by mismatch_factor, and ngspice keeps the
+# last value given to a parameter, so this line after the header gives the
+# nominal array at the same corner.
+MISMATCH_OFF = ".param mismatch_factor=0"
+
+
+def macro_ring(macro, ring):
+    """Node-name suffix of one ring of one macro in the model deck."""
+    return f"{macro}_{ring}"
 
 # ------------------------------------------------------------------------------
 # Timing and drive
@@ -94,6 +105,16 @@ def enable_source(name, select=None):
         f"b{name} {name}_drive 0 v = v(vdd_pad) * {rise}{gate}",
         f"r{name} {name}_drive {name} {SOURCE_OHMS}",
     ]
+
+
+def macro_sources(vdd, vref, macros):
+    """One supply and one reference pad, each feeding every macro through a
+    resistance of its own, so no macro loads another's reference."""
+    lines = [f"vsupply vdd_pad 0 dc {vdd}", f"vreference vref_pad 0 dc {vref}"]
+    for macro in macros:
+        lines.append(f"rsupply{macro} vdd_pad vdd{macro} 0.5")
+        lines.append(f"rreference{macro} vref_pad vref{macro} 100")
+    return lines
 
 
 def alter_code(code, vdd):

@@ -1,0 +1,369 @@
+# ==============================================================================
+# model.py        Ring frequency, count noise and response model
+# ==============================================================================
+import math
+from collections.abc import Mapping
+from dataclasses import dataclass
+
+import numpy as np
+
+from agoring.decks import PAIRS, RINGS
+from agoring.evaluation import DECISION_COUNTS, WINDOW_S
+
+NOMINAL_TEMP_C = 27.0
+NOMINAL_VDD = 1.8
+STAGES = 5
+
+# Dies and evaluations draw from separate streams, because one seed for both
+# would repeat each die's mismatch as its count noise.
+DIES = 1000
+DIE_SEED = 20261
+EVALUATION_SEED = 20262
+
+# Every ordered pair that the counter accepts outside test mode
+SELECTS = tuple((ring_a, ring_b) for ring_a in RINGS for ring_b in RINGS if ring_a != ring_b)
+
+# Conditions of the worst bit error rate, against enrolment at 27 C and 1.8 V
+WORST_TEMPS_C = (-40.0, -20.0, 0.0, 27.0, 50.0, 85.0, 105.0, 125.0)
+WORST_VDD = (1.62, 1.8, 1.98)
+
+
+class ModelError(ValueError):
+    """A figure that the model must not be built from."""
+
+
+def _frequency(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
+        raise ModelError(f"{what}: {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{what}: {value!r} is not a positive frequency")
+    return float(value)
+
+# ------------------------------------------------------------------------------
+# Frequency law
+# ------------------------------------------------------------------------------
+
+
+def frequency(f0, s, m, a, b, g, temp, vdd):
+    """The law for one ring or, with arrays, for many."""
+    dT = temp - NOMINAL_TEMP_C
+    dV = vdd - NOMINAL_VDD
+    return f0 * (1 + s + m) * (1 + a * dT + b * dT ** 2) * (1 + g * dV)
+
+
+@dataclass(frozen=True)
+class Ring:
+    """One ring's law, with its frequency at 27 C and 1.8 V."""
+
+    frequency: float
+    a: float
+    b: float
+    g: float
+
+    def at(self, temp, vdd=NOMINAL_VDD):
+        return frequency(self.frequency, 0.0, 0.0, self.a, self.b, self.g, temp, vdd)
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+
+def temperature_law(points):
+    """Frequency at 27 C, a and b, by least squares through (temperature,
+    frequency) points; three points give the parabola through them."""
+    if not isinstance(points, Mapping):
+        raise ModelError(f"temperature points {points!r} are not a table")
+    temps = sorted(points)
+    if len(temps) < 3:
+        raise ModelError(f"{len(temps)} temperatures, at least three are needed")
+    deltas = np.array([float(temp) - NOMINAL_TEMP_C for temp in temps])
+    values = np.array([_frequency(points[temp], f"{temp} C") for temp in temps])
+    design = np.column_stack([np.ones_like(deltas), deltas, deltas ** 2])
+    (constant, linear, square), *_ = np.linalg.lstsq(design, values, rcond=None)
+    return float(constant), float(linear / constant), float(square / constant)
+
+
+def supply_slope(low, high, nominal, low_vdd=1.62, high_vdd=1.98):
+    """g from the frequencies at two supplies and at 1.8 V."""
+    low = _frequency(low, f"{low_vdd} V")
+    high = _frequency(high, f"{high_vdd} V")
+    nominal = _frequency(nominal, f"{NOMINAL_VDD} V")
+    if not high_vdd > low_vdd:
+        raise ModelError(f"supplies {low_vdd} and {high_vdd} V are not ascending")
+    return (high - low) / ((high_vdd - low_vdd) * nominal)
+
+
+def fit_ring(temperatures, supplies):
+    """A ring from {temperature: frequency} at 1.8 V and {supply: frequency}
+    at 27 C."""
+    nominal, a, b = temperature_law(temperatures)
+    if not isinstance(supplies, Mapping) or len(supplies) != 2:
+        raise ModelError(f"supply points {supplies!r} are not two")
+    low_vdd, high_vdd = sorted(supplies)
+    g = supply_slope(supplies[low_vdd], supplies[high_vdd], nominal, low_vdd, high_vdd)
+    return Ring(frequency=nominal, a=a, b=b, g=g)
+
+
+def agreement_pct(rings, simulated):
+    """Largest |model/simulation - 1| in percent, over the rings and over
+    {temperature: frequencies of the rings in order} at 1.8 V."""
+    if not simulated:
+        raise ModelError("no simulated temperatures to judge the model against")
+    worst = 0.0
+    for temp, frequencies in simulated.items():
+        if len(frequencies) != len(rings):
+            raise ModelError(f"{len(frequencies)} frequencies at {temp} C for {len(rings)} rings")
+        for index, (ring, value) in enumerate(zip(rings, frequencies)):
+            value = _frequency(value, f"ring {index} at {temp} C")
+            worst = max(worst, abs(ring.at(temp) / value - 1.0) * 100.0)
+    return worst
+
+# ------------------------------------------------------------------------------
+# Population
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Spread:
+    mean: float
+    sigma: float
+
+
+@dataclass(frozen=True)
+class Population:
+    """Parameters that model dies are drawn from: f0, the systematic offset
+    s of each position, the sigma of m and the spreads of a, b and g."""
+
+    f0: float
+    s: tuple
+    mismatch: float
+    a: Spread
+    b: Spread
+    g: Spread
+    noise_counts: float
+
+
+def _within(values_by_macro):
+    """Grand mean and the spread about each macro's own mean. A shift common
+    to one macro's rings (its bias and regulator) moves no bit."""
+    values = [np.asarray(values, dtype=float) for values in values_by_macro]
+    count = sum(len(group) for group in values)
+    freedom = count - len(values)
+    if freedom < 2:
+        raise ModelError(f"{count} rings in {len(values)} macros are too few for a spread")
+    squares = sum(float(np.sum((group - group.mean()) ** 2)) for group in values)
+    return Spread(mean=float(np.mean(np.concatenate(values))), sigma=math.sqrt(squares / freedom))
+
+
+def population(macros, nominal, noise_counts):
+    """Parameters from the fitted rings of each drawn macro, in array order,
+    and the frequencies of the array without mismatch at 27 C and 1.8 V."""
+    if len(macros) < 2 or any(len(rings) != len(RINGS) for rings in macros):
+        raise ModelError(f"macros of {[len(rings) for rings in macros]} rings, "
+                         f"at least two of {len(RINGS)} are needed")
+    if len(nominal) != len(RINGS):
+        raise ModelError(f"{len(nominal)} frequencies of the array without mismatch")
+    nominal = np.array([_frequency(value, f"nominal ring {index}")
+                        for index, value in enumerate(nominal)])
+    s = nominal / nominal.mean() - 1.0
+    if not (math.isfinite(noise_counts) and noise_counts >= 0):
+        raise ModelError(f"count noise {noise_counts!r} is not usable")
+
+    offsets = []
+    for rings in macros:
+        values = np.array([_frequency(ring.frequency, "ring at 27 C") for ring in rings])
+        offsets.append(values / values.mean() - 1.0 - s)
+    every = [ring.frequency for rings in macros for ring in rings]
+    return Population(
+        f0=float(np.mean(every)),
+        s=tuple(float(value) for value in s),
+        mismatch=_within(offsets).sigma,
+        a=_within([[ring.a for ring in rings] for rings in macros]),
+        b=_within([[ring.b for ring in rings] for rings in macros]),
+        g=_within([[ring.g for ring in rings] for rings in macros]),
+        noise_counts=float(noise_counts))
+
+# ------------------------------------------------------------------------------
+# Dies and counts
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Dies:
+    """Rings of many dies, one row a die: s by position, m, a, b and g by
+    ring."""
+
+    f0: float
+    s: np.ndarray
+    m: np.ndarray
+    a: np.ndarray
+    b: np.ndarray
+    g: np.ndarray
+    noise_counts: float
+
+    def frequencies(self, temp, vdd):
+        return frequency(self.f0, self.s, self.m, self.a, self.b, self.g, temp, vdd)
+
+
+def die_of(rings):
+    """One die that holds the given fitted rings."""
+    frequencies = np.array([ring.frequency for ring in rings])
+    mean = float(frequencies.mean())
+
+    def row(key):
+        return np.array([[getattr(ring, key) for ring in rings]])
+
+    return Dies(f0=mean, s=np.zeros(len(rings)), m=frequencies[np.newaxis, :] / mean - 1.0,
+                a=row("a"), b=row("b"), g=row("g"), noise_counts=0.0)
+
+
+def draw_dies(population, count=DIES, seed=DIE_SEED):
+    generator = np.random.default_rng(seed)
+    shape = (count, len(RINGS))
+
+    def normal(spread):
+        return generator.normal(spread.mean, spread.sigma, shape)
+
+    return Dies(f0=population.f0, s=np.asarray(population.s),
+                m=generator.normal(0.0, population.mismatch, shape), a=normal(population.a),
+                b=normal(population.b), g=normal(population.g),
+                noise_counts=population.noise_counts)
+
+
+def counts(dies, temp, vdd, generator, quantised=True, window_s=WINDOW_S):
+    """One evaluation of every ring of every die. The ring's phase against
+    the synchronised gate is uniform, so a quantised count is floor(f*W) or
+    one more."""
+    exact = dies.frequencies(temp, vdd) * window_s
+    noisy = exact + generator.normal(0.0, 1.0, exact.shape) * dies.noise_counts
+    if not quantised:
+        return noisy
+    return np.floor(noisy + generator.uniform(0.0, 1.0, exact.shape))
+
+
+def responses(values, selects=SELECTS, decision=DECISION_COUNTS):
+    """The counter's bits (count_a > count_b) for each select code, and
+    whether each difference is a decision."""
+    first = values[:, [ring_a for ring_a, _ in selects]]
+    second = values[:, [ring_b for _, ring_b in selects]]
+    return first > second, np.abs(first - second) > decision
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+
+def uniqueness(bits):
+    """Mean fractional Hamming distance over every pair of dies."""
+    bits = np.asarray(bits, dtype=bool)
+    dies, length = bits.shape
+    if dies < 2 or length < 1:
+        raise ModelError(f"{dies} dies of {length} bits")
+    ones = bits.sum(axis=0).astype(float)
+    return float(np.sum(ones * (dies - ones)) / (dies * (dies - 1) / 2 * length))
+
+
+def bit_error_rate(enrolled, decided, bits):
+    """Share of the bits decided at enrolment that a later evaluation flips."""
+    decided = np.asarray(decided, dtype=bool)
+    total = int(decided.sum())
+    if total == 0:
+        raise ModelError("no bit was decided at enrolment")
+    return float(np.sum(decided & (np.asarray(bits) != np.asarray(enrolled))) / total)
+
+
+@dataclass(frozen=True)
+class Figures:
+    uniqueness: float
+    ber_native: float
+    ber_worst: float
+    worst_temp: float
+    worst_vdd: float
+    decided_share: float
+    ber_native_unmasked: float
+
+
+def figures(dies, seed=EVALUATION_SEED, quantised=True, decision=DECISION_COUNTS,
+            temps=WORST_TEMPS_C, supplies=WORST_VDD):
+    """Uniqueness, native and worst bit error rate of a population of dies."""
+    generator = np.random.default_rng(seed)
+    enrolled, decided = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
+                                  decision=decision)
+    again, _ = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
+                         decision=decision)
+    native = bit_error_rate(enrolled, decided, again)
+
+    worst = (-1.0, None, None)
+    for temp in temps:
+        for vdd in supplies:
+            bits, _ = responses(counts(dies, temp, vdd, generator, quantised), decision=decision)
+            rate = bit_error_rate(enrolled, decided, bits)
+            if rate > worst[0]:
+                worst = (rate, temp, vdd)
+    return Figures(uniqueness=uniqueness(enrolled), ber_native=native, ber_worst=worst[0],
+                   worst_temp=worst[1], worst_vdd=worst[2],
+                   decided_share=float(np.mean(decided)),
+                   ber_native_unmasked=float(np.mean(enrolled != again)))
+
+
+def pair_shift_pp(dies, low_vdd=1.62, high_vdd=1.98, pairs=PAIRS):
+    """Each die's largest change of a fixed pair's fractional difference
+    between the two supplies at 27 C, in percentage points."""
+    shifts = []
+    for vdd in (low_vdd, high_vdd):
+        values = dies.frequencies(NOMINAL_TEMP_C, vdd)
+        shifts.append(np.column_stack([
+            (values[:, ring_a] - values[:, ring_b]) / ((values[:, ring_a] + values[:, ring_b]) / 2)
+            for ring_a, ring_b in pairs]) * 100.0)
+    return np.max(np.abs(shifts[1] - shifts[0]), axis=1)
+
+# ------------------------------------------------------------------------------
+# Count noise from .noise
+# ------------------------------------------------------------------------------
+# A starved fall ends when the stage has drawn a fixed charge, so noise in the
+# stage's current moves the edge by the noise charge over the current. Each of
+# the five stages draws current for about a fifth of the period. Below the ring
+# frequency the gated noise acts as a slow frequency error, integrated over the
+# window; above it only the white level is left.
+
+
+@dataclass(frozen=True)
+class Noise:
+    count_sigma: float
+    period_jitter_s: float
+
+
+def count_noise(spectrum, current_a, ring_hz, window_s=WINDOW_S, stages=STAGES,
+                points=50000):
+    """Count sigma over the window and period jitter of a ring, from the
+    short-circuit noise current of one starved stage in A/sqrt(Hz) against
+    frequency, and the stage's current."""
+    frequencies = np.asarray([row[0] for row in spectrum], dtype=float)
+    densities = np.asarray([row[1] for row in spectrum], dtype=float)
+    if len(frequencies) < 2 or not np.all(np.isfinite(frequencies)) \
+            or not np.all(np.isfinite(densities)):
+        raise ModelError("the noise spectrum is missing or garbled")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0 or np.any(densities <= 0):
+        raise ModelError("the noise spectrum is not ascending and positive")
+    if isinstance(current_a, bool) or not isinstance(current_a, (int, float)) \
+            or not math.isfinite(current_a) or current_a == 0:
+        raise ModelError(f"stage current {current_a!r} is not usable")
+    current_a = abs(current_a)
+    ring_hz = _frequency(ring_hz, "ring frequency")
+    if frequencies[0] >= ring_hz / 2 or frequencies[-1] < ring_hz:
+        raise ModelError(f"the spectrum from {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz "
+                         f"does not reach the ring at {ring_hz:.3g} Hz")
+
+    def psd(at):
+        return np.exp(np.interp(np.log(at), np.log(frequencies), 2 * np.log(densities)))
+
+    share = 1.0 / stages
+    grid = np.geomspace(frequencies[0], ring_hz / 2, points)
+    kernel = (np.sin(math.pi * grid * window_s) / (math.pi * grid)) ** 2
+    slow = np.trapezoid(psd(grid) * kernel, grid)
+    white = float(psd(np.array([ring_hz]))[0])
+    charge_variance = share ** 2 * slow + (share - share ** 2) * window_s * white / 2
+    count_sigma = ring_hz * math.sqrt(stages * charge_variance) / current_a
+    fall_s = share / ring_hz
+    jitter = math.sqrt(stages * white * fall_s / 2) / current_a
+    return Noise(count_sigma=count_sigma, period_jitter_s=jitter)

@@ -247,6 +247,26 @@ the cycle, and reported no failure. The reset test checks all 24 output bits
 at 91 points after reset is asserted, from time zero with unknown inputs and
 in every step of an evaluation, and found no unknown bit.
 
+The counter is placed and routed by the stock OpenROAD flow on
+sky130_fd_sc_hd (``flow`` bench). The eight ring clocks are timed at 5 ns and
+clk at 20 ns, as asynchronous groups, at the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. The flow's
+figures are listed below, from the CI run.
+
+=================== ===========================================================
+Figure              Value
+=================== ===========================================================
+route violations    0
+setup slack         1.165 ns (ring 6, slow corner)
+hold slack          0.155 ns (reset removal, fast corner)
+power               3.08 mW slow corner, 4.51 mW fast corner (flow report)
+=================== ===========================================================
+
+The flow's power assumes every ring clock at its constrained 200 MHz and the
+tool's default activity, so it is far above the counter's share in use, where
+two rings run near 100 MHz during a 2.9 us evaluation. It is not part of the
+transistor power figure.
+
 8. Trim
 =======
 
@@ -322,6 +342,14 @@ model_agreement        2 %          not built                  model, pending
 logic and flow rows                 not built                  pending
 ====================== ============ ========================== ===========================
 
+Each ring's drift at the picked code on the extracted array (trim bench,
+sample 1 of the CI run) and the fixed pairs' difference against supply
+(supply bench, sample 1) are plotted below.
+
+.. image:: plots/array_drift.png
+
+.. image:: plots/pair_supply.png
+
 The function, supply and trim benches hold the extracted array, and every
 other block in them is schematic. With one pair running the macro draws 92.5
 to 93.9 uW at slow_cold and 189.8 to 192.2 uW at fast_hot (function bench).
@@ -379,3 +407,54 @@ corners of section 3 (ss as slow_cold, ff as fast_hot). The stopped array was
 run on the analog configuration of the array (``array_idle``), the other
 benches on the macro's configuration.
 
+13. Model
+=========
+
+agoring/model.py writes each ring's frequency as
+
+    f_i(T, V) = f0 (1 + s_i + m_i) (1 + a_i dT + b_i dT^2) (1 + g_i dV)
+
+with dT = T - 27 C and dV = vdd - 1.8 V. The model bench runs the trim
+search, then two drawn macros (each with its own bias block and regulator,
+sixteen extracted rings with independent mismatch) at 0, 27 and 85 C and at
+1.62 and 1.98 V, fits a_i, b_i and g_i of each ring, and judges the first
+macro's fits at -40 and 125 C against its simulated rings. s_i comes from the
+array without mismatch, and m_i and the spreads of a, b and g from the
+sixteen rings. Count noise is an estimate from .noise of one stage at the
+corner. 1000 model dies with fixed seeds give the figures below over the 56
+ordered select pairs that the counter accepts, with counts quantised as the
+counter quantises them and a difference of two counts or less not judged.
+
+The model bench takes about 22 CPU-minutes a run at tt, against its budget
+of 8, so it is a design run (``make model``) and not yet part of CI. Its
+figures at tt are listed below, from a design run with two samples; the
+other corners were not run. The worst bit error rate of sample 2 misses its
+stretch goal.
+
+=================== ============== ==========================================
+Figure              Limit          tt, samples 1 and 2
+=================== ============== ==========================================
+uniqueness          0.45 to 0.55   0.4942, 0.4975
+agreement           2 %            0.90, 0.99 %
+native bit errors   1 % (stretch)  0.0035, 0 %
+worst bit errors    5 % (stretch)  3.22, 5.26 %
+model pair shift    (0.3 pp)       0.123, 0.116 pp (supply bench: 0.066, 0.115 pp)
+=================== ============== ==========================================
+
+14. Planted faults
+==================
+
+Each planted fault below is a patch in tests/faults/ that signoff applies to a
+copy of the project, and each must turn a passing check into a failing one.
+The time is that of the fault's own reruns in the CI run.
+
+=============================================== ================================ ==========
+Fault                                           Caught by                        Time
+=============================================== ================================ ==========
+vbias comb one column short (layout script)     LVS of the array                 2 s
+second buffer PMOS at minimum length (outbuf)   buffer_static row (outbuf bench) 11 s, with
+settle step one cycle long (counter RTL)        logic_failures row (logic bench) the next
+=============================================== ================================ ==========
+
+The fourth fault, a circuit slip that moves a figure of the model, waits for
+the model bench to join CI and stands in the pending list.

@@ -76,7 +76,8 @@ yet names its row in ``signoff/pending``.
      - high
      - Each ring of the run's own extracted array is fitted at 0, 27 and
        85 C and judged at -40 and 125 C.
-     - ``model_agreement`` row, pending with the model
+     - ``model_agreement`` row of the model bench (design run at tt, 0.90
+       and 0.99%); the bench is not yet in CI
    * - R7
      - The CI budget summed to about 260 CPU-minutes.
      - high
@@ -102,14 +103,16 @@ yet names its row in ``signoff/pending``.
      - medium
      - Equal selects raise error and start nothing, and the model counts
        only the select codes that the logic accepts.
-     - Icarus test; ``uniqueness`` row, pending with the model
+     - Icarus test and logic bench (equal selects); ``uniqueness`` row of
+       the model bench over the 56 ordered select pairs (design run)
    * - R11
      - With supply and curvature terms common to all rings, no bit can flip
        with supply in the model.
      - medium
      - Per-ring fits of temperature and supply terms from 16 independently
        drawn rings.
-     - ``ber_worst`` row, pending with the model
+     - ``ber_worst`` row and the model's pair shift beside
+       ``supply.pair_shift_pp`` (model bench, design run)
    * - S1
      - The trim search needs hot and cold counts of each code before it can
        choose the next, so a die would move between the two insertion
@@ -164,8 +167,10 @@ yet names its row in ``signoff/pending``.
      - medium
      - The pass device is sized for eight rings at the lowest supply at
        every corner and crossing, and no bench loads one regulator with
-       more than one array.
-     - crossing runs (datasheet section 12), ``loop`` bench at slow_cold
+       more than one array. The model bench gives each of its two macros
+       its own regulator.
+     - crossing runs (datasheet section 12), ``loop`` bench at slow_cold,
+       model bench
    * - R16
      - The AC operating point of an enabled ring is its stalled DC point,
        so an AC loop bench cannot see running rings.

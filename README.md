@@ -41,14 +41,22 @@ figures behind them.
 | loop_phase_margin | ≥ 45 deg | 74.3 deg worst code | loop bench, fast_hot, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
-| uniqueness, model_agreement | | not built | model | pending |
-| logic and flow rows | | not built | logic bench, reset test, flow | pending |
+| logic_failures | 0 | 0 (37 directed cases, 1500 random runs) | logic bench (Icarus, self-checking) | met |
+| logic_reset_unknowns | 0 | 0 (24 bits at 91 points) | logic bench (Icarus reset test) | met |
+| flow_violations | 0 | 0 | flow bench (OpenROAD, sky130_fd_sc_hd) | met |
+| flow_setup_slack | ≥ 0 ns | 1.165 ns (ring 6, slow corner) | flow bench, slow and fast corners, 5% derate | met |
+| flow_hold_slack | ≥ 0 ns | 0.155 ns (reset removal, fast corner) | flow bench, slow and fast corners, 5% derate | met |
+| uniqueness | 0.45 to 0.55 | 0.494 and 0.498 at tt | model bench, design run, two samples, not in CI | pending |
+| model_agreement | ≤ 2 % | 0.90 and 0.99 % at tt | model bench, design run on the extracted array, not in CI | pending |
+| ber_native, ber_worst (stretch) | ≤ 1 %, ≤ 5 % | 0.0035 and 0 %, 3.22 and 5.26 % at tt | model bench, design run | printed only there |
 
 Four rows of the project's own are met in the same runs: the output buffer's static current from
 vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.1 %,
 40 to 60 %) and, in the array's own configuration, the stopped array's power from vring (0.148 µW
 at fast_hot, at most 0.8 µW). The power figure holds the analog macro only (vdd and vref), because
-the pair counter runs in Icarus inside the transient. Two figures of the plan are not met and
+the pair counter runs in Icarus inside the transient. The model bench takes about 22 CPU-minutes a
+run, against its budget of 8, so it runs outside CI (`make model`) and its rows stay pending until
+it is shortened. Two figures of the plan are not met and
 stand in `signoff/pending` with their reasons: the pulling of a close pair through vring (0.23 and
 0.35 pp against 0.1 pp, design run) and the regulator's rejection of vdd at the ff, 125 C, 1.62 V
 crossing (21.8 dB against 25 dB, design run).
@@ -91,6 +99,8 @@ Other targets are listed below.
 | `make ring-sweep` | ring frequency against vbias at three corners (design run, not in CI) |
 | `make pulling` | one fixed pair alone and together, tt, two seeds (design run, not in CI) |
 | `make opamp-range` | the op-amp's follower error over the DAC window (design run, not in CI) |
+| `make model` | the model bench at tt, two samples (design run, not in CI) |
+| `make flow` | the OpenROAD flow of the pair counter |
 | `make plots` | the ring sweep and doc/plots/ring_sweep.png |
 | `python3 spice/agoring_dac.py` | regenerates spice/agoring_dac.spice |
 | `$PYTHON_EXE layout/agoring_array_plot.py` | regenerates doc/plots/agoring_array_layout.png |
@@ -104,40 +114,47 @@ The folders are listed below.
 | spice/ | one subcircuit a file, and the DAC's generator |
 | layout/ | the array's layout script and its plot |
 | bench/ | ngspice decks, the counter's d_cosim wrapper and the ring sweep plot |
-| rtl/, tb/ | pair counter and its Icarus test |
-| agoring/ | trim search, command benches, deck pieces and the ngspice driver |
+| rtl/, tb/ | pair counter, its Icarus test, self-checking bench and reset test |
+| flow/ | OpenROAD flow configuration of the counter and its script |
+| agoring/ | trim search, model, command benches, deck pieces and the ngspice driver |
 | signoff/ | configurations, the locked limits copy and the pending list |
-| tests/ | pytest, with its own cases in tests/cases/ |
+| tests/ | pytest, its own cases in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, failure notes and plots |
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the CI run of section 6, in which eight runs
-shared the eight cores, so they are the times with every core busy. Every run is one ngspice
-thread, so its CPU time is close to its wall time. The trim, supply and function benches each run
+The times below are the wall times of each run in the last CI run (section 6), in which eight or
+more runs shared the eight cores, so they are times with every core busy. Every ngspice run is one
+thread, so its CPU time is at most its wall time. The trim, supply and function benches each run
 the trim search first, because benches share no results, and each command bench's time-out is at
 least twice its longest time here.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| psrr | deck, 16 codes | 17 to 22 s | 3 | default |
-| loop | deck, 16 codes, three regulator cases with load steps | 56 to 62 s | 3 | default |
-| startup | deck, two ramps and a release from zero current | 26 to 28 s | 3 | default |
-| outbuf | deck, static buffers and one running ring | 3 to 4 s | 3 | default |
-| trim | command, search and array at five temperatures | 3.1 to 3.7 min | 6 | 20 min |
-| supply | command, search and array at two supplies | 3.1 to 3.9 min | 6 | 15 min |
-| function | command, search and 12.8 µs of the whole circuit | 9.7 to 10.8 min | 6 | 30 min |
-| array DRC, LVS, extraction, array_idle | analog configuration | 11 s in all | 1 | default |
+| psrr | deck, 16 codes | 19 to 26 s | 3 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | 68 to 80 s | 3 | default |
+| startup | deck, two ramps and a release from zero current | 33 to 38 s | 3 | default |
+| outbuf | deck, static buffers and one running ring | 4 to 5 s | 3 | default |
+| trim | command, search and array at five temperatures | 3.2 to 4.2 min | 6 | 20 min |
+| supply | command, search and array at two supplies | 3.4 to 3.9 min | 6 | 15 min |
+| function | command, search and 12.8 µs of the whole circuit | 15.2 to 18.7 min | 6 | 40 min |
+| logic | command, Icarus self-checking bench and reset test | 8 s | 1 | 5 min |
+| flow | command, OpenROAD flow of the counter | 7.7 min (406 s CPU) | 1 | 20 min |
+| faults | three planted faults and their reruns | 13 s in all | 1 | |
+| array DRC, LVS, extraction, array_idle | analog configuration | a few seconds | 1 | default |
+| model | command, design run | about 22 CPU-minutes a sample | 0 | 60 min |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
 
-The function bench is the longest run, at 10.8 minutes at fast_hot.
+The function bench is the longest run. In an earlier CI run, with exactly eight
+runs on eight cores, it took 9.7 to 10.8 minutes.
 
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, installs pytest and runs `make test`: pytest, the counter's Icarus
-test, the layout script, `signoff run` on the array's configuration and then on the macro's. The
-last CI run, on a clean clone of this repository with an empty HOME on an 8-core machine, took
-17.2 minutes of wall time and 108.7 CPU-minutes (user and system time of every process). It ended
+test and logic benches, the layout script, `signoff run` on the array's configuration and then on
+the macro's. The last CI run, on a clean clone of this repository with an empty HOME on an 8-core
+machine, took 26.2 minutes of wall time and 149.8 CPU-minutes (user and system time of every
+process), while two runs of another job shared the machine for its first eight minutes. It ended
 in `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the macro, with every failed item on the
 pending list, which CI prints last.

@@ -123,7 +123,7 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the last CI run (section 6), in which eight or
+The times below are the wall times of each run in the CI run of section 6 that had other runs beside it, in which eight or
 more runs shared the eight cores, so they are times with every core busy. Every ngspice run is one
 thread, so its CPU time is at most its wall time. The trim, supply and function benches each run
 the trim search first, because benches share no results, and each command bench's time-out is at
@@ -153,8 +153,10 @@ runs on eight cores, it took 9.7 to 10.8 minutes.
 
 `.ci/run` checks the tools, installs pytest and runs `make test`: pytest, the counter's Icarus
 test and logic benches, the layout script, `signoff run` on the array's configuration and then on
-the macro's. The last CI run, on a clean clone of this repository with an empty HOME on an 8-core
-machine, took 26.2 minutes of wall time and 149.8 CPU-minutes (user and system time of every
-process), while two runs of another job shared the machine for its first eight minutes. It ended
-in `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the macro, with every failed item on the
-pending list, which CI prints last.
+the macro's. The last CI run, of the commit that set the present time-outs, on a clean clone with
+an empty HOME on an 8-core machine, took 23.6 minutes of wall time and 135.0 CPU-minutes (user and
+system time of every process); its function runs took 13.6 to 15.0 minutes, trim 4.3 to 4.8 and
+supply 3.8 to 4.7. The run before it, whose run times fill section 5, took 26.2 minutes and
+149.8 CPU-minutes while two runs of another job shared the machine for its first eight minutes.
+Both ended in `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the macro, with every failed item
+on the pending list, which CI prints last.

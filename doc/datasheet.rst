@@ -427,19 +427,22 @@ counter quantises them and a difference of two counts or less not judged.
 
 The model bench takes about 22 CPU-minutes a run at tt, against its budget
 of 8, so it is a design run (``make model``) and not yet part of CI. Its
-figures at tt are listed below, from a design run with two samples; the
-other corners were not run. The worst bit error rate of sample 2 misses its
-stretch goal.
+figures are listed below, from design runs with two samples at each corner.
 
-=================== ============== ==========================================
-Figure              Limit          tt, samples 1 and 2
-=================== ============== ==========================================
-uniqueness          0.45 to 0.55   0.4942, 0.4975
-agreement           2 %            0.90, 0.99 %
-native bit errors   1 % (stretch)  0.0035, 0 %
-worst bit errors    5 % (stretch)  3.22, 5.26 %
-model pair shift    (0.3 pp)       0.123, 0.116 pp (supply bench: 0.066, 0.115 pp)
-=================== ============== ==========================================
+=================== ============== ============== ============== ==============
+Figure              Limit          tt             slow_cold      fast_hot
+=================== ============== ============== ============== ==============
+uniqueness          0.45 to 0.55   0.494, 0.498   0.492, 0.496   0.495, 0.498
+agreement (%)       2              0.90, 0.99     0.66, 0.98     1.29, 1.14
+native errors (%)   1 (stretch)    0.0035, 0      0.012, 0       0, 0
+worst errors (%)    5 (stretch)    3.22, 5.26     0.46, 0.73     6.84, 4.07
+pair shift (pp)     0.3            0.123, 0.116   0.067, 0.067   0.187, 0.162
+=================== ============== ============== ============== ==============
+
+The worst bit error rate misses its stretch goal in one sample at tt and one
+at fast_hot. Only bits whose counts differ by more than two at enrolment are
+judged. The model's pair shift stands beside the supply bench's 0.066 to
+0.190 pp.
 
 14. Planted faults
 ==================

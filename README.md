@@ -46,9 +46,9 @@ figures behind them.
 | flow_violations | 0 | 0 | flow bench (OpenROAD, sky130_fd_sc_hd) | met |
 | flow_setup_slack | ≥ 0 ns | 1.165 ns (ring 6, slow corner) | flow bench, slow and fast corners, 5% derate | met |
 | flow_hold_slack | ≥ 0 ns | 0.155 ns (reset removal, fast corner) | flow bench, slow and fast corners, 5% derate | met |
-| uniqueness | 0.45 to 0.55 | 0.494 and 0.498 at tt | model bench, design run, two samples, not in CI | pending |
-| model_agreement | ≤ 2 % | 0.90 and 0.99 % at tt | model bench, design run on the extracted array, not in CI | pending |
-| ber_native, ber_worst (stretch) | ≤ 1 %, ≤ 5 % | 0.0035 and 0 %, 3.22 and 5.26 % at tt | model bench, design run | printed only there |
+| uniqueness | 0.45 to 0.55 | 0.492 to 0.498 | model bench, design run, three corners, two samples each, not in CI | pending |
+| model_agreement | ≤ 2 % | 0.66 to 1.29 % | model bench, design run on the extracted array, three corners, not in CI | pending |
+| ber_native, ber_worst (stretch) | ≤ 1 %, ≤ 5 % | 0 to 0.012 %, 0.46 to 6.84 % | model bench, design run | printed only there; ber_worst missed at tt and fast_hot |
 
 Four rows of the project's own are met in the same runs: the output buffer's static current from
 vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.1 %,
@@ -155,8 +155,9 @@ runs on eight cores, it took 9.7 to 10.8 minutes.
 test and logic benches, the layout script, `signoff run` on the array's configuration and then on
 the macro's. The last CI run, of the commit that set the present time-outs, on a clean clone with
 an empty HOME on an 8-core machine, took 23.6 minutes of wall time and 135.0 CPU-minutes (user and
-system time of every process); its function runs took 13.6 to 15.0 minutes, trim 4.3 to 4.8 and
+system time of its own processes), while two model design runs shared the machine throughout; its
+function runs took 13.6 to 15.0 minutes, trim 4.3 to 4.8 and
 supply 3.8 to 4.7. The run before it, whose run times fill section 5, took 26.2 minutes and
-149.8 CPU-minutes while two runs of another job shared the machine for its first eight minutes.
+149.8 CPU-minutes, with two model design runs beside it for most of its time.
 Both ended in `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the macro, with every failed item
 on the pending list, which CI prints last.

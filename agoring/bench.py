@@ -246,6 +246,12 @@ def array_frequencies(corner, code, conditions, name, period=FIRST_PERIOD_S,
 # ------------------------------------------------------------------------------
 
 
+def in_mhz(frequencies):
+    """Frequencies in Hz as one line of MHz figures for a note."""
+    return " ".join(f"{frequency / 1e6:.3f}" for frequency in frequencies)
+
+
+
 def temperature_drift_pct(rows, temps):
     """Largest |f(T)/f(27 C) - 1| of any ring, in percent."""
     reference = rows[temps.index(27.0)]
@@ -373,7 +379,7 @@ def nominal_frequencies(corner, code, period):
         array = Array(corner, session, period)
         frequencies = array.counted(model.NOMINAL_TEMP_C, NOMINAL_VDD, code)
     print(f"note: nominal array at 27 C and {NOMINAL_VDD} V runs at "
-          + " ".join(f"{frequencies[ring] / 1e6:.3f}" for ring in RINGS) + " MHz")
+          + in_mhz(frequencies[ring] for ring in RINGS) + " MHz")
     return [frequencies[ring] for ring in RINGS]
 
 # ------------------------------------------------------------------------------
@@ -484,7 +490,7 @@ def bench_trim(corner):
                              period)
     for temp, row in zip(DRIFT_TEMPS_C, rows):
         print(f"note: at {temp:g} C the rings run at "
-              + " ".join(f"{frequency / 1e6:.3f}" for frequency in row) + " MHz")
+              + in_mhz(row) + " MHz")
     print(f"array_capacitors = {capacitors}")
     print(f"code = {picked.code}")
     print(f"drift_pct = {temperature_drift_pct(rows, list(DRIFT_TEMPS_C)):.4f}")
@@ -497,7 +503,7 @@ def bench_supply(corner):
                                   period, SUPPLY_COUNTING)
     for vdd, row in zip(SUPPLY_V, (low, high)):
         print(f"note: at {vdd} V the rings run at "
-              + " ".join(f"{frequency / 1e6:.3f}" for frequency in row) + " MHz")
+              + in_mhz(row) + " MHz")
     for ring_a, ring_b in PAIRS:
         print(f"note: pair ({ring_a},{ring_b}) differs by "
               f"{fraction_pct(low[ring_a], low[ring_b]):+.4f}% at {SUPPLY_V[0]} V and "
@@ -583,8 +589,8 @@ def bench_model(corner):
                                                             for value in values))
     for temp in JUDGED_TEMPS_C:
         print(f"note: first macro at {temp:g} C, simulated "
-              + " ".join(f"{value / 1e6:.3f}" for value in judged[temp]) + " MHz, model "
-              + " ".join(f"{ring.at(temp) / 1e6:.3f}" for ring in rings[0]) + " MHz")
+              + in_mhz(judged[temp]) + " MHz, model "
+              + in_mhz(ring.at(temp) for ring in rings[0]) + " MHz")
     print(f"note: f0 {parameters.f0 / 1e6:.3f} MHz, mismatch sigma "
           f"{parameters.mismatch * 100:.3f}%, systematic offsets "
           + " ".join(f"{value * 100:+.3f}" for value in parameters.s) + " %")

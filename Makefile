@@ -9,7 +9,8 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range flow model
+.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range flow model \
+        model-plot
 
 all: test
 
@@ -54,7 +55,11 @@ flow:
 	$(PYTHON) flow/run_flow.py
 
 model: layout
-	signoff sim $(DESIGN_CONFIG) model --corner tt --samples 2 -j 2
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 2 --out build/model
+
+# The histogram of the model's dies, from the first sample of `make model`
+model-plot:
+	$(PYTHON) bench/model_plot.py --run build/model/spec/model/tt_sample_1
 
 opamp-range:
 	signoff sim $(DESIGN_CONFIG) opamp_range --corner tt,slow_cold,fast_hot -j 3

@@ -15,8 +15,7 @@ import numpy
 from agoring import evaluation, model, trim, waveform, whole
 from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, PERIODS, RINGS,
                            SETTLE_NS, SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
-                           macro_ring, macro_sources, reference_ring_loads, supply_sources,
-                           trim_sources, vring_target)
+                           reference_ring_loads, supply_sources, trim_sources, vring_target)
 from agoring.ngspice import (Session, SimulationError, corner_from_environment, parse, preamble,
                              require, subcircuit_capacitors)
 
@@ -69,12 +68,13 @@ class Rings:
         plot, times, values = self.session.transient(stop_s * 1e9, vectors, STEP_NS)
         return plot, times, values
 
-    def counted(self, outputs, swing, period=None):
+    def counted(self, outputs, swing, period=None, counting=None):
         """Frequencies over the counted periods of every output, and the plot
         number and waveforms of the run that gave them. The run is sized for
-        period, or for the slowest ring of the run before."""
+        period, or for the slowest ring of the run before, and counted as
+        counting says, or as the session's own counting."""
         period = period or self.period
-        counting = self.counting
+        counting = counting or self.counting
         for _ in range(ATTEMPTS):
             plot, times, values = self._run(counting.length(period), outputs)
             edges = {node: waveform.rising_edges(times, values[f"v({node})"], swing)
@@ -175,10 +175,10 @@ def trim_search(corner):
 # ------------------------------------------------------------------------------
 
 
-def array_deck(corner, code, title, mismatch=True):
+def array_deck(corner, code, title, mismatch=True, seed=None):
     """agoring_top with a select level on each ring's enable; without
-    mismatch, the nominal array."""
-    lines = [preamble(corner, title)]
+    mismatch, the nominal array; with seed, a draw of its own."""
+    lines = [preamble(corner, title, seed)]
     if not mismatch:
         lines.append(MISMATCH_OFF)
     lines += supply_sources(corner.vdd, corner.vref)
@@ -206,23 +206,25 @@ class Array:
         self.session.send([f"set temp = {temp}", f"alter vsupply dc = {vdd}"]
                           + alter_code(code, vdd) + selects)
 
-    def _vring(self, waves):
-        error = vring_error_pct(waves, "xtop.vring", vring_target(self.corner.vref),
-                                self.rings.counting)
+    def _vring(self, waves, counting):
+        error = vring_error_pct(waves, "xtop.vring", vring_target(self.corner.vref), counting)
         self.vring_error_pct = max(self.vring_error_pct, abs(error))
 
-    def counted(self, temp, vdd, code, running=RINGS):
-        """Frequencies of the running rings, by ring."""
+    def counted(self, temp, vdd, code, running=RINGS, counting=None):
+        """Frequencies of the running rings, by ring, counted as counting
+        says or as the array's own counting."""
+        counting = counting or self.rings.counting
         self._set(temp, vdd, code, running)
-        _, frequencies, waves = self.rings.counted([f"out{ring}" for ring in running], vdd)
-        self._vring(waves)
+        _, frequencies, waves = self.rings.counted([f"out{ring}" for ring in running], vdd,
+                                                   counting=counting)
+        self._vring(waves, counting)
         return {ring: frequencies[f"out{ring}"] for ring in running}
 
     def windowed(self, temp, vdd, code, running, length_s):
         self._set(temp, vdd, code, running)
         _, frequencies, waves = self.rings.windowed([f"out{ring}" for ring in running], vdd,
                                                     length_s)
-        self._vring(waves)
+        self._vring(waves, self.rings.counting)
         return {ring: frequencies[f"out{ring}"] for ring in running}
 
 
@@ -292,82 +294,88 @@ def pulling_shift_pp(alone, together, pair):
 # ------------------------------------------------------------------------------
 # Two macros give sixteen independently drawn rings, each macro on its own
 # bias block and regulator, so no regulator carries more than its own eight
-# rings. The fit and the judged temperatures run at 1.8 V, and the supply
-# points at 27 C.
+# rings. Each macro runs in a session of its own: in one deck the edges of
+# sixteen rings would set the time steps of both macros, and a run would cost
+# about four times one macro's. ngspice keeps the first seed that a deck gives,
+# so a seed ahead of the kit header's gives the second macro a draw of its
+# own, from the sample's seed plus MACRO_SEED_STEP.
+#
+# The fit and the judged temperatures run at 1.8 V and are counted as the
+# other array benches count; the supply points run at 27 C and are counted as
+# the supply bench counts, because at 1.62 V vring recovers slowly from the
+# rings' start and ten early periods would read that recovery as supply
+# sensitivity. Runs are sized from the slowest ring of the run before, which
+# is within a few percent, so they carry a smaller margin than a search does.
 FIT_TEMPS_C = (0.0, 27.0, 85.0)
 JUDGED_TEMPS_C = (-40.0, 125.0)
 NOMINAL_VDD = 1.8
+MACRO_SEED_STEP = 1000
+MODEL_MARGIN = 1.1
+MODEL_COUNTING = waveform.Counting(start=COUNTING.start, skip=SKIP_EDGES, periods=PERIODS,
+                                   margin=MODEL_MARGIN, slowest_period=SLOWEST_PERIOD_S)
+MODEL_SUPPLY_COUNTING = waveform.Counting(start=SUPPLY_COUNTING.start, skip=SKIP_EDGES,
+                                          periods=SUPPLY_PERIODS, margin=MODEL_MARGIN,
+                                          slowest_period=SLOWEST_PERIOD_S)
 NOISE_FILE = "model_noise.txt"
+POPULATION_FILE = "model_population.json"
 NOISE_START_HZ = 1.0
 NOISE_STOP_HZ = 10e9
 NOISE_POINTS = 20
 INTEGRATED = re.compile(r"^integrated noise(\d+)\s*$", re.MULTILINE)
 
 
-def model_deck(corner, code, title):
-    """Two agoring_top macros with a select level on each ring's enable."""
-    lines = [preamble(corner, title)]
-    lines += macro_sources(corner.vdd, corner.vref, MACROS)
-    lines += trim_sources(corner.vdd, code)
+def macro_seed(corner, macro):
+    """The seed that a macro of the model draws from; None keeps the kit
+    header's own, the sample's."""
+    return None if macro == 0 else corner.seed + MACRO_SEED_STEP * macro
+
+
+def model_deck(corner, code, macro):
+    """One drawn macro of the model, with a select level on each ring's
+    enable."""
+    return array_deck(corner, code, f"drawn macro {macro} for the model",
+                      seed=macro_seed(corner, macro))
+
+
+def model_conditions(macro):
+    """(temperature, supply, counting) of each run of a macro, in order."""
+    conditions = [(temp, NOMINAL_VDD, MODEL_COUNTING) for temp in FIT_TEMPS_C]
+    if macro == 0:
+        conditions += [(temp, NOMINAL_VDD, MODEL_COUNTING) for temp in JUDGED_TEMPS_C]
+    conditions += [(model.NOMINAL_TEMP_C, vdd, MODEL_SUPPLY_COUNTING) for vdd in SUPPLY_V]
+    return conditions
+
+
+def distinct_draws(measured):
+    """Fails where two macros ran at the same frequencies, which means that
+    they drew the same mismatch."""
+    rows = {}
+    for (macro, ring), frequency in measured[(model.NOMINAL_TEMP_C, NOMINAL_VDD)].items():
+        rows.setdefault(macro, []).append(frequency)
     for macro in MACROS:
-        names = [macro_ring(macro, ring) for ring in RINGS]
-        for name in names:
-            lines.append(f"vselect{name} select{name} 0 dc 1")
-            lines += enable_source(f"en{name}", select=f"select{name}")
-        enables = " ".join(f"en{name}" for name in names)
-        outputs = " ".join(f"out{name}" for name in names)
-        lines.append(f"xtop{macro} vref{macro} t0 t1 t2 t3 {enables} {outputs} vdd{macro} 0 "
-                     "agoring_top")
-        lines += [f"cinput{name} out{name} 0 {INPUT_LOAD}" for name in names]
-    return "\n".join(lines + [".end", ""])
-
-
-class Macros:
-    """Both macros of the model deck, counted together in one session."""
-
-    def __init__(self, corner, session, period):
-        self.corner = corner
-        self.session = session
-        self.rings = Rings(session, [f"v(xtop{macro}.vring)" for macro in MACROS], period)
-        self.vring_error_pct = 0.0
-        outputs = [f"v(out{macro_ring(macro, ring)})" for macro in MACROS for ring in RINGS]
-        vrings = [f"v(xtop{macro}.vring)" for macro in MACROS]
-        session.send(["save " + " ".join(outputs + vrings)])
-
-    def counted(self, temp, vdd, code, running, counting):
-        """Frequencies of the running rings, by (macro, ring)."""
-        selects = [f"alter vselect{macro_ring(macro, ring)} dc = "
-                   f"{1 if (macro, ring) in running else 0}"
-                   for macro in MACROS for ring in RINGS]
-        self.session.send([f"set temp = {temp}", f"alter vsupply dc = {vdd}"]
-                          + alter_code(code, vdd) + selects)
-        self.rings.counting = counting
-        _, frequencies, waves = self.rings.counted(
-            [f"out{macro_ring(macro, ring)}" for macro, ring in running], vdd)
-        for macro in MACROS:
-            error = vring_error_pct(waves, f"xtop{macro}.vring",
-                                    vring_target(self.corner.vref), counting)
-            self.vring_error_pct = max(self.vring_error_pct, abs(error))
-        return {(macro, ring): frequencies[f"out{macro_ring(macro, ring)}"]
-                for macro, ring in running}
+        for other in MACROS:
+            if other < macro and numpy.allclose(rows[macro], rows[other], rtol=1e-9, atol=0):
+                raise SimulationError(f"macros {other} and {macro} ran at the same frequencies: "
+                                      "they drew the same mismatch")
 
 
 def model_frequencies(corner, code, period):
     """Frequencies of the drawn rings by (temperature, supply), then by
-    (macro, ring). Only the first macro runs at the judged temperatures."""
-    every = [(macro, ring) for macro in MACROS for ring in RINGS]
-    first = [(0, ring) for ring in RINGS]
-    conditions = ([(temp, NOMINAL_VDD, every, COUNTING) for temp in FIT_TEMPS_C]
-                  + [(model.NOMINAL_TEMP_C, vdd, every, SUPPLY_COUNTING) for vdd in SUPPLY_V]
-                  + [(temp, NOMINAL_VDD, first, COUNTING) for temp in JUDGED_TEMPS_C])
-    title = "two drawn macros for the model"
-    with Session(corner, "model_rings", model_deck(corner, code, title)) as session:
-        macros = Macros(corner, session, period)
-        measured = {}
-        for temp, vdd, running, counting in conditions:
-            measured[(temp, vdd)] = macros.counted(temp, vdd, code, running, counting)
-    print(f"note: model_rings in {session.runs} runs, {macros.rings.retries} of them retries; "
-          f"vring within {macros.vring_error_pct:.3f}% of its target where counting starts")
+    (macro, ring). The first run of each macro is sized for period."""
+    measured = {}
+    for macro in MACROS:
+        name = f"model_macro{macro}"
+        with Session(corner, name, model_deck(corner, code, macro)) as session:
+            array = Array(corner, session, period, MODEL_COUNTING)
+            for temp, vdd, counting in model_conditions(macro):
+                frequencies = array.counted(temp, vdd, code, counting=counting)
+                row = measured.setdefault((temp, vdd), {})
+                row.update({(macro, ring): value for ring, value in frequencies.items()})
+        seed = macro_seed(corner, macro)
+        print(f"note: {name} drawn from seed {corner.seed if seed is None else seed}, in "
+              f"{session.runs} runs, {array.rings.retries} of them retries; vring within "
+              f"{array.vring_error_pct:.3f}% of its target where counting starts")
+    distinct_draws(measured)
     return measured
 
 
@@ -376,7 +384,7 @@ def nominal_frequencies(corner, code, period):
     title = "array without mismatch at the picked code"
     with Session(corner, "model_nominal", array_deck(corner, code, title, mismatch=False)) \
             as session:
-        array = Array(corner, session, period)
+        array = Array(corner, session, period, MODEL_COUNTING)
         frequencies = array.counted(model.NOMINAL_TEMP_C, NOMINAL_VDD, code)
     print(f"note: nominal array at 27 C and {NOMINAL_VDD} V runs at "
           + in_mhz(frequencies[ring] for ring in RINGS) + " MHz")
@@ -576,6 +584,7 @@ def bench_model(corner):
     every = [ring.frequency for macro in rings for ring in macro]
     noise = stage_noise(corner, code, sum(every) / len(every))
     parameters = model.population(rings, nominal, noise.count_sigma)
+    model.save_population(parameters, corner.directory / POPULATION_FILE)
     dies = model.draw_dies(parameters)
     result = model.figures(dies)
     shift = float(numpy.median(model.pair_shift_pp(dies)))

@@ -15,10 +15,6 @@ MACROS = range(2)
 MISMATCH_OFF = ".param mismatch_factor=0"
 
 
-def macro_ring(macro, ring):
-    """Node-name suffix of one ring of one macro in the model deck."""
-    return f"{macro}_{ring}"
-
 # ------------------------------------------------------------------------------
 # Timing and drive
 # ------------------------------------------------------------------------------
@@ -105,16 +101,6 @@ def enable_source(name, select=None):
         f"b{name} {name}_drive 0 v = v(vdd_pad) * {rise}{gate}",
         f"r{name} {name}_drive {name} {SOURCE_OHMS}",
     ]
-
-
-def macro_sources(vdd, vref, macros):
-    """One supply and one reference pad, each feeding every macro through a
-    resistance of its own, so no macro loads another's reference."""
-    lines = [f"vsupply vdd_pad 0 dc {vdd}", f"vreference vref_pad 0 dc {vref}"]
-    for macro in macros:
-        lines.append(f"rsupply{macro} vdd_pad vdd{macro} 0.5")
-        lines.append(f"rreference{macro} vref_pad vref{macro} 100")
-    return lines
 
 
 def alter_code(code, vdd):

@@ -1,9 +1,10 @@
 # ==============================================================================
 # model.py        Ring frequency, count noise and response model
 # ==============================================================================
+import json
 import math
 from collections.abc import Mapping
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
@@ -183,6 +184,23 @@ def population(macros, nominal, noise_counts):
         g=_within([[ring.g for ring in rings] for rings in macros]),
         noise_counts=float(noise_counts))
 
+def save_population(population, path):
+    """Writes a population as JSON, for plots of the run that drew it."""
+    path.write_text(json.dumps(asdict(population), indent=1) + "\n")
+
+
+def load_population(path):
+    """A population from save_population's file; anything else raises."""
+    try:
+        table = json.loads(path.read_text())
+        return Population(
+            f0=_frequency(table["f0"], "f0"), s=tuple(float(value) for value in table["s"]),
+            mismatch=float(table["mismatch"]),
+            a=Spread(**table["a"]), b=Spread(**table["b"]), g=Spread(**table["g"]),
+            noise_counts=float(table["noise_counts"]))
+    except (OSError, ValueError, KeyError, TypeError) as failure:
+        raise ModelError(f"{path}: not a model population ({failure})") from None
+
 # ------------------------------------------------------------------------------
 # Dies and counts
 # ------------------------------------------------------------------------------
@@ -272,6 +290,46 @@ def bit_error_rate(enrolled, decided, bits):
     return float(np.sum(decided & (np.asarray(bits) != np.asarray(enrolled))) / total)
 
 
+def inter_die_distances(bits):
+    """Fractional Hamming distance of every pair of dies, the pairs in
+    row-major order of the upper triangle; their mean is the uniqueness."""
+    bits = np.asarray(bits, dtype=bool)
+    dies, length = bits.shape
+    if dies < 2 or length < 1:
+        raise ModelError(f"{dies} dies of {length} bits")
+    ones = bits.astype(float)
+    weights = ones.sum(axis=1)
+    distances = weights[:, np.newaxis] + weights[np.newaxis, :] - 2.0 * ones @ ones.T
+    return distances[np.triu_indices(dies, k=1)] / length
+
+
+@dataclass(frozen=True)
+class Evaluations:
+    """The bits of every die at enrolment (27 C, 1.8 V), which of them were
+    decided there, a second evaluation at enrolment, and the bits at each
+    (temperature, supply) of the worst-case sweep."""
+
+    enrolled: np.ndarray
+    decided: np.ndarray
+    again: np.ndarray
+    swept: dict
+
+
+def evaluations(dies, seed=EVALUATION_SEED, quantised=True, decision=DECISION_COUNTS,
+                temps=WORST_TEMPS_C, supplies=WORST_VDD):
+    generator = np.random.default_rng(seed)
+    enrolled, decided = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
+                                  decision=decision)
+    again, _ = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
+                         decision=decision)
+    swept = {}
+    for temp in temps:
+        for vdd in supplies:
+            swept[(temp, vdd)], _ = responses(counts(dies, temp, vdd, generator, quantised),
+                                              decision=decision)
+    return Evaluations(enrolled=enrolled, decided=decided, again=again, swept=swept)
+
+
 @dataclass(frozen=True)
 class Figures:
     uniqueness: float
@@ -286,24 +344,17 @@ class Figures:
 def figures(dies, seed=EVALUATION_SEED, quantised=True, decision=DECISION_COUNTS,
             temps=WORST_TEMPS_C, supplies=WORST_VDD):
     """Uniqueness, native and worst bit error rate of a population of dies."""
-    generator = np.random.default_rng(seed)
-    enrolled, decided = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
-                                  decision=decision)
-    again, _ = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
-                         decision=decision)
-    native = bit_error_rate(enrolled, decided, again)
-
+    run = evaluations(dies, seed, quantised, decision, temps, supplies)
+    native = bit_error_rate(run.enrolled, run.decided, run.again)
     worst = (-1.0, None, None)
-    for temp in temps:
-        for vdd in supplies:
-            bits, _ = responses(counts(dies, temp, vdd, generator, quantised), decision=decision)
-            rate = bit_error_rate(enrolled, decided, bits)
-            if rate > worst[0]:
-                worst = (rate, temp, vdd)
-    return Figures(uniqueness=uniqueness(enrolled), ber_native=native, ber_worst=worst[0],
+    for (temp, vdd), bits in run.swept.items():
+        rate = bit_error_rate(run.enrolled, run.decided, bits)
+        if rate > worst[0]:
+            worst = (rate, temp, vdd)
+    return Figures(uniqueness=uniqueness(run.enrolled), ber_native=native, ber_worst=worst[0],
                    worst_temp=worst[1], worst_vdd=worst[2],
-                   decided_share=float(np.mean(decided)),
-                   ber_native_unmasked=float(np.mean(enrolled != again)))
+                   decided_share=float(np.mean(run.decided)),
+                   ber_native_unmasked=float(np.mean(run.enrolled != run.again)))
 
 
 def pair_shift_pp(dies, low_vdd=1.62, high_vdd=1.98, pairs=PAIRS):

@@ -65,10 +65,14 @@ def corner_from_environment():
         raise SimulationError(f"signoff variable {missing} is not set") from None
 
 
-def preamble(corner, title):
-    """Title, kit header, cells and the wiring levels above the cells."""
-    lines = [
-        f"* {title}",
+def preamble(corner, title, seed=None):
+    """Title, kit header, cells and the wiring levels above the cells. A seed
+    goes ahead of the header, whose own seed ngspice then ignores, because it
+    keeps the first one that it reads."""
+    lines = [f"* {title}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {SPICE / 'agoring_bias.spice'}",

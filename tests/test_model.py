@@ -322,18 +322,42 @@ def test_read_spectrum(tmp_path):
 
 
 # Decks
-def test_model_deck_gives_each_macro_its_own_bias_and_rings():
-    deck = bench.model_deck(corner(), 8, "model").splitlines()
-    tops = [line.split() for line in deck if line.startswith("xtop")]
-    assert [words[0] for words in tops] == ["xtop0", "xtop1"]
-    for macro, words in enumerate(tops):
-        assert words[1] == f"vref{macro}" and words[-3] == f"vdd{macro}"
-        assert words[-1] == "agoring_top"
-        assert words[6:14] == [f"en{macro}_{ring}" for ring in decks.RINGS]
-        assert words[14:22] == [f"out{macro}_{ring}" for ring in decks.RINGS]
-    assert "rsupply1 vdd_pad vdd1 0.5" in deck and "rreference1 vref_pad vref1 100" in deck
-    assert [line.split()[0] for line in deck if line.startswith("x")] == ["xtop0", "xtop1"]
-    assert decks.MISMATCH_OFF not in deck
+def test_each_macro_of_the_model_draws_its_own_mismatch():
+    drawn = Corner(name="tt", process="tt", vdd=1.8, temp=27.0, vref=1.2, seed=2,
+                   directory=Path("/tmp"), header=Path("/tmp/header.spice"),
+                   netlist=Path("/tmp/cells.spice"))
+    first = bench.model_deck(drawn, 8, 0).splitlines()
+    second = bench.model_deck(drawn, 8, 1).splitlines()
+    assert not any(line.startswith(".option seed") for line in first)
+
+    # ngspice keeps the first seed, so the second macro's stands ahead of the header
+    seeds = [line for line in second if line.startswith(".option seed")]
+    assert seeds == [f".option seed={2 + bench.MACRO_SEED_STEP}"]
+    assert second.index(seeds[0]) < second.index(f".include {drawn.header}")
+    assert second[0].startswith("*")
+    for deck in (first, second):
+        assert [line.split()[0] for line in deck if line.startswith("x")] == ["xtop"]
+        assert decks.MISMATCH_OFF not in deck
+
+
+def test_only_the_first_macro_runs_at_the_judged_temperatures():
+    def temps(macro):
+        return [temp for temp, vdd, _ in bench.model_conditions(macro) if vdd == 1.8]
+
+    assert sorted(temps(0)) == sorted(bench.FIT_TEMPS_C + bench.JUDGED_TEMPS_C)
+    assert sorted(temps(1)) == sorted(bench.FIT_TEMPS_C)
+    for macro in decks.MACROS:
+        supplies = [(temp, vdd, counting) for temp, vdd, counting in bench.model_conditions(macro)
+                    if vdd != 1.8]
+        assert supplies == [(27.0, vdd, bench.MODEL_SUPPLY_COUNTING) for vdd in (1.62, 1.98)]
+
+
+def test_macros_that_ran_alike_fail():
+    row = {(macro, ring): 90e6 + ring * 1e5 for macro in decks.MACROS for ring in decks.RINGS}
+    with pytest.raises(SimulationError):
+        bench.distinct_draws({(27.0, 1.8): row})
+    row[(1, 3)] *= 1.001
+    bench.distinct_draws({(27.0, 1.8): row})
 
 
 def test_nominal_array_deck_turns_mismatch_off_after_the_header():
@@ -355,6 +379,7 @@ class FakeSession:
         self.stopped = stopped
         self.sent = []
         self.runs = 0
+        self.stops = []
 
     def send(self, commands):
         self.sent += commands
@@ -362,6 +387,7 @@ class FakeSession:
 
     def transient(self, stop_ns, vectors, step_ns):
         self.runs += 1
+        self.stops.append(stop_ns)
         times, clock = square(self.period, stop_ns * 1e-9)
         values = {}
         for vector in vectors:
@@ -374,27 +400,56 @@ class FakeSession:
         return self.runs, times, values
 
 
-def test_macros_count_every_running_ring():
+def test_array_counts_every_running_ring_as_asked():
     session = FakeSession(10e-9)
-    macros = bench.Macros(corner(), session, 10e-9)
-    running = [(macro, ring) for macro in decks.MACROS for ring in decks.RINGS]
-    frequencies = macros.counted(85.0, 1.98, 8, running, bench.COUNTING)
-    assert sorted(frequencies) == running
+    array = bench.Array(corner(), session, 10e-9, bench.MODEL_COUNTING)
+    frequencies = array.counted(85.0, 1.98, 8, counting=bench.MODEL_SUPPLY_COUNTING)
+    assert sorted(frequencies) == list(decks.RINGS)
     assert all(value == pytest.approx(100e6, rel=1e-9) for value in frequencies.values())
     assert "set temp = 85.0" in session.sent and "alter vsupply dc = 1.98" in session.sent
-    assert macros.vring_error_pct == pytest.approx(0.0, abs=1e-9)
+    assert array.vring_error_pct == pytest.approx(0.0, abs=1e-9)
 
-    # only the first macro runs at the judged temperatures
-    frequencies = macros.counted(-40.0, 1.8, 8, [(0, ring) for ring in decks.RINGS],
-                                 bench.COUNTING)
-    assert sorted(frequencies) == [(0, ring) for ring in decks.RINGS]
-    assert "alter vselect1_3 dc = 0" in session.sent and "alter vselect0_3 dc = 1" in session.sent
+    # the run is long enough for the supply bench's forty periods, and no longer
+    counting = bench.MODEL_SUPPLY_COUNTING
+    assert session.stops[-1] == pytest.approx(counting.length(10e-9) * 1e9, abs=1e-3)
+    array.counted(27.0, 1.8, 8, running=[2, 5])
+    assert session.stops[-1] == pytest.approx(bench.MODEL_COUNTING.length(10e-9) * 1e9,
+                                              abs=1e-3)
+    assert "alter vselect3 dc = 0" in session.sent and "alter vselect5 dc = 1" in session.sent
 
 
-def test_macros_fail_on_a_stopped_ring():
-    session = FakeSession(10e-9, stopped=("v(out1_5)",))
-    macros = bench.Macros(corner(), session, 10e-9)
-    running = [(macro, ring) for macro in decks.MACROS for ring in decks.RINGS]
+def test_array_fails_on_a_stopped_ring():
+    session = FakeSession(10e-9, stopped=("v(out5)",))
+    array = bench.Array(corner(), session, 10e-9, bench.MODEL_COUNTING)
     with pytest.raises(WaveformError):
-        macros.counted(27.0, 1.8, 8, running, bench.COUNTING)
+        array.counted(27.0, 1.8, 8)
     assert session.runs <= bench.ATTEMPTS
+
+
+# Inter-die distances and the population file
+def test_inter_die_distances_of_known_dies():
+    bits = np.array([[1, 0, 1, 0], [0, 0, 1, 1], [1, 0, 1, 0]], dtype=bool)
+    assert list(model.inter_die_distances(bits)) == [0.5, 0.0, 0.5]
+    assert not np.any(model.inter_die_distances(np.ones((5, 56), dtype=bool)))
+
+
+def test_inter_die_distances_average_to_the_uniqueness():
+    bits = np.random.default_rng(3).uniform(size=(60, 56)) < 0.3
+    distances = model.inter_die_distances(bits)
+    assert len(distances) == 60 * 59 // 2
+    assert float(np.mean(distances)) == pytest.approx(model.uniqueness(bits), rel=1e-12)
+
+
+def test_population_file_round_trip(tmp_path):
+    population = Population(f0=91e6, s=tuple([0.001, -0.001] * 4), mismatch=0.011,
+                            a=Spread(1.2e-4, 4e-5), b=Spread(7e-7, 4e-7), g=Spread(0.04, 0.002),
+                            noise_counts=0.07)
+    path = tmp_path / "population.json"
+    model.save_population(population, path)
+    assert model.load_population(path) == population
+    for garbled in ("", "{}", '{"f0": "x"}', path.read_text().replace('"mismatch"', '"m"')):
+        path.write_text(garbled)
+        with pytest.raises(ModelError):
+            model.load_population(path)
+    with pytest.raises(ModelError):
+        model.load_population(tmp_path / "never_written.json")

@@ -19,6 +19,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from agoring import model  # noqa: E402
 
 RUN = pathlib.Path("build/signoff/agoring/spec/model/tt_sample_1")

@@ -10,7 +10,8 @@ Each figure names the run that made it and says whether it comes from the
 schematic or from the extracted array. The ring array is drawn and extracted
 with capacitance only, and every bench that holds the array simulates that
 extraction. The bias generator, the regulator and the trim search's reference
-ring are schematic, and no figure comes from a model yet. A "CI run" is the
+ring are schematic. The figures of section 13 come from the model, fitted to
+the extracted array's rings in the same run. A "CI run" is the
 ``signoff run`` of ``.ci/run`` recorded in the README, and a "design run" is a
 ``signoff sim`` run of the named bench outside CI.
 
@@ -317,8 +318,8 @@ the schematic bias block.
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, all from the CI run with two mismatch samples where the row takes
-them.
+figure, all from the CI run of README section 6, with two mismatch samples
+where the row takes them.
 
 ====================== ============ ========================== ===========================
 Row                    Limit        Figure                     Run
@@ -337,9 +338,15 @@ power                  300 uW       130.8 and 132.7 uW         function, tt, two
 loop_phase_margin      45 deg       74.3 deg                   loop, fast_hot, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
 startup_settle         20 us        9.82 us                    startup, slow_cold
-uniqueness             0.45 to 0.55 not built                  model, pending
-model_agreement        2 %          not built                  model, pending
-logic and flow rows                 not built                  pending
+uniqueness             0.45 to 0.55 0.4949 to 0.4982           model, extracted array,
+                                                               two samples at each corner
+model_agreement        2 %          0.71 to 1.75 %             model, extracted array,
+                                                               two samples at each corner
+logic_failures         0            0                          logic, Icarus
+logic_reset_unknowns   0            0                          logic, Icarus reset test
+flow_violations        0            0                          flow, OpenROAD
+flow_setup_slack       0 ns         +1.165 ns                  flow, slow corner
+flow_hold_slack        0 ns         +0.155 ns                  flow, fast corner
 ====================== ============ ========================== ===========================
 
 Each ring's drift at the picked code on the extracted array (trim bench,
@@ -425,24 +432,51 @@ corner. 1000 model dies with fixed seeds give the figures below over the 56
 ordered select pairs that the counter accepts, with counts quantised as the
 counter quantises them and a difference of two counts or less not judged.
 
-The model bench takes about 22 CPU-minutes a run at tt, against its budget
-of 8, so it is a design run (``make model``) and not yet part of CI. Its
-figures are listed below, from design runs with two samples at each corner.
+Each macro runs in an ngspice session of its own, because in one deck the
+edges of sixteen rings set the time steps of both macros (failure F19). The
+second macro draws its mismatch from the sample's seed plus 1000. The fit
+and judged temperatures are counted over ten periods from 205 ns after the
+enable, as the trim bench counts, and the supply points over 40 periods from
+405 ns, as the supply bench counts. At 205 ns vring is still recovering from
+the start of eight rings (up to 1.9% under its target where counting starts),
+so the fitted frequencies are those of this count and not of settled rings:
+in a scratch run of one macro at tt, its rings counted from 1 us on ran about
+2% faster. Counted early, the supply points would read that recovery as
+supply sensitivity (g of 0.05 against 0.04 per V at 405 ns, same scratch
+run). In the CI run a model run
+took 6.0 to 6.4 minutes with every core busy, its trim search included. Its
+figures at each corner and sample are listed below, with the macro's code.
 
 =================== ============== ============== ============== ==============
 Figure              Limit          tt             slow_cold      fast_hot
 =================== ============== ============== ============== ==============
-uniqueness          0.45 to 0.55   0.494, 0.498   0.492, 0.496   0.495, 0.498
-agreement (%)       2              0.90, 0.99     0.66, 0.98     1.29, 1.14
-native errors (%)   1 (stretch)    0.0035, 0      0.012, 0       0, 0
-worst errors (%)    5 (stretch)    3.22, 5.26     0.46, 0.73     6.84, 4.07
-pair shift (pp)     0.3            0.123, 0.116   0.067, 0.067   0.187, 0.162
+code                               15, 15         3, 3           15, 15
+uniqueness          0.45 to 0.55   0.4977, 0.4980 0.4949, 0.4965 0.4979, 0.4982
+agreement (%)       2              1.14, 1.33     0.71, 0.91     1.75, 1.32
+native errors (%)   1 (stretch)    0, 0           0.0097, 0      0, 0
+worst errors (%)    5 (stretch)    3.74, 2.08     1.22, 0.50     8.45, 13.73
+pair shift (pp)     0.3            0.109, 0.116   0.086, 0.068   0.209, 0.205
+ring sigma (%)                     1.82, 1.98     1.67, 2.09     1.86, 2.02
+count sigma                        0.075, 0.057   0.118, 0.098   0.077, 0.059
 =================== ============== ============== ============== ==============
 
-The worst bit error rate misses its stretch goal in one sample at tt and one
-at fast_hot. Only bits whose counts differ by more than two at enrolment are
-judged. The model's pair shift stands beside the supply bench's 0.066 to
-0.190 pp.
+The worst bit error rate misses its stretch goal of 5% in both samples at
+fast_hot, at 125 C and 1.98 V, where the fitted temperature terms spread
+about twice as much as at tt (sigma of a 6.3e-5 and 7.4e-5 per K against 3.8e-5
+at tt, notes of the same CI runs). It gates nothing. Only
+bits whose counts differ by more than two at enrolment are judged (55 to 76%
+of them). The model's pair shift, the median over the dies, stands beside the
+supply bench's 0.066 to 0.190 pp. The agreement at fast_hot, 1.75% against
+2%, has the least margin of the model's rows: a quadratic through 0, 27 and
+85 C carries a frequency error at those points to 125 C with weights of 1.7,
+3.2 and 2.5, so 0.1% at each can add up to 0.7% there.
+
+The histogram below holds the inter-die distances of the 1000 dies of the
+tt sample 1 run in CI (bench/model_plot.py draws the same dies from the
+population that the bench wrote), and each die's share of decided bits that
+flip at 125 C and 1.98 V, that run's worst condition.
+
+.. image:: plots/model_distance.png
 
 14. Planted faults
 ==================
@@ -454,10 +488,17 @@ The time is that of the fault's own reruns in the CI run.
 =============================================== ================================ ==========
 Fault                                           Caught by                        Time
 =============================================== ================================ ==========
-vbias comb one column short (layout script)     LVS of the array                 2 s
-second buffer PMOS at minimum length (outbuf)   buffer_static row (outbuf bench) 11 s, with
-settle step one cycle long (counter RTL)        logic_failures row (logic bench) the next
+vbias comb one column short (layout script)     LVS of the array                 1 s
+second buffer PMOS at minimum length (outbuf)   buffer_static row (outbuf bench) a few s
+settle step one cycle long (counter RTL)        logic_failures row (logic bench) a few s
+op-amp mirror load in standard-Vt PMOS (opamp)  model_agreement row (model       5.1 to
+                                                bench), 11.4% at fast_hot        5.8 min
+                                                                                 a run, 6
+                                                                                 runs
 =============================================== ================================ ==========
 
-The fourth fault, a circuit slip that moves a figure of the model, waits for
-the model bench to join CI and stands in the pending list.
+The op-amp fault was caught in five of its six runs in CI: the agreement
+rose to 2.65 and 1.84% at tt, 4.90 and 4.96% at slow_cold and 11.25 and
+11.38% at fast_hot. Its trim search found no flat code at fast_hot (a spread
+of 16 and 13 counts at code 15). Its six model runs took 34 minutes of wall
+time in all, which bounds their CPU time.

@@ -14,8 +14,7 @@ plan was fixed for each finding. Two further cases (S1, S2) came from a second
 reading of the plan. The regulated ring supply was reviewed the same way
 before it was built (R12 to R18), after the first cut had shown that the rings
 on vdd move too far with the supply. The table below keeps every finding with its severity, the fix
-and the run or test that covers it. A finding whose covering part is not built
-yet names its row in ``signoff/pending``.
+and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +50,8 @@ yet names its row in ``signoff/pending``.
        from that ring's measured frequency times the window, and fails when
        an enabled ring does not run or the bias has not settled. Every
        measure has its own name and a missing one fails the run.
-     - ``function`` bench, ``tests/test_evaluation.py``; the planted fault
-       that stops a ring is pending
+     - ``function`` bench, ``tests/test_evaluation.py``; none of the four
+       planted faults stops a ring
    * - R4
      - At ss and -40 C the lowest codes run slowly, a short run sees one
        period, and a NaN or stale count wins the search.
@@ -76,8 +75,9 @@ yet names its row in ``signoff/pending``.
      - high
      - Each ring of the run's own extracted array is fitted at 0, 27 and
        85 C and judged at -40 and 125 C.
-     - ``model_agreement`` row of the model bench (design run at tt, 0.90
-       and 0.99%); the bench is not yet in CI
+     - ``model_agreement`` row of the model bench in CI, three corners and
+       two samples each: 0.71 to 1.75%; the planted fault
+       ``circuit_standard_vt_mirror`` raises it to 11.4%
    * - R7
      - The CI budget summed to about 260 CPU-minutes.
      - high
@@ -104,7 +104,8 @@ yet names its row in ``signoff/pending``.
      - Equal selects raise error and start nothing, and the model counts
        only the select codes that the logic accepts.
      - Icarus test and logic bench (equal selects); ``uniqueness`` row of
-       the model bench over the 56 ordered select pairs (design run)
+       the model bench over the 56 ordered select pairs (CI: 0.4949 to
+       0.4982); ``model.SELECTS`` in ``tests/test_model.py``
    * - R11
      - With supply and curvature terms common to all rings, no bit can flip
        with supply in the model.
@@ -112,7 +113,9 @@ yet names its row in ``signoff/pending``.
      - Per-ring fits of temperature and supply terms from 16 independently
        drawn rings.
      - ``ber_worst`` row and the model's pair shift beside
-       ``supply.pair_shift_pp`` (model bench, design run)
+       ``supply.pair_shift_pp`` (model bench in CI: 0.068 to 0.209 pp
+       against the supply bench's 0.066 to 0.190 pp; ber_worst 0.50 to
+       13.7%, a stretch row)
    * - S1
      - The trim search needs hot and cold counts of each code before it can
        choose the next, so a die would move between the two insertion
@@ -170,7 +173,7 @@ yet names its row in ``signoff/pending``.
        more than one array. The model bench gives each of its two macros
        its own regulator.
      - crossing runs (datasheet section 12), ``loop`` bench at slow_cold,
-       model bench
+       model bench (one session a macro, each with its own regulator)
    * - R16
      - The AC operating point of an enabled ring is its stalled DC point,
        so an AC loop bench cannot see running rings.

@@ -161,3 +161,18 @@ gives the cause and the fix, or says that the failure is still open.
        times C_ring, 104 pF (0.09 pp, one scratch draw), but the regulator's
        phase margin then falls to 37 deg at tt and 44.9 deg at fast_hot, so
        it was not kept. A larger C_ring needs the regulator recompensated.
+   * - F19
+     - The model bench took 17.5 to 22 CPU-minutes a run at one corner,
+       against its budget of 8, so it could not join CI.
+     - Both drawn macros sat in one deck. ngspice takes one time step for
+       the whole circuit, so the edges of all sixteen rings set the steps of
+       both macros: twice the devices at twice the time points, about four
+       times one macro's cost (0.25 s against 0.04 s a simulated ns at tt).
+       Device bypass saved 20% of a run and moved a ring by 0.4%, a 0.5 ns
+       step saved 12% and moved a ring by 1.7%. Two decks of one macro each drew the same
+       mismatch, because each takes the sample's seed from the kit header.
+     - Each macro runs in a session of its own, and the second one's deck
+       sets the sample's seed plus 1000 ahead of the header, since ngspice
+       keeps the first seed that it reads. The bench fails if two macros run
+       at the same frequencies. A run at one corner took 6.0 to 6.4 minutes
+       in CI with every core busy, its trim search included.

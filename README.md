@@ -46,17 +46,19 @@ figures behind them.
 | flow_violations | 0 | 0 | flow bench (OpenROAD, sky130_fd_sc_hd) | met |
 | flow_setup_slack | ≥ 0 ns | 1.165 ns (ring 6, slow corner) | flow bench, slow and fast corners, 5% derate | met |
 | flow_hold_slack | ≥ 0 ns | 0.155 ns (reset removal, fast corner) | flow bench, slow and fast corners, 5% derate | met |
-| uniqueness | 0.45 to 0.55 | 0.492 to 0.498 | model bench, design run, three corners, two samples each, not in CI | pending |
-| model_agreement | ≤ 2 % | 0.66 to 1.29 % | model bench, design run on the extracted array, three corners, not in CI | pending |
-| ber_native, ber_worst (stretch) | ≤ 1 %, ≤ 5 % | 0 to 0.012 %, 0.46 to 6.84 % | model bench, design run | printed only there; ber_worst missed at tt and fast_hot |
+| uniqueness | 0.45 to 0.55 | 0.4949 to 0.4982 | model bench, 1000 model dies from the extracted array's rings, three corners, two samples each | met |
+| model_agreement | ≤ 2 % | 0.71 to 1.75 % | model bench, extracted array, three corners, two samples each | met |
+| ber_native (stretch) | ≤ 1 % | 0 to 0.0097 % | model bench, three corners, two samples each | met |
+| ber_worst (stretch) | ≤ 5 % | 0.50 to 13.7 % | model bench, three corners, two samples each | missed at fast_hot (8.4 and 13.7 %), pending |
 
 Four rows of the project's own are met in the same runs: the output buffer's static current from
 vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.1 %,
 40 to 60 %) and, in the array's own configuration, the stopped array's power from vring (0.148 µW
 at fast_hot, at most 0.8 µW). The power figure holds the analog macro only (vdd and vref), because
-the pair counter runs in Icarus inside the transient. The model bench takes about 22 CPU-minutes a
-run, against its budget of 8, so it runs outside CI (`make model`) and its rows stay pending until
-it is shortened. Two figures of the plan are not met and
+the pair counter runs in Icarus inside the transient. The model's pair shift over supply, the median
+over its dies, is 0.068 to 0.209 pp, beside the supply bench's 0.066 to 0.190 pp. The stretch row
+ber_worst, which gates nothing, misses its 5 % at fast_hot and stands in `signoff/pending`. Two
+figures of the plan are not met and
 stand in `signoff/pending` with their reasons: the pulling of a close pair through vring (0.23 and
 0.35 pp against 0.1 pp, design run) and the regulator's rejection of vdd at the ff, 125 C, 1.62 V
 crossing (21.8 dB against 25 dB, design run).
@@ -70,7 +72,8 @@ stopped array's power. `signoff/agoring.toml` runs every bench at the locked cor
 figure to the specification's limits in `signoff/agoring.limits.toml`. The last line of each run
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason. `signoff/agoring_design.toml` adds the
-design runs that CI does not make (pulling and the op-amp's range).
+design runs that CI does not make (pulling and the op-amp's range). In the CI run of section 6
+both configurations ended in `SIGNOFF PASS`.
 
 ## 3. Set-up and use
 
@@ -99,7 +102,8 @@ Other targets are listed below.
 | `make ring-sweep` | ring frequency against vbias at three corners (design run, not in CI) |
 | `make pulling` | one fixed pair alone and together, tt, two seeds (design run, not in CI) |
 | `make opamp-range` | the op-amp's follower error over the DAC window (design run, not in CI) |
-| `make model` | the model bench at tt, two samples (design run, not in CI) |
+| `make model` | the model bench at tt, two samples, in build/model |
+| `make model-plot` | doc/plots/model_distance.png from the first sample of `make model` (needs matplotlib) |
 | `make flow` | the OpenROAD flow of the pair counter |
 | `make plots` | the ring sweep and doc/plots/ring_sweep.png |
 | `python3 spice/agoring_dac.py` | regenerates spice/agoring_dac.spice |
@@ -123,41 +127,48 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the CI run of section 6 that had other runs beside it, in which eight or
-more runs shared the eight cores, so they are times with every core busy. Every ngspice run is one
-thread, so its CPU time is at most its wall time. The trim, supply and function benches each run
-the trim search first, because benches share no results, and each command bench's time-out is at
-least twice its longest time here.
+The times below are the wall times of each run in the CI run of section 6, in which eight or more
+runs shared the eight cores for most of its time, so they are times with every core busy. Every
+ngspice run is one thread, so its CPU time is at most its wall time. The trim, supply, function and
+model benches each run the trim search first, because benches share no results, and each command
+bench's time-out is at least twice its longest time here.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| psrr | deck, 16 codes | 19 to 26 s | 3 | default |
-| loop | deck, 16 codes, three regulator cases with load steps | 68 to 80 s | 3 | default |
-| startup | deck, two ramps and a release from zero current | 33 to 38 s | 3 | default |
-| outbuf | deck, static buffers and one running ring | 4 to 5 s | 3 | default |
-| trim | command, search and array at five temperatures | 3.2 to 4.2 min | 6 | 20 min |
-| supply | command, search and array at two supplies | 3.4 to 3.9 min | 6 | 15 min |
-| function | command, search and 12.8 µs of the whole circuit | 15.2 to 18.7 min | 6 | 40 min |
-| logic | command, Icarus self-checking bench and reset test | 8 s | 1 | 5 min |
-| flow | command, OpenROAD flow of the counter | 7.7 min (406 s CPU) | 1 | 20 min |
-| faults | three planted faults and their reruns | 13 s in all | 1 | |
+| psrr | deck, 16 codes | 15 to 18 s | 3 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | 55 to 59 s | 3 | default |
+| startup | deck, two ramps and a release from zero current | 23 to 25 s | 3 | default |
+| outbuf | deck, static buffers and one running ring | 3 s | 3 | default |
+| trim | command, search and array at five temperatures | 2.5 to 2.7 min | 6 | 20 min |
+| supply | command, search and array at two supplies | 2.4 to 3.1 min | 6 | 15 min |
+| function | command, search and 12.8 µs of the whole circuit | 8.1 to 8.8 min | 6 | 40 min |
+| model | command, search, two drawn macros at seven conditions, noise, 1000 dies | 6.0 to 6.4 min | 6 | 15 min |
+| logic | command, Icarus self-checking bench and reset test | 7 s | 1 | 5 min |
+| flow | command, OpenROAD flow of the counter | 4.6 min | 1 | 20 min |
 | array DRC, LVS, extraction, array_idle | analog configuration | a few seconds | 1 | default |
-| model | command, design run | about 22 CPU-minutes a sample | 0 | 60 min |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
 
-The function bench is the longest run. In an earlier CI run, with exactly eight
-runs on eight cores, it took 9.7 to 10.8 minutes.
+The planted faults rerun their rows in copies of the project. Their cost in the same CI run is
+listed below, as wall time, which bounds their CPU time.
+
+| Fault | Reruns | Time |
+|---|---|---|
+| layout_short_bias_comb (array configuration) | LVS of the array | 1 s |
+| circuit_short_buffer_pmos | outbuf at three corners | 7 s in all |
+| logic_settle_one_long | logic bench | 5 s |
+| circuit_standard_vt_mirror | model bench at three corners, two samples each | 5.1 to 5.8 min a run, 34 min in all |
 
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, installs pytest and runs `make test`: pytest, the counter's Icarus
 test and logic benches, the layout script, `signoff run` on the array's configuration and then on
-the macro's. The last CI run, of the commit that set the present time-outs, on a clean clone with
-an empty HOME on an 8-core machine, took 23.6 minutes of wall time and 135.0 CPU-minutes (user and
-system time of its own processes), while two model design runs shared the machine throughout; its
-function runs took 13.6 to 15.0 minutes, trim 4.3 to 4.8 and
-supply 3.8 to 4.7. The run before it, whose run times fill section 5, took 26.2 minutes and
-149.8 CPU-minutes, with two model design runs beside it for most of its time.
-Both ended in `SIGNOFF PASS` for the array and `SIGNOFF OPEN` for the macro, with every failed item
-on the pending list, which CI prints last.
+the macro's. The last CI run, of commit fa4e2d6 on a clean clone with an empty HOME on an 8-core
+machine with nothing else running, took 35.6 minutes of wall time and 163.7 CPU-minutes (user and
+system time of its own processes, from bash's `time`), against the budget of 45 minutes and 200
+CPU-minutes. Of its wall time, the macro's spec check took 18.2 minutes and its faults 17.1
+minutes, mostly the op-amp fault's model runs, two at a time. It ended in `SIGNOFF PASS` for the
+array and `SIGNOFF PASS` for the macro; `signoff/pending`, which CI prints last, holds only rows of
+the project's own (the ber_worst stretch row, the pulling run and the regulator's rejection at one
+crossing), under which no locked row fails. The commits after it change only documents, comments
+and the plot script bench/model_plot.py, not what CI runs.

@@ -6,6 +6,8 @@ runs the trim search on the schematic reference ring first, because benches
 share no results, and then simulates the array or the whole circuit at that
 code."""
 
+import dataclasses
+import itertools
 import math
 import re
 import sys
@@ -253,7 +255,6 @@ def in_mhz(frequencies):
     return " ".join(f"{frequency / 1e6:.3f}" for frequency in frequencies)
 
 
-
 def temperature_drift_pct(rows, temps):
     """Largest |f(T)/f(27 C) - 1| of any ring, in percent."""
     reference = rows[temps.index(27.0)]
@@ -311,11 +312,8 @@ JUDGED_TEMPS_C = (-40.0, 125.0)
 NOMINAL_VDD = 1.8
 MACRO_SEED_STEP = 1000
 MODEL_MARGIN = 1.1
-MODEL_COUNTING = waveform.Counting(start=COUNTING.start, skip=SKIP_EDGES, periods=PERIODS,
-                                   margin=MODEL_MARGIN, slowest_period=SLOWEST_PERIOD_S)
-MODEL_SUPPLY_COUNTING = waveform.Counting(start=SUPPLY_COUNTING.start, skip=SKIP_EDGES,
-                                          periods=SUPPLY_PERIODS, margin=MODEL_MARGIN,
-                                          slowest_period=SLOWEST_PERIOD_S)
+MODEL_COUNTING = dataclasses.replace(COUNTING, margin=MODEL_MARGIN)
+MODEL_SUPPLY_COUNTING = dataclasses.replace(SUPPLY_COUNTING, margin=MODEL_MARGIN)
 NOISE_FILE = "model_noise.txt"
 POPULATION_FILE = "model_population.json"
 NOISE_START_HZ = 1.0
@@ -352,11 +350,10 @@ def distinct_draws(measured):
     rows = {}
     for (macro, ring), frequency in measured[(model.NOMINAL_TEMP_C, NOMINAL_VDD)].items():
         rows.setdefault(macro, []).append(frequency)
-    for macro in MACROS:
-        for other in MACROS:
-            if other < macro and numpy.allclose(rows[macro], rows[other], rtol=1e-9, atol=0):
-                raise SimulationError(f"macros {other} and {macro} ran at the same frequencies: "
-                                      "they drew the same mismatch")
+    for other, macro in itertools.combinations(MACROS, 2):
+        if numpy.allclose(rows[macro], rows[other], rtol=1e-9, atol=0):
+            raise SimulationError(f"macros {other} and {macro} ran at the same frequencies: "
+                                  "they drew the same mismatch")
 
 
 def model_frequencies(corner, code, period):

@@ -271,12 +271,18 @@ def responses(values, selects=SELECTS, decision=DECISION_COUNTS):
 # ------------------------------------------------------------------------------
 
 
-def uniqueness(bits):
-    """Mean fractional Hamming distance over every pair of dies."""
+def _die_bits(bits):
+    """Bits as a boolean matrix of at least two dies, one row a die."""
     bits = np.asarray(bits, dtype=bool)
     dies, length = bits.shape
     if dies < 2 or length < 1:
         raise ModelError(f"{dies} dies of {length} bits")
+    return bits, dies, length
+
+
+def uniqueness(bits):
+    """Mean fractional Hamming distance over every pair of dies."""
+    bits, dies, length = _die_bits(bits)
     ones = bits.sum(axis=0).astype(float)
     return float(np.sum(ones * (dies - ones)) / (dies * (dies - 1) / 2 * length))
 
@@ -293,10 +299,7 @@ def bit_error_rate(enrolled, decided, bits):
 def inter_die_distances(bits):
     """Fractional Hamming distance of every pair of dies, the pairs in
     row-major order of the upper triangle; their mean is the uniqueness."""
-    bits = np.asarray(bits, dtype=bool)
-    dies, length = bits.shape
-    if dies < 2 or length < 1:
-        raise ModelError(f"{dies} dies of {length} bits")
+    bits, dies, length = _die_bits(bits)
     ones = bits.astype(float)
     weights = ones.sum(axis=1)
     distances = weights[:, np.newaxis] + weights[np.newaxis, :] - 2.0 * ones @ ones.T

@@ -36,10 +36,10 @@ def distance_plot(run, out):
     population = model.load_population(run / POPULATION)
     result = model.evaluations(model.draw_dies(population))
     inter = model.inter_die_distances(result.enrolled)
-    worst, condition = max((float(np.mean(intra_die_distances(result.enrolled, result.decided,
-                                                                bits))), key)
-                           for key, bits in result.swept.items())
-    intra = intra_die_distances(result.enrolled, result.decided, result.swept[condition])
+    swept = {key: intra_die_distances(result.enrolled, result.decided, bits)
+             for key, bits in result.swept.items()}
+    worst, condition = max((float(np.mean(intra)), key) for key, intra in swept.items())
+    intra = swept[condition]
 
     figure, axis = plt.subplots(figsize=(6, 3))
     edges = np.linspace(0.0, 1.0, 57)

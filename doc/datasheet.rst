@@ -443,7 +443,7 @@ so the fitted frequencies are those of this count and not of settled rings:
 in a scratch run of one macro at tt, its rings counted from 1 us on ran about
 2% faster. Counted early, the supply points would read that recovery as
 supply sensitivity (g of 0.05 against 0.04 per V at 405 ns, same scratch
-run). In the CI run a model run
+run). In the CI run of commit fa4e2d6 a model run
 took 6.0 to 6.4 minutes with every core busy, its trim search included. Its
 figures at each corner and sample are listed below, with the macro's code.
 

@@ -127,7 +127,8 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the CI run of section 6, in which eight or more
+The times below are the wall times of each run in the CI run of commit fa4e2d6 (section 6), the
+slower of the last two, in which eight or more
 runs shared the eight cores for most of its time, so they are times with every core busy. Every
 ngspice run is one thread, so its CPU time is at most its wall time. The trim, supply, function and
 model benches each run the trim search first, because benches share no results, and each command
@@ -163,12 +164,14 @@ listed below, as wall time, which bounds their CPU time.
 
 `.ci/run` checks the tools, installs pytest and runs `make test`: pytest, the counter's Icarus
 test and logic benches, the layout script, `signoff run` on the array's configuration and then on
-the macro's. The last CI run, of commit fa4e2d6 on a clean clone with an empty HOME on an 8-core
-machine with nothing else running, took 35.6 minutes of wall time and 163.7 CPU-minutes (user and
+the macro's. The last CI run, of commit cb66fa5 on a clean clone with an empty HOME on an 8-core
+machine with nothing else running, took 34.3 minutes of wall time and 153.8 CPU-minutes (user and
 system time of its own processes, from bash's `time`), against the budget of 45 minutes and 200
-CPU-minutes. Of its wall time, the macro's spec check took 18.2 minutes and its faults 17.1
-minutes, mostly the op-amp fault's model runs, two at a time. It ended in `SIGNOFF PASS` for the
+CPU-minutes. Of its wall time, the macro's spec check took 17.1 minutes and its faults 17.0
+minutes, mostly the op-amp fault's model runs, two at a time; its model runs took 5.9 to 6.1
+minutes. The run before it, of commit fa4e2d6, whose times fill section 5, took 35.6 minutes and
+163.7 CPU-minutes. Both gave the same figure for every row and ended in `SIGNOFF PASS` for the
 array and `SIGNOFF PASS` for the macro; `signoff/pending`, which CI prints last, holds only rows of
 the project's own (the ber_worst stretch row, the pulling run and the regulator's rejection at one
-crossing), under which no locked row fails. The commits after it change only documents, comments
-and the plot script bench/model_plot.py, not what CI runs.
+crossing), under which no locked row fails. The commit between them only restructures code of the
+model bench and its plot script. The commits after cb66fa5 change only documents and comments.

@@ -28,9 +28,9 @@ logic: build/logic/counter_tb.vvp
 	vvp -n build/logic/counter_tb.vvp
 	$(PYTHON) tb/run_logic.py --strict
 
-build/logic/counter_tb.vvp: rtl/agoring_counter.sv tb/agoring_counter_tb.sv
+build/logic/counter_tb.vvp: rtl/agoring_counter.sv rtl/sky130_cells.f tb/agoring_counter_tb.sv
 	mkdir -p build/logic
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -c rtl/sky130_cells.f -o $@ rtl/agoring_counter.sv tb/agoring_counter_tb.sv
 
 cosim-check:
 	ngspice -b bench/cosim_check.spice

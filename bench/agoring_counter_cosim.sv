@@ -23,20 +23,26 @@ module agoring_counter_cosim (
     logic        busy, done, error, response;
     logic [11:0] count;
 
+    // The whole-circuit bench runs the short window on fixed pairs, so the
+    // window, challenge and load inputs are tied low.
     agoring_counter counter (
-        .clk       (din[0]),
-        .rst_n     (din[1]),
-        .start     (din[2]),
-        .sel_a     (din[5:3]),
-        .sel_b     (din[8:6]),
-        .test_mode (din[9]),
-        .ring_out  (din[17:10]),
-        .ring_en   (ring_en),
-        .busy      (busy),
-        .done      (done),
-        .error     (error),
-        .response  (response),
-        .count     (count)
+        .clk            (din[0]),
+        .rst_n          (din[1]),
+        .start          (din[2]),
+        .sel_a          (din[5:3]),
+        .sel_b          (din[8:6]),
+        .test_mode      (din[9]),
+        .ring_out       (din[17:10]),
+        .ring_en        (ring_en),
+        .busy           (busy),
+        .done           (done),
+        .error          (error),
+        .response       (response),
+        .count          (count),
+        .long_window    (1'b0),
+        .challenge_mode (1'b0),
+        .challenge      (16'h0000),
+        .load           (1'b0)
     );
 
     assign dout = {count, response, error, done, busy, ring_en};

@@ -62,7 +62,7 @@ set num_threads=1
 
 * A failed compile must not leave an old image behind, so it is removed first.
 shell rm -f agoring_counter_cosim.vvp
-shell iverilog -g2012 -s agoring_counter_cosim -o agoring_counter_cosim.vvp bench/agoring_counter_cosim.sv rtl/agoring_counter.sv
+shell iverilog -g2012 -c rtl/sky130_cells.f -s agoring_counter_cosim -o agoring_counter_cosim.vvp bench/agoring_counter_cosim.sv rtl/agoring_counter.sv
 
 tran 1n 3.2u
 meas tran done_at when v(done_a)=0.9 rise=1

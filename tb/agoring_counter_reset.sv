@@ -18,6 +18,10 @@ module agoring_counter_reset;
     logic [7:0]  ring_en;
     logic        busy, done, error, response;
     logic [11:0] count;
+    logic        long_window;
+    logic        challenge_mode;
+    logic [15:0] challenge;
+    logic        load;
 
     real         ring_mhz [8] = '{103.0, 3.0, 100.0, 130.0, 0.0, 97.0, 60.0, 20.0};
     int          unknowns = 0;
@@ -64,17 +68,25 @@ module agoring_counter_reset;
     endtask
 
     task automatic drive_unknown();
-        start     = 1'bx;
-        sel_a     = 3'bx;
-        sel_b     = 3'bx;
-        test_mode = 1'bx;
+        start          = 1'bx;
+        sel_a          = 3'bx;
+        sel_b          = 3'bx;
+        test_mode      = 1'bx;
+        long_window    = 1'bx;
+        challenge_mode = 1'bx;
+        challenge      = 'x;
+        load           = 1'bx;
     endtask
 
     task automatic drive_idle();
-        start     = 1'b0;
-        sel_a     = 3'd0;
-        sel_b     = 3'd0;
-        test_mode = 1'b0;
+        start          = 1'b0;
+        sel_a          = 3'd0;
+        sel_b          = 3'd0;
+        test_mode      = 1'b0;
+        long_window    = 1'b0;
+        challenge_mode = 1'b0;
+        challenge      = '0;
+        load           = 1'b0;
     endtask
 
     // Inputs go known before rst_n rises, and every output is checked in each
@@ -102,14 +114,21 @@ module agoring_counter_reset;
         release_reset(point);
     endtask
 
+    task automatic start_with(input logic [2:0] a, input logic [2:0] b, input logic test, input logic long,
+                              input logic pick);
+        @(negedge clk);
+        sel_a          = a;
+        sel_b          = b;
+        test_mode      = test;
+        long_window    = long;
+        challenge_mode = pick;
+        start          = 1'b1;
+        @(negedge clk);
+        start          = 1'b0;
+    endtask
+
     task automatic start_run(input logic [2:0] a, input logic [2:0] b, input logic test);
-        @(negedge clk);
-        sel_a     = a;
-        sel_b     = b;
-        test_mode = test;
-        start     = 1'b1;
-        @(negedge clk);
-        start     = 1'b0;
+        start_with(a, b, test, 1'b0, 1'b0);
     endtask
 
     task automatic reset_in_run(input logic [2:0] a, input logic [2:0] b, input logic test, input int cycles,
@@ -119,8 +138,17 @@ module agoring_counter_reset;
         reset_now(point);
     endtask
 
+    task automatic load_seed(input logic [15:0] value);
+        @(negedge clk);
+        challenge = value;
+        load      = 1'b1;
+        @(negedge clk);
+        load      = 1'b0;
+        check_known("load");
+    endtask
+
     task automatic wait_idle();
-        repeat (400) begin
+        repeat (1300) begin
             @(negedge clk);
             if (busy === 1'b0) break;
         end
@@ -143,9 +171,17 @@ module agoring_counter_reset;
         end
         release_reset("time zero");
 
+        // a challenge pair drawn from the reset state of the register
+        start_with(3'd1, 3'd1, 1'b0, 1'b0, 1'b1);
+        repeat (12) begin
+            @(negedge clk);
+            check_known("challenge from the reset state");
+        end
+        reset_now("challenge from the reset state");
+
         // asserted in each step of an evaluation
         reset_in_run(3'd2, 3'd5, 1'b0, 3,   "settle");
-        reset_in_run(3'd2, 3'd5, 1'b0, 10,  "flush and clear");
+        reset_in_run(3'd2, 3'd5, 1'b0, 10,  "warm-up");
         reset_in_run(3'd1, 3'd3, 1'b0, 30,  "warm-up of a slow ring");
         reset_in_run(3'd2, 3'd5, 1'b0, 60,  "window");
         reset_in_run(3'd3, 3'd0, 1'b0, 145, "drain");
@@ -165,10 +201,35 @@ module agoring_counter_reset;
         wait_idle();
         reset_now("refused start held");
 
+        // long window, challenge mode and loads
+        start_with(3'd2, 3'd5, 1'b0, 1'b1, 1'b0);
+        repeat (600) @(negedge clk);
+        reset_now("long window");
+        load_seed(16'h2341);
+        start_with(3'd7, 3'd7, 1'b0, 1'b0, 1'b1);
+        repeat (50) @(negedge clk);
+        reset_now("challenge pair");
+        start_with(3'd6, 3'd1, 1'b1, 1'b1, 1'b1);
+        repeat (20) @(negedge clk);
+        reset_now("challenge in test mode");
+        load_seed(16'h0000);
+        reset_now("zero load held");
+        load_seed(16'hBEEF);
+        reset_now("load held");
+        start_run(3'd0, 3'd2, 1'b0);
+        @(negedge clk);
+        challenge = 16'h0001;
+        load      = 1'b1;
+        repeat (30) @(negedge clk);
+        reset_now("load while busy");
+
         // a run straight after a reset
         start_run(3'd0, 3'd5, 1'b0);
         wait_idle();
         check_known("first run after reset");
+        start_with(3'd3, 3'd3, 1'b0, 1'b1, 1'b1);
+        wait_idle();
+        check_known("first challenge run after reset");
 
         $display("checks: %0d points of 24 output bits", points);
         if (points == 0) $fatal(1, "agoring_counter_reset: nothing was checked");
@@ -178,7 +239,7 @@ module agoring_counter_reset;
 
     // watchdog
     initial begin
-        #1_000_000;
+        #2_000_000;
         $fatal(1, "agoring_counter_reset: cases did not finish");
     end
 

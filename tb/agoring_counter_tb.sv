@@ -5,8 +5,9 @@
 
 module agoring_counter_tb;
 
-    localparam real CLK_PERIOD_NS = 20.0;
-    localparam real WINDOW_NS     = 128 * CLK_PERIOD_NS;
+    localparam real CLK_PERIOD_NS  = 20.0;
+    localparam real SHORT_NS       = 128 * CLK_PERIOD_NS;
+    localparam real LONG_NS        = 1024 * CLK_PERIOD_NS;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -18,6 +19,10 @@ module agoring_counter_tb;
     logic [7:0]  ring_en;
     logic        busy, done, error, response;
     logic [11:0] count;
+    logic        long_window = 1'b0;
+    logic        challenge_mode = 1'b0;
+    logic [15:0] challenge = '0;
+    logic        load = 1'b0;
 
     real         ring_mhz [8];
     logic [7:0]  ring_dead = '0;
@@ -51,10 +56,17 @@ module agoring_counter_tb;
         end
     end
 
+    // The ring counters are cleared with the result, so the last counts of a
+    // run are kept here.
+    logic [7:0][11:0] final_counts;
+
     always @(posedge clk) begin
         enabled_seen <= enabled_seen | ring_en;
         busy_seen    <= busy_seen | busy;
     end
+
+    always @(negedge clk)
+        if (busy) final_counts <= dut.ring_count;
 
     // Cycles from the enables rising to the window opening, of the last run
     int settle_count = 0;
@@ -81,23 +93,57 @@ module agoring_counter_tb;
         end
     endtask
 
-    // One start pulse, then wait for done or error with a bound of 400 cycles.
-    task automatic evaluate(input logic [2:0] a, input logic [2:0] b, input logic test);
+    // One start pulse, then wait for done or error with a bound of 1300
+    // cycles.
+    task automatic run(input logic [2:0] a, input logic [2:0] b, input logic test, input logic long,
+                       input logic pick);
         @(negedge clk);
-        enabled_seen = '0;
-        busy_seen    = 1'b0;
-        sel_a        = a;
-        sel_b        = b;
-        test_mode    = test;
-        start        = 1'b1;
+        enabled_seen   = '0;
+        busy_seen      = 1'b0;
+        sel_a          = a;
+        sel_b          = b;
+        test_mode      = test;
+        long_window    = long;
+        challenge_mode = pick;
+        start          = 1'b1;
         @(negedge clk);
-        start        = 1'b0;
-        repeat (400) begin
+        start          = 1'b0;
+        long_window    = 1'b0;
+        challenge_mode = 1'b0;
+        repeat (1300) begin
             @(negedge clk);
             if (!busy) break;
         end
         repeat (2) @(negedge clk);
     endtask
+
+    task automatic evaluate(input logic [2:0] a, input logic [2:0] b, input logic test);
+        run(a, b, test, 1'b0, 1'b0);
+    endtask
+
+    task automatic load_challenge(input logic [15:0] seed);
+        @(negedge clk);
+        challenge = seed;
+        load      = 1'b1;
+        @(negedge clk);
+        load      = 1'b0;
+        challenge = '0;
+        @(negedge clk);
+    endtask
+
+    // Challenge register, from its polynomial and pair order
+    function automatic logic [15:0] challenge_step(input logic [15:0] state);
+        return state[0] ? (state >> 1) ^ 16'hB400 : state >> 1;
+    endfunction
+
+    function automatic logic [7:0] challenge_rings(input logic [15:0] state);
+        int index = (int'(state) * 28) >> 16;
+        for (int a = 0; a < 7; a++) begin
+            if (index < 7 - a) return (8'd1 << a) | (8'd1 << (a + 1 + index));
+            index -= 7 - a;
+        end
+        return 'x;
+    endfunction
 
     // $isunknown is not reliable in Icarus 13, so a reduction XOR is used.
     function automatic bit known(input logic [23:0] outputs);
@@ -105,8 +151,8 @@ module agoring_counter_tb;
     endfunction
 
     // Each end of the window moves a count by at most one ring period.
-    function automatic bit near(input int measured, input real mhz);
-        real expected = mhz * WINDOW_NS / 1000.0;
+    function automatic bit near(input int measured, input real mhz, input bit long = 1'b0);
+        real expected = mhz * (long ? LONG_NS : SHORT_NS) / 1000.0;
         return measured >= $floor(expected) - 1 && measured <= $ceil(expected) + 1;
     endfunction
 
@@ -134,7 +180,7 @@ module agoring_counter_tb;
         check("100 vs 97 MHz, count of ring 2", near(count, 100.0));
         check("100 vs 97 MHz, count of ring 5", near(dut.count_b, 97.0));
         check("100 vs 97 MHz, final counts read",
-              count == dut.ring_count[2] && dut.count_b == dut.ring_count[5]);
+              count == final_counts[2] && dut.count_b == final_counts[5]);
 
         evaluate(3'd5, 3'd2, 1'b0);
         check("97 vs 100 MHz, response 0", done && !error && response == 1'b0);
@@ -145,7 +191,7 @@ module agoring_counter_tb;
         check("5 vs 100 MHz, done", done && !error);
         check("5 vs 100 MHz, count of ring 3", near(count, 5.0));
         check("5 vs 100 MHz, response 0", response == 1'b0);
-        check("5 vs 100 MHz, final count read", count == dut.ring_count[3]);
+        check("5 vs 100 MHz, final count read", count == final_counts[3]);
 
         // stopped ring
         evaluate(3'd2, 3'd7, 1'b0);
@@ -195,6 +241,35 @@ module agoring_counter_tb;
         check("test mode, sel_b ignored", done && !error && enabled_seen == 8'b0010_0000);
         check("test mode, count of ring 5", near(count, 97.0) && response == 1'b0);
 
+        // long window
+        run(3'd2, 3'd5, 1'b0, 1'b1, 1'b0);
+        check("long window, done", done && !error && response == 1'b1);
+        check("long window, count of ring 2", near(count, 100.0, 1'b1));
+        check("long window, count of ring 5", near(dut.count_b, 97.0, 1'b1));
+
+        evaluate(3'd2, 3'd5, 1'b0);
+        check("short window after a long one", done && near(count, 100.0) && near(dut.count_b, 97.0));
+
+        // challenge mode, from a seed on pair (0,2) and its successor on (3,5)
+        load_challenge(16'd2341);
+        check("load, error low", !error && !busy);
+        run(3'd4, 3'd4, 1'b0, 1'b0, 1'b1);
+        check("challenge, pair of the seed", enabled_seen == challenge_rings(16'd2341));
+        check("challenge, 103 vs 100 MHz", done && !error && response == 1'b1 && near(count, 103.0));
+        run(3'd4, 3'd4, 1'b0, 1'b0, 1'b1);
+        check("challenge, pair of the next state",
+              enabled_seen == challenge_rings(challenge_step(16'd2341)) && enabled_seen == 8'b0010_1000);
+        check("challenge, 5 vs 97 MHz", done && !error && response == 1'b0 && near(count, 5.0));
+
+        load_challenge(16'd0);
+        check("load of zero, error", error && !busy);
+        load_challenge(16'd2341);
+        check("load after zero, error cleared", !error);
+        run(3'd0, 3'd1, 1'b1, 1'b0, 1'b1);
+        check("challenge in test mode, ring 0 alone", done && enabled_seen == 8'b0000_0001 && near(count, 103.0));
+        run(3'd4, 3'd4, 1'b0, 1'b0, 1'b1);
+        check("challenge, state kept by test mode", enabled_seen == challenge_rings(16'd2341));
+
         // reset in the middle of a run
         fork
             evaluate(3'd2, 3'd5, 1'b0);
@@ -207,6 +282,10 @@ module agoring_counter_tb;
         join
         check("reset mid-run, outputs known",
               known({ring_en, busy, done, error, response, count}));
+
+        // reset value of the challenge register, pair (0,1)
+        run(3'd4, 3'd4, 1'b0, 1'b0, 1'b1);
+        check("challenge after reset, pair (0,1)", enabled_seen == 8'b0000_0011 && error);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "agoring_counter_tb: %0d case(s) failed", failed);

@@ -8,8 +8,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 build=$(mktemp -d)
 trap 'rm -rf "$build"' EXIT
 
-iverilog -g2012 -Wall -o "$build/agoring_counter_tb.vvp" \
-    "$root/tb/agoring_counter_tb.sv" "$root/rtl/agoring_counter.sv"
+iverilog -g2012 -Wall -c "$root/rtl/sky130_cells.f" -o "$build/agoring_counter_tb.vvp" \
+    "$root/rtl/agoring_counter.sv" "$root/tb/agoring_counter_tb.sv"
 
 # vvp returns 1 after $fatal; the summary line must be present as well.
 vvp -n "$build/agoring_counter_tb.vvp" | tee "$build/log"

@@ -3,12 +3,17 @@
 # run_logic.py        Icarus benches of the pair counter
 # ==============================================================================
 import argparse
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The counter instantiates the kit's clock gate, whose model this command
+# file brings in. Every simulation of the counter compiles with it.
+CELLS = ROOT / "rtl" / "sky130_cells.f"
 
 # Each bench prints its figure once, on its last line before $finish.
 BENCHES = [
@@ -30,7 +35,8 @@ def run_bench(top, figure, rtl, out):
     image.unlink(missing_ok=True)
     log.unlink(missing_ok=True)
 
-    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(rtl), str(ROOT / "tb" / f"{top}.sv")]
+    command = ["iverilog", "-g2012", "-Wall", "-c", str(CELLS), "-s", top, "-o", str(image), str(rtl),
+               str(ROOT / "tb" / f"{top}.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0 or not image.exists():
         raise BenchError(f"{top} did not compile:\n{compiled.stderr.strip()}")
@@ -69,6 +75,9 @@ def main():
     # must never read as 0.
     if not arguments.rtl.is_file():
         print(f"run_logic: no counter source at {arguments.rtl}", file=sys.stderr)
+        return 1
+    if not os.environ.get("PDK_ROOT"):
+        print(f"run_logic: PDK_ROOT is not set, and {CELLS.name} needs it for the kit's cell models", file=sys.stderr)
         return 1
     try:
         results = [run_bench(top, figure, arguments.rtl.resolve(), arguments.out.resolve()) for top, figure in BENCHES]

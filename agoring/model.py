@@ -8,6 +8,7 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
+from agoring import challenge
 from agoring.decks import PAIRS, RINGS
 from agoring.evaluation import DECISION_COUNTS, WINDOW_S
 
@@ -15,11 +16,25 @@ NOMINAL_TEMP_C = 27.0
 NOMINAL_VDD = 1.8
 STAGES = 5
 
+# Counting windows of the pair counter, in cycles of the 20 ns clk. Every
+# figure is judged at the long window, and the short one is printed beside.
+CLOCK_S = 20e-9
+LONG_WINDOW_S = 1024 * CLOCK_S
+SHORT_WINDOW_S = WINDOW_S
+WINDOWS = {"long": LONG_WINDOW_S, "short": SHORT_WINDOW_S}
+
 # Dies and evaluations draw from separate streams, because one seed for both
 # would repeat each die's mismatch as its count noise.
 DIES = 1000
 DIE_SEED = 20261
 EVALUATION_SEED = 20262
+CHALLENGE_SEED = 20263
+CHALLENGE_EVALUATION_SEED = 20264
+
+# Responses in challenge mode: each challenge is loaded into every die, so the
+# dies answer the same pairs in the same order.
+CHALLENGES = 16
+CHALLENGE_EVALUATIONS = 128
 
 # Every ordered pair that the counter accepts outside test mode
 SELECTS = tuple((ring_a, ring_b) for ring_a in RINGS for ring_b in RINGS if ring_a != ring_b)
@@ -133,7 +148,8 @@ class Spread:
 @dataclass(frozen=True)
 class Population:
     """Parameters that model dies are drawn from: f0, the systematic offset
-    s of each position, the sigma of m and the spreads of a, b and g."""
+    s of each position, the sigma of m, the spreads of a, b and g, and the
+    count noise by window name."""
 
     f0: float
     s: tuple
@@ -141,7 +157,7 @@ class Population:
     a: Spread
     b: Spread
     g: Spread
-    noise_counts: float
+    noise_counts: dict
 
 
 def _within(values_by_macro):
@@ -156,9 +172,24 @@ def _within(values_by_macro):
     return Spread(mean=float(np.mean(np.concatenate(values))), sigma=math.sqrt(squares / freedom))
 
 
+def _noise_by_window(noise_counts):
+    if not isinstance(noise_counts, Mapping) or set(noise_counts) != set(WINDOWS):
+        raise ModelError(f"count noise {noise_counts!r} is not given for the windows "
+                         f"{', '.join(WINDOWS)}")
+    table = {}
+    for name in WINDOWS:
+        value = noise_counts[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"count noise {value!r} over the {name} window is not usable")
+        table[name] = float(value)
+    return table
+
+
 def population(macros, nominal, noise_counts):
     """Parameters from the fitted rings of each drawn macro, in array order,
-    and the frequencies of the array without mismatch at 27 C and 1.8 V."""
+    the frequencies of the array without mismatch at 27 C and 1.8 V, and the
+    count noise of each window by name."""
     if len(macros) < 2 or any(len(rings) != len(RINGS) for rings in macros):
         raise ModelError(f"macros of {[len(rings) for rings in macros]} rings, "
                          f"at least two of {len(RINGS)} are needed")
@@ -167,8 +198,7 @@ def population(macros, nominal, noise_counts):
     nominal = np.array([_frequency(value, f"nominal ring {index}")
                         for index, value in enumerate(nominal)])
     s = nominal / nominal.mean() - 1.0
-    if not (math.isfinite(noise_counts) and noise_counts >= 0):
-        raise ModelError(f"count noise {noise_counts!r} is not usable")
+    noise_counts = _noise_by_window(noise_counts)
 
     offsets = []
     for rings in macros:
@@ -182,7 +212,8 @@ def population(macros, nominal, noise_counts):
         a=_within([[ring.a for ring in rings] for rings in macros]),
         b=_within([[ring.b for ring in rings] for rings in macros]),
         g=_within([[ring.g for ring in rings] for rings in macros]),
-        noise_counts=float(noise_counts))
+        noise_counts=noise_counts)
+
 
 def save_population(population, path):
     """Writes a population as JSON, for plots of the run that drew it."""
@@ -197,7 +228,7 @@ def load_population(path):
             f0=_frequency(table["f0"], "f0"), s=tuple(float(value) for value in table["s"]),
             mismatch=float(table["mismatch"]),
             a=Spread(**table["a"]), b=Spread(**table["b"]), g=Spread(**table["g"]),
-            noise_counts=float(table["noise_counts"]))
+            noise_counts=_noise_by_window(table["noise_counts"]))
     except (OSError, ValueError, KeyError, TypeError) as failure:
         raise ModelError(f"{path}: not a model population ({failure})") from None
 
@@ -217,7 +248,10 @@ class Dies:
     a: np.ndarray
     b: np.ndarray
     g: np.ndarray
-    noise_counts: float
+
+    @property
+    def count(self):
+        return self.m.shape[0]
 
     def frequencies(self, temp, vdd):
         return frequency(self.f0, self.s, self.m, self.a, self.b, self.g, temp, vdd)
@@ -232,7 +266,7 @@ def die_of(rings):
         return np.array([[getattr(ring, key) for ring in rings]])
 
     return Dies(f0=mean, s=np.zeros(len(rings)), m=frequencies[np.newaxis, :] / mean - 1.0,
-                a=row("a"), b=row("b"), g=row("g"), noise_counts=0.0)
+                a=row("a"), b=row("b"), g=row("g"))
 
 
 def draw_dies(population, count=DIES, seed=DIE_SEED):
@@ -244,27 +278,39 @@ def draw_dies(population, count=DIES, seed=DIE_SEED):
 
     return Dies(f0=population.f0, s=np.asarray(population.s),
                 m=generator.normal(0.0, population.mismatch, shape), a=normal(population.a),
-                b=normal(population.b), g=normal(population.g),
-                noise_counts=population.noise_counts)
+                b=normal(population.b), g=normal(population.g))
 
 
-def counts(dies, temp, vdd, generator, quantised=True, window_s=WINDOW_S):
-    """One evaluation of every ring of every die. The ring's phase against
-    the synchronised gate is uniform, so a quantised count is floor(f*W) or
-    one more."""
+def counts(dies, temp, vdd, generator, window_s, noise_counts, quantised=True):
+    """One evaluation of every ring of every die over a window of window_s,
+    with noise_counts of count noise.
+
+    The synchronised gate opens and closes on ring edges, so a count is the
+    number of ring edges between two instants one window apart: floor(f*W)
+    or one more, as the ring's phase at the opening falls."""
     exact = dies.frequencies(temp, vdd) * window_s
-    noisy = exact + generator.normal(0.0, 1.0, exact.shape) * dies.noise_counts
+    noisy = exact + generator.normal(0.0, 1.0, exact.shape) * noise_counts
     if not quantised:
         return noisy
+
+    # The phase is drawn afresh for every evaluation, which is the pessimistic
+    # reading: a phase that the start-up timing fixed would repeat the
+    # enrolled quantisation at the enrolment condition.
     return np.floor(noisy + generator.uniform(0.0, 1.0, exact.shape))
 
 
-def responses(values, selects=SELECTS, decision=DECISION_COUNTS):
-    """The counter's bits (count_a > count_b) for each select code, and
-    whether each difference is a decision."""
+def responses(values, selects=SELECTS):
+    """The counter's bits (count_a > count_b) for each select code."""
     first = values[:, [ring_a for ring_a, _ in selects]]
     second = values[:, [ring_b for _, ring_b in selects]]
-    return first > second, np.abs(first - second) > decision
+    return first > second
+
+
+def undecided_share(values, selects=SELECTS, decision=DECISION_COUNTS):
+    """Share of the bits whose two counts differ by decision or less."""
+    first = values[:, [ring_a for ring_a, _ in selects]]
+    second = values[:, [ring_b for _, ring_b in selects]]
+    return float(np.mean(np.abs(first - second) <= decision))
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -287,13 +333,22 @@ def uniqueness(bits):
     return float(np.sum(ones * (dies - ones)) / (dies * (dies - 1) / 2 * length))
 
 
-def bit_error_rate(enrolled, decided, bits):
-    """Share of the bits decided at enrolment that a later evaluation flips."""
-    decided = np.asarray(decided, dtype=bool)
-    total = int(decided.sum())
-    if total == 0:
-        raise ModelError("no bit was decided at enrolment")
-    return float(np.sum(decided & (np.asarray(bits) != np.asarray(enrolled))) / total)
+def bit_error_rate(enrolled, bits):
+    """Share of every bit of every die that differs from enrolment."""
+    enrolled = np.asarray(enrolled, dtype=bool)
+    bits = np.asarray(bits, dtype=bool)
+    if enrolled.shape != bits.shape or enrolled.size == 0:
+        raise ModelError(f"bits of shape {bits.shape} against enrolment of {enrolled.shape}")
+    return float(np.mean(enrolled != bits))
+
+
+def worst_condition(rates):
+    """The condition of the highest rate in {condition: rate}, and that rate;
+    the first one on a tie."""
+    if not rates:
+        raise ModelError("no condition to take the worst rate of")
+    worst = max(rates, key=lambda condition: rates[condition])
+    return worst, rates[worst]
 
 
 def inter_die_distances(bits):
@@ -308,29 +363,28 @@ def inter_die_distances(bits):
 
 @dataclass(frozen=True)
 class Evaluations:
-    """The bits of every die at enrolment (27 C, 1.8 V), which of them were
-    decided there, a second evaluation at enrolment, and the bits at each
-    (temperature, supply) of the worst-case sweep."""
+    """The bits of every die at enrolment (27 C, 1.8 V), a second evaluation
+    there, the bits at each (temperature, supply) of the worst-case sweep,
+    and the share of enrolled bits whose counts differ by two or less."""
 
     enrolled: np.ndarray
-    decided: np.ndarray
     again: np.ndarray
     swept: dict
+    undecided: float
 
 
-def evaluations(dies, seed=EVALUATION_SEED, quantised=True, decision=DECISION_COUNTS,
+def evaluations(dies, window_s, noise_counts, seed=EVALUATION_SEED, quantised=True,
                 temps=WORST_TEMPS_C, supplies=WORST_VDD):
     generator = np.random.default_rng(seed)
-    enrolled, decided = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
-                                  decision=decision)
-    again, _ = responses(counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, quantised),
-                         decision=decision)
-    swept = {}
-    for temp in temps:
-        for vdd in supplies:
-            swept[(temp, vdd)], _ = responses(counts(dies, temp, vdd, generator, quantised),
-                                              decision=decision)
-    return Evaluations(enrolled=enrolled, decided=decided, again=again, swept=swept)
+
+    def evaluate(temp, vdd):
+        return counts(dies, temp, vdd, generator, window_s, noise_counts, quantised)
+
+    enrolment = evaluate(NOMINAL_TEMP_C, NOMINAL_VDD)
+    again = responses(evaluate(NOMINAL_TEMP_C, NOMINAL_VDD))
+    swept = {(temp, vdd): responses(evaluate(temp, vdd)) for temp in temps for vdd in supplies}
+    return Evaluations(enrolled=responses(enrolment), again=again, swept=swept,
+                       undecided=undecided_share(enrolment))
 
 
 @dataclass(frozen=True)
@@ -340,24 +394,51 @@ class Figures:
     ber_worst: float
     worst_temp: float
     worst_vdd: float
-    decided_share: float
-    ber_native_unmasked: float
+    undecided_share: float
 
 
-def figures(dies, seed=EVALUATION_SEED, quantised=True, decision=DECISION_COUNTS,
+def figures(dies, window_s, noise_counts, seed=EVALUATION_SEED, quantised=True,
             temps=WORST_TEMPS_C, supplies=WORST_VDD):
-    """Uniqueness, native and worst bit error rate of a population of dies."""
-    run = evaluations(dies, seed, quantised, decision, temps, supplies)
-    native = bit_error_rate(run.enrolled, run.decided, run.again)
-    worst = (-1.0, None, None)
-    for (temp, vdd), bits in run.swept.items():
-        rate = bit_error_rate(run.enrolled, run.decided, bits)
-        if rate > worst[0]:
-            worst = (rate, temp, vdd)
-    return Figures(uniqueness=uniqueness(run.enrolled), ber_native=native, ber_worst=worst[0],
-                   worst_temp=worst[1], worst_vdd=worst[2],
-                   decided_share=float(np.mean(run.decided)),
-                   ber_native_unmasked=float(np.mean(run.enrolled != run.again)))
+    """Uniqueness, native and worst bit error rate of a population of dies,
+    every bit judged."""
+    run = evaluations(dies, window_s, noise_counts, seed, quantised, temps, supplies)
+    rates = {condition: bit_error_rate(run.enrolled, bits) for condition, bits in run.swept.items()}
+    (temp, vdd), worst = worst_condition(rates)
+    return Figures(uniqueness=uniqueness(run.enrolled),
+                   ber_native=bit_error_rate(run.enrolled, run.again), ber_worst=worst,
+                   worst_temp=temp, worst_vdd=vdd, undecided_share=run.undecided)
+
+# ------------------------------------------------------------------------------
+# Challenge mode
+# ------------------------------------------------------------------------------
+
+
+def challenge_seeds(challenges=CHALLENGES, seed=CHALLENGE_SEED):
+    """Fixed non-zero challenges, the same for every die."""
+    generator = np.random.default_rng(seed)
+    return tuple(int(value) for value in generator.integers(1, challenge.PERIOD + 1, challenges))
+
+
+def challenge_responses(dies, window_s, noise_counts, seed, evaluations, generator,
+                        quantised=True):
+    """Each die's response to one challenge at 27 C and 1.8 V, one bit per
+    evaluation in challenge mode, each with its own noise and phase."""
+    pairs = challenge.sequence(seed, evaluations)
+    bits = np.empty((dies.count, len(pairs)), dtype=bool)
+    for index, (ring_a, ring_b) in enumerate(pairs):
+        values = counts(dies, NOMINAL_TEMP_C, NOMINAL_VDD, generator, window_s, noise_counts,
+                        quantised)
+        bits[:, index] = values[:, ring_a] > values[:, ring_b]
+    return bits
+
+
+def challenge_uniqueness(dies, window_s, noise_counts, seeds, evaluations=CHALLENGE_EVALUATIONS,
+                         seed=CHALLENGE_EVALUATION_SEED, quantised=True):
+    """Uniqueness of the responses to each challenge in seeds, in order."""
+    generator = np.random.default_rng(seed)
+    return [uniqueness(challenge_responses(dies, window_s, noise_counts, challenge_seed,
+                                           evaluations, generator, quantised))
+            for challenge_seed in seeds]
 
 
 def pair_shift_pp(dies, low_vdd=1.62, high_vdd=1.98, pairs=PAIRS):

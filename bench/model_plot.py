@@ -26,17 +26,17 @@ RUN = pathlib.Path("build/signoff/agoring/spec/model/tt_sample_1")
 POPULATION = "model_population.json"
 
 
-def intra_die_distances(enrolled, decided, bits):
-    """Each die's share of its decided bits that flip against enrolment."""
-    flipped = (np.asarray(bits) != np.asarray(enrolled)) & decided
-    return flipped.sum(axis=1) / np.maximum(decided.sum(axis=1), 1)
+def intra_die_distances(enrolled, bits):
+    """Each die's share of its bits that flip against enrolment."""
+    return np.mean(np.asarray(bits) != np.asarray(enrolled), axis=1)
 
 
 def distance_plot(run, out):
     population = model.load_population(run / POPULATION)
-    result = model.evaluations(model.draw_dies(population))
+    result = model.evaluations(model.draw_dies(population), model.LONG_WINDOW_S,
+                               population.noise_counts["long"])
     inter = model.inter_die_distances(result.enrolled)
-    swept = {key: intra_die_distances(result.enrolled, result.decided, bits)
+    swept = {key: intra_die_distances(result.enrolled, bits)
              for key, bits in result.swept.items()}
     worst, condition = max((float(np.mean(intra)), key) for key, intra in swept.items())
     intra = swept[condition]
@@ -46,10 +46,10 @@ def distance_plot(run, out):
     axis.hist(inter, bins=edges, density=True, color="tab:blue", alpha=0.7,
               label=f"inter-die, {len(inter)} pairs, mean {np.mean(inter):.4f}")
     axis.hist(intra, bins=edges, density=True, color="tab:red", alpha=0.7,
-              label=f"intra-die at {condition[0]:g} C, {condition[1]:g} V, decided bits, "
+              label=f"intra-die at {condition[0]:g} C, {condition[1]:g} V, every bit, "
                     f"mean {worst:.4f}")
     axis.axvspan(0.45, 0.55, color="grey", alpha=0.15, label="uniqueness limits")
-    axis.set_xlabel("fractional Hamming distance (56 select codes)")
+    axis.set_xlabel("fractional Hamming distance (56 select codes, 1024-cycle window)")
     axis.set_ylabel("density")
     axis.set_yscale("log")
     axis.legend(fontsize=7)

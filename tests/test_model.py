@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agoring import bench, decks, model
+from agoring import bench, challenge, decks, model, ngspice
 from agoring.model import ModelError, Population, Ring, Spread
 from agoring.ngspice import Corner, SimulationError
 from agoring.waveform import WaveformError
@@ -15,12 +15,14 @@ from tests.test_waveform import SWING, square
 
 FIT_TEMPS = (0.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.98)
+SHORT = model.SHORT_WINDOW_S
+LONG = model.LONG_WINDOW_S
 
 
-def corner(tmp_path=Path("/tmp")):
+def corner(directory=Path("run")):
     return Corner(name="tt", process="tt", vdd=1.8, temp=27.0, vref=1.2, seed=0,
-                  directory=tmp_path, header=tmp_path / "header.spice",
-                  netlist=tmp_path / "cells.spice")
+                  directory=directory, header=directory / "header.spice",
+                  netlist=directory / "cells.spice")
 
 
 def points(ring, temps=FIT_TEMPS):
@@ -35,10 +37,14 @@ def flat(spread=0.0, mean=0.0):
     return Spread(mean=mean, sigma=spread)
 
 
-def population(mismatch=0.0, systematic=(0.0,) * 8, noise=0.0, a=flat(), b=flat(), g=flat(),
+def noise_table(long=0.0, short=0.0):
+    return {"long": long, "short": short}
+
+
+def population(mismatch=0.0, systematic=(0.0,) * 8, a=flat(), b=flat(), g=flat(),
                frequency=100e6):
     return Population(f0=frequency, s=tuple(systematic), mismatch=mismatch,
-                      a=a, b=b, g=g, noise_counts=noise)
+                      a=a, b=b, g=g, noise_counts=noise_table())
 
 
 # Law
@@ -137,7 +143,7 @@ def test_population_from_two_macros():
         macros.append([Ring(frequency=value, a=slope, b=1e-6, g=0.03)
                        for value, slope in zip(frequencies, slopes)])
     nominal = 88e6 * (1 + systematic)
-    parameters = model.population(macros, nominal, 0.07)
+    parameters = model.population(macros, nominal, noise_table(0.2, 0.07))
     assert parameters.s == pytest.approx(tuple(systematic), abs=1e-12)
     assert parameters.mismatch == pytest.approx(0.01 * math.sqrt(16 / 14), rel=1e-9)
     assert parameters.a.mean == pytest.approx(1.5e-4, rel=1e-9)
@@ -145,21 +151,29 @@ def test_population_from_two_macros():
     assert parameters.b.sigma == pytest.approx(0.0, abs=1e-15)
     assert parameters.g.mean == pytest.approx(0.03)
     assert parameters.f0 == pytest.approx(91e6 * 1.025, rel=1e-9)
-    assert parameters.noise_counts == 0.07
+    assert parameters.noise_counts == {"long": 0.2, "short": 0.07}
 
 
 def test_population_needs_two_full_macros():
     rings = [Ring(frequency=91e6, a=0.0, b=0.0, g=0.0)] * 8
     with pytest.raises(ModelError):
-        model.population([rings], [91e6] * 8, 0.0)
+        model.population([rings], [91e6] * 8, noise_table())
     with pytest.raises(ModelError):
-        model.population([rings, rings[:7]], [91e6] * 8, 0.0)
+        model.population([rings, rings[:7]], [91e6] * 8, noise_table())
     with pytest.raises(ModelError):
-        model.population([rings, rings], [91e6] * 7, 0.0)
+        model.population([rings, rings], [91e6] * 7, noise_table())
     with pytest.raises(ModelError):
-        model.population([rings, rings], [91e6] * 7 + [math.nan], 0.0)
+        model.population([rings, rings], [91e6] * 7 + [math.nan], noise_table())
+
+
+@pytest.mark.parametrize("noise", [0.0, math.nan, {"long": 0.1}, {"long": 0.1, "short": -0.1},
+                                   {"long": math.inf, "short": 0.1},
+                                   {"long": "0.1", "short": 0.1},
+                                   {"long": 0.1, "short": 0.1, "medium": 0.1}])
+def test_population_needs_the_noise_of_each_window(noise):
+    rings = [Ring(frequency=91e6, a=0.0, b=0.0, g=0.0)] * 8
     with pytest.raises(ModelError):
-        model.population([rings, rings], [91e6] * 8, math.nan)
+        model.population([rings, rings], [91e6] * 8, noise)
 
 
 # Select codes
@@ -169,11 +183,14 @@ def test_selects_are_the_accepted_codes():
     assert (3, 5) in model.SELECTS and (5, 3) in model.SELECTS
 
 
-def test_responses_and_decisions():
+def test_responses_and_undecided_share():
     values = np.array([[260.0, 257.0, 259.0]])
-    bits, decided = model.responses(values, selects=((0, 1), (1, 0), (0, 2), (2, 1)))
-    assert bits.tolist() == [[True, False, True, True]]
-    assert decided.tolist() == [[True, True, False, False]]
+    selects = ((0, 1), (1, 0), (0, 2), (2, 1))
+    assert model.responses(values, selects).tolist() == [[True, False, True, True]]
+    # (0,2) and (2,1) differ by one and two counts, (0,1) by three
+    assert model.undecided_share(values, selects) == pytest.approx(0.5)
+    # equal counts give 0 in both orders
+    assert model.responses(np.array([[5.0, 5.0]]), ((0, 1), (1, 0))).tolist() == [[False, False]]
 
 
 # Uniqueness and bit error rate
@@ -184,37 +201,77 @@ def test_uniqueness_known_answer():
         model.uniqueness(bits[:1])
 
 
-def test_bit_error_rate_counts_decided_bits_only():
-    enrolled = np.array([[True, False, True, False]])
-    decided = np.array([[True, True, False, True]])
-    again = np.array([[False, False, False, True]])
-    assert model.bit_error_rate(enrolled, decided, again) == pytest.approx(2 / 3)
+def test_bit_error_rate_counts_every_bit():
+    enrolled = np.array([[True, False, True, False], [True, True, True, True]])
+    again = np.array([[False, False, False, True], [True, True, True, True]])
+    assert model.bit_error_rate(enrolled, again) == pytest.approx(3 / 8)
     with pytest.raises(ModelError):
-        model.bit_error_rate(enrolled, np.zeros_like(decided), again)
+        model.bit_error_rate(enrolled, again[:1])
+    with pytest.raises(ModelError):
+        model.bit_error_rate(np.zeros((0, 4)), np.zeros((0, 4)))
+
+
+@pytest.mark.parametrize("rates, expected", [
+    ({(-40.0, 1.62): 0.03, (27.0, 1.8): 0.01, (125.0, 1.98): 0.02}, ((-40.0, 1.62), 0.03)),
+    ({(-40.0, 1.62): 0.01, (27.0, 1.8): 0.02, (125.0, 1.98): 0.03}, ((125.0, 1.98), 0.03)),
+    ({(-40.0, 1.62): 0.01, (27.0, 1.8): 0.03, (125.0, 1.98): 0.02}, ((27.0, 1.8), 0.03)),
+])
+def test_worst_condition_in_any_order(rates, expected):
+    assert model.worst_condition(rates) == expected
+
+
+def test_worst_condition_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model.worst_condition({})
 
 
 def test_identical_noise_free_dies_never_differ():
     law = dict(a=flat(mean=1.5e-4), b=flat(mean=1e-6), g=flat(mean=0.03))
     spaced = [0.02 * ring - 0.07 for ring in decks.RINGS]
     dies = model.draw_dies(population(systematic=spaced, **law), count=200)
-    result = model.figures(dies)
-    assert result.uniqueness == 0.0
-    assert result.ber_native == 0.0 and result.ber_worst == 0.0
-    assert result.decided_share == 1.0
+    for window_s in (SHORT, LONG):
+        result = model.figures(dies, window_s, 0.0)
+        assert result.uniqueness == 0.0
+        assert result.ber_native == 0.0 and result.ber_worst == 0.0
+        assert result.undecided_share == 0.0
     assert model.pair_shift_pp(dies) == pytest.approx(np.zeros(200), abs=1e-12)
 
 
-def test_noise_flips_a_known_share_of_bits():
-    # Difference of a pair: 2 * (256 * 1%)^2 from mismatch, 2 * 1^2 from noise
-    sigma, noise = 0.01, 1.0
-    dies = model.draw_dies(population(mismatch=sigma, noise=noise), count=4000)
-    result = model.figures(dies, quantised=False, decision=0, temps=(27.0,), supplies=(1.8,))
-    mismatch = 2 * (256 * sigma) ** 2
+@pytest.mark.parametrize("window_s, noise", [(SHORT, 1.0), (LONG, 8.0)])
+def test_noise_flips_a_known_share_of_bits(window_s, noise):
+    # Difference of a pair: 2 * (f W 1%)^2 from mismatch, 2 * noise^2 from
+    # noise; f W is 256 counts at the short window and 2048 at the long one
+    sigma = 0.01
+    dies = model.draw_dies(population(mismatch=sigma), count=4000)
+    result = model.figures(dies, window_s, noise, quantised=False, temps=(27.0,), supplies=(1.8,))
+    mismatch = 2 * (100e6 * window_s * sigma) ** 2
     expected = math.acos(mismatch / (mismatch + 2 * noise ** 2)) / math.pi
     assert expected == pytest.approx(0.166, abs=1e-3)
     assert result.ber_native == pytest.approx(expected, rel=0.05)
     assert result.ber_worst == pytest.approx(expected, rel=0.05)
     assert result.uniqueness == pytest.approx(0.5, abs=0.01)
+
+
+def test_quantisation_flips_a_known_share_of_every_bit():
+    # Rings 0 and 1 both sit at 1000.5 counts and the others 10 counts apart,
+    # so only the codes (0,1) and (1,0) can flip. Each of the two gives 1 with
+    # probability 1/2 * 1/2 and flips with 2 * 1/4 * 3/4 against enrolment.
+    systematic = [0.0005, 0.0005] + [0.0005 + 0.01 * ring for ring in range(1, 7)]
+    dies = model.draw_dies(population(systematic=systematic), count=4000)
+    result = model.figures(dies, 1e-5, 0.0, temps=(27.0,), supplies=(1.8,))
+    expected = 2 * (2 * 0.25 * 0.75) / 56
+    assert result.ber_native == pytest.approx(expected, rel=0.05)
+    assert result.ber_worst == pytest.approx(expected, rel=0.05)
+    assert result.undecided_share == pytest.approx(2 / 56)
+
+
+def test_long_window_divides_the_quantisation_flips():
+    dies = model.draw_dies(population(mismatch=0.01), count=2000)
+    short = model.figures(dies, SHORT, 0.0, temps=(27.0,), supplies=(1.8,))
+    long = model.figures(dies, LONG, 0.0, temps=(27.0,), supplies=(1.8,))
+    assert short.ber_native > 0.01
+    assert short.ber_native / long.ber_native == pytest.approx(8, rel=0.25)
+    assert short.undecided_share / long.undecided_share == pytest.approx(8, rel=0.25)
 
 
 def test_systematic_offsets_lower_uniqueness_by_a_known_amount():
@@ -223,7 +280,7 @@ def test_systematic_offsets_lower_uniqueness_by_a_known_amount():
     sigma = 0.01
     systematic = [0.0, sigma * math.sqrt(2)] * 4
     dies = model.draw_dies(population(mismatch=sigma, systematic=systematic), count=4000)
-    result = model.figures(dies, quantised=False, decision=0, temps=(27.0,), supplies=(1.8,))
+    result = model.figures(dies, LONG, 0.0, quantised=False, temps=(27.0,), supplies=(1.8,))
     phi = 0.5 * (1 + math.erf(1 / math.sqrt(2)))
     expected = (24 * 0.5 + 32 * 2 * phi * (1 - phi)) / 56
     assert result.uniqueness == pytest.approx(expected, abs=0.01)
@@ -231,7 +288,7 @@ def test_systematic_offsets_lower_uniqueness_by_a_known_amount():
 
 def test_temperature_spread_flips_bits_at_the_ends_only():
     dies = model.draw_dies(population(mismatch=0.01, a=flat(5e-5, 1.5e-4)), count=1000)
-    result = model.figures(dies)
+    result = model.figures(dies, LONG, 0.0, quantised=False)
     assert result.ber_native == 0.0
     assert result.ber_worst > 0.01
     assert result.worst_temp in (-40.0, 125.0)
@@ -240,23 +297,60 @@ def test_temperature_spread_flips_bits_at_the_ends_only():
 def test_counts_are_quantised_as_the_counter_does():
     dies = model.draw_dies(population(systematic=[0.0] * 8), count=20000)
     generator = np.random.default_rng(3)
-    values = model.counts(dies, 27.0, 1.8, generator, window_s=2.5e-6 * 1.003)
+    values = model.counts(dies, 27.0, 1.8, generator, 2.5e-6 * 1.003, 0.0)
     # 250.75 counts: floor gives 250, and one more in three draws of four
     assert set(np.unique(values)) == {250.0, 251.0}
     assert np.mean(values == 251.0) == pytest.approx(0.75, abs=0.01)
 
 
-def test_pair_shift_known_answer():
-    slopes = np.array([[0.01, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.01]])
+def fraction(delta_v, slope):
+    """A pair's fractional difference in percent with slopes +slope and 0."""
+    return 2 * slope * delta_v / (2 + slope * delta_v) * 100
+
+
+@pytest.mark.parametrize("slopes, worst", [
+    ([0.01, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.02], 0.02),
+    ([0.02, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.01], 0.02),
+    ([0.0, 0.0, 0.0, 0.0, 0.0, -0.01, 0.0, 0.0], 0.01),
+])
+def test_pair_shift_takes_the_largest_pair(slopes, worst):
     zeros = np.zeros((1, 8))
-    dies = model.Dies(f0=100e6, s=np.zeros(8), m=zeros, a=zeros, b=zeros, g=slopes,
-                      noise_counts=0.0)
+    dies = model.Dies(f0=100e6, s=np.zeros(8), m=zeros, a=zeros, b=zeros, g=np.array([slopes]))
+    # the pair with the steeper ring moves most, whichever end of the array
+    assert model.pair_shift_pp(dies)[0] == pytest.approx(fraction(0.18, worst)
+                                                         - fraction(-0.18, worst))
 
-    def fraction(delta_v):
-        return 2 * 0.01 * delta_v / (2 + 0.01 * delta_v) * 100
 
-    # pair (0,1) moves by +0.36 pp and (6,7) by the same amount of the other sign
-    assert model.pair_shift_pp(dies)[0] == pytest.approx(fraction(0.18) - fraction(-0.18))
+# Challenge mode
+def test_challenge_seeds_are_fixed_and_loadable():
+    seeds = model.challenge_seeds()
+    assert seeds == model.challenge_seeds()
+    assert len(seeds) == model.CHALLENGES == len(set(seeds))
+    assert all(0 < seed <= 0xFFFF for seed in seeds)
+
+
+def test_challenge_uniqueness_over_the_pairs_visited():
+    # Ring 7 sits five sigma above the others, so a pair with ring 7 gives the
+    # same bit on nearly every die and the others differ half the time. The
+    # LFSR visits ring 7 in 21 of 128 pairs from 0x8000 and 42 from 0x1234.
+    sigma = 0.01
+    systematic = [0.0] * 7 + [5 * sigma]
+    dies = model.draw_dies(population(mismatch=sigma, systematic=systematic), count=4000)
+    seeds = (0x8000, 0x1234)
+    values = model.challenge_uniqueness(dies, LONG, 0.0, seeds, quantised=False)
+    phi = 0.5 * (1 + math.erf(5 / 2))
+    for seed, value, visits in zip(seeds, values, (21, 42)):
+        pairs = challenge.sequence(seed, model.CHALLENGE_EVALUATIONS)
+        assert sum(7 in pair for pair in pairs) == visits
+        share = visits / len(pairs)
+        expected = (1 - share) * 0.5 + share * 2 * phi * (1 - phi)
+        assert value == pytest.approx(expected, abs=0.01)
+
+
+def test_challenge_uniqueness_refuses_a_zero_seed():
+    dies = model.draw_dies(population(mismatch=0.01), count=10)
+    with pytest.raises(challenge.ChallengeError):
+        model.challenge_uniqueness(dies, LONG, 0.0, (0,))
 
 
 # Count noise from .noise
@@ -272,6 +366,15 @@ def test_white_noise_known_answer():
     assert noise.period_jitter_s == pytest.approx(10e-12, rel=1e-6)
     doubled = model.count_noise(white(math.sqrt(4e-24)), 1e-5, 100e6)
     assert doubled.count_sigma == pytest.approx(noise.count_sigma * math.sqrt(2), rel=1e-6)
+
+
+def test_white_noise_scales_with_the_window():
+    # the count's variance grows with the window: eight times at the long one
+    short = model.count_noise(white(math.sqrt(2e-24)), 1e-5, 100e6, SHORT)
+    long = model.count_noise(white(math.sqrt(2e-24)), 1e-5, 100e6, LONG)
+    assert long.count_sigma == pytest.approx(0.016 * math.sqrt(8), rel=0.01)
+    assert long.count_sigma / short.count_sigma == pytest.approx(math.sqrt(8), rel=1e-3)
+    assert long.period_jitter_s == short.period_jitter_s
 
 
 def test_flicker_noise_adds_to_the_count():
@@ -322,10 +425,14 @@ def test_read_spectrum(tmp_path):
 
 
 # Decks
+def drawn_corner():
+    return Corner(name="tt", process="tt", vdd=1.8, temp=27.0, vref=1.2, seed=2,
+                  directory=Path("run"), header=Path("run/header.spice"),
+                  netlist=Path("run/cells.spice"))
+
+
 def test_each_macro_of_the_model_draws_its_own_mismatch():
-    drawn = Corner(name="tt", process="tt", vdd=1.8, temp=27.0, vref=1.2, seed=2,
-                   directory=Path("/tmp"), header=Path("/tmp/header.spice"),
-                   netlist=Path("/tmp/cells.spice"))
+    drawn = drawn_corner()
     first = bench.model_deck(drawn, 8, 0).splitlines()
     second = bench.model_deck(drawn, 8, 1).splitlines()
     assert not any(line.startswith(".option seed") for line in first)
@@ -336,20 +443,66 @@ def test_each_macro_of_the_model_draws_its_own_mismatch():
     assert second.index(seeds[0]) < second.index(f".include {drawn.header}")
     assert second[0].startswith("*")
     for deck in (first, second):
-        assert [line.split()[0] for line in deck if line.startswith("x")] == ["xtop"]
+        assert [line.split()[0] for line in deck if line.startswith("x")] == ["xbias", "xarray"]
         assert decks.MISMATCH_OFF not in deck
 
 
-def test_only_the_first_macro_runs_at_the_judged_temperatures():
-    def temps(macro):
-        return [temp for temp, vdd, _ in bench.model_conditions(macro) if vdd == 1.8]
+def test_nominal_model_deck_turns_mismatch_off_after_the_header():
+    deck = bench.model_deck(drawn_corner(), 8).splitlines()
+    header = deck.index(f".include {drawn_corner().header}")
+    assert deck.index(decks.MISMATCH_OFF) > header
+    assert not any(line.startswith(".option seed") for line in deck)
 
-    assert sorted(temps(0)) == sorted(bench.FIT_TEMPS_C + bench.JUDGED_TEMPS_C)
-    assert sorted(temps(1)) == sorted(bench.FIT_TEMPS_C)
-    for macro in decks.MACROS:
-        supplies = [(temp, vdd, counting) for temp, vdd, counting in bench.model_conditions(macro)
-                    if vdd != 1.8]
-        assert supplies == [(27.0, vdd, bench.MODEL_SUPPLY_COUNTING) for vdd in (1.62, 1.98)]
+
+def test_nominal_array_deck_turns_mismatch_off_after_the_header():
+    deck = bench.array_deck(corner(), 8, "nominal", mismatch=False).splitlines()
+    header = deck.index(f".include {corner().header}")
+    assert deck.index(decks.MISMATCH_OFF) > header
+    assert decks.MISMATCH_OFF not in bench.array_deck(corner(), 8, "drawn").splitlines()
+
+
+def test_model_deck_wires_the_blocks_as_agoring_top():
+    """The bias block and the array take the same nets as in agoring_top,
+    except that the array's vring is behind the current sense."""
+    text = (ngspice.SPICE / "agoring_top.spice").read_text()
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line.strip())
+    ports = statements[0].split()[2:]
+    outer = {port: port for port in ports}
+    outer.update({f"en{ring}": f"en{ring}" for ring in decks.RINGS})
+    outer.update({"vss": "0"})
+    top = {words[0]: words[1:] for words in (statement.split() for statement in statements[1:])
+           if words[0].startswith("x")}
+    deck = {words[0]: words[1:] for words in
+            (line.split() for line in bench.model_deck(drawn_corner(), 8, 0).splitlines())
+            if words and words[0] in top}
+    assert sorted(deck) == sorted(top) == ["xarray", "xbias"]
+    for instance, nets in top.items():
+        expected = [outer.get(net, net) for net in nets]
+        if instance == "xarray":
+            expected = ["vring_array" if net == "vring" else net for net in expected]
+        assert deck[instance] == expected
+    sense = [line for line in bench.model_deck(drawn_corner(), 8, 0).splitlines()
+             if line.startswith("vsense")]
+    assert sense == ["vsense vring vring_array dc 0"]
+
+
+def test_model_conditions_of_each_macro():
+    # 27 C at 1.8 V first, so every other run takes its stand-in from a run before it
+    fit, other = bench.FIT_COUNTING, bench.MODEL_COUNTING
+    assert bench.model_conditions(0) == [(27.0, 1.8, fit), (0.0, 1.8, fit), (85.0, 1.8, fit),
+                                         (-40.0, 1.8, other), (125.0, 1.8, other),
+                                         (27.0, 1.62, other), (27.0, 1.98, other)]
+    assert bench.model_conditions(1) == [(27.0, 1.8, other), (0.0, 1.8, other),
+                                         (85.0, 1.8, other), (27.0, 1.62, other),
+                                         (27.0, 1.98, other)]
+    assert (fit.periods, other.periods, bench.NOMINAL_COUNTING.periods) == (40, 20, 10)
+    for counting in (fit, other, bench.NOMINAL_COUNTING):
+        assert counting.start == pytest.approx(105e-9)
 
 
 def test_macros_that_ran_alike_fail():
@@ -360,23 +513,67 @@ def test_macros_that_ran_alike_fail():
     bench.distinct_draws({(27.0, 1.8): row})
 
 
-def test_nominal_array_deck_turns_mismatch_off_after_the_header():
-    deck = bench.array_deck(corner(), 8, "nominal", mismatch=False).splitlines()
-    header = deck.index(f".include {corner().header}")
-    assert deck.index(decks.MISMATCH_OFF) > header
-    assert decks.MISMATCH_OFF not in bench.array_deck(corner(), 8, "drawn").splitlines()
+# Stand-in load and vring while counted
+@pytest.mark.parametrize("loads, condition, expected", [
+    # a line through the two nearest temperatures at the same supply
+    ({(27.0, 1.8): 60e-6, (85.0, 1.8): 64e-6, (0.0, 1.8): 57e-6}, (-40.0, 1.8), 57e-6 - 40 * 3e-6 / 27),
+    ({(0.0, 1.8): 57e-6, (85.0, 1.8): 64e-6, (27.0, 1.8): 60e-6}, (-40.0, 1.8), 57e-6 - 40 * 3e-6 / 27),
+    ({(0.0, 1.8): 57e-6, (85.0, 1.8): 64e-6, (27.0, 1.8): 60e-6}, (125.0, 1.8), 64e-6 + 40 * 4e-6 / 58),
+    ({(85.0, 1.8): 64e-6, (27.0, 1.8): 60e-6, (0.0, 1.8): 57e-6}, (125.0, 1.8), 64e-6 + 40 * 4e-6 / 58),
+    ({(0.0, 1.8): 57e-6, (27.0, 1.8): 60e-6}, (27.0, 1.8), 60e-6),
+    # one temperature at that supply, or none: the nearest condition
+    ({(27.0, 1.62): 57e-6, (27.0, 1.8): 60e-6}, (27.0, 1.98), 60e-6),
+    ({(27.0, 1.8): 60e-6, (27.0, 1.62): 57e-6}, (27.0, 1.7), 57e-6),
+    ({(27.0, 1.8): 60e-6, (0.0, 1.62): 57e-6}, (27.0, 1.62), 60e-6),
+    ({(27.0, 1.8): 60e-6}, (0.0, 1.8), 60e-6),
+])
+def test_stand_in_expected_from_the_loads_measured(loads, condition, expected):
+    assert bench.expected_load(loads, *condition) == pytest.approx(expected, rel=1e-9)
 
 
-# Counting both macros with a stand-in session
+def test_stand_in_without_a_measured_load_fails():
+    with pytest.raises(SimulationError):
+        bench.expected_load({}, 27.0, 1.8)
+
+
+def test_mean_after_known_answer():
+    # 60 uA from 0 to 100 ns, 40 uA after it; averaged from 50 to 250 ns
+    times = [0.0, 100e-9, 100e-9, 250e-9]
+    values = [60e-6, 60e-6, 40e-6, 40e-6]
+    assert bench.mean_after(times, values, 50e-9) == pytest.approx(45e-6, rel=1e-9)
+    # a ramp averages to its middle, from any start
+    assert bench.mean_after([0.0, 200e-9], [0.0, 80e-6], 100e-9) == pytest.approx(60e-6)
+    with pytest.raises(SimulationError):
+        bench.mean_after(times, values, 300e-9)
+    with pytest.raises(SimulationError):
+        bench.mean_after(times[:3], values, 50e-9)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.50, 1.58 * 0.995, 1.58 * 1.003, 1.58 * 0.998], 0.5),
+    ([1.50, 1.58 * 0.998, 1.58 * 1.003, 1.58 * 0.995], 0.5),
+    ([1.50, 1.58 * 1.007, 1.58 * 0.996, 1.58], 0.7),
+    ([1.50, 1.58, 1.58 * 0.999, 1.58 * 1.007], 0.7),
+])
+def test_vring_error_is_the_worst_after_the_start(values, expected):
+    # the first point stands before the start and is not judged
+    times = [0.0, 100e-9, 200e-9, 300e-9]
+    assert bench.largest_error_after_pct(times, values, 1.58, 50e-9) == pytest.approx(expected)
+
+
+# Counting with a stand-in session
 class FakeSession:
-    """A clean clock of one period on every ring output, vring on target,
-    and a ring that never starts where stopped is set."""
+    """A clean clock of one period on every ring output, vring at vring
+    times its target, the rings drawing load from vring, and a ring that
+    never starts where stopped is set."""
 
     name = "fake"
 
-    def __init__(self, period, stopped=()):
+    def __init__(self, period, stopped=(), vring=1.0, load=60e-6):
         self.period = period
         self.stopped = stopped
+        self.vring = vring
+        self.load = load
         self.sent = []
         self.runs = 0
         self.stops = []
@@ -391,8 +588,10 @@ class FakeSession:
         times, clock = square(self.period, stop_ns * 1e-9)
         values = {}
         for vector in vectors:
-            if vector.endswith(".vring)"):
-                values[vector] = [1.58] * len(times)
+            if vector.endswith("vring)"):
+                values[vector] = [1.58 * self.vring] * len(times)
+            elif vector == "i(vsense)":
+                values[vector] = [self.load] * len(times)
             elif vector in self.stopped:
                 values[vector] = [0.0] * len(times)
             else:
@@ -402,28 +601,65 @@ class FakeSession:
 
 def test_array_counts_every_running_ring_as_asked():
     session = FakeSession(10e-9)
-    array = bench.Array(corner(), session, 10e-9, bench.MODEL_COUNTING)
-    frequencies = array.counted(85.0, 1.98, 8, counting=bench.MODEL_SUPPLY_COUNTING)
+    array = bench.Array(corner(), session, 10e-9, bench.COUNTING)
+    frequencies = array.counted(85.0, 1.98, 8, counting=bench.SUPPLY_COUNTING)
     assert sorted(frequencies) == list(decks.RINGS)
     assert all(value == pytest.approx(100e6, rel=1e-9) for value in frequencies.values())
     assert "set temp = 85.0" in session.sent and "alter vsupply dc = 1.98" in session.sent
     assert array.vring_error_pct == pytest.approx(0.0, abs=1e-9)
 
     # the run is long enough for the supply bench's forty periods, and no longer
-    counting = bench.MODEL_SUPPLY_COUNTING
-    assert session.stops[-1] == pytest.approx(counting.length(10e-9) * 1e9, abs=1e-3)
-    array.counted(27.0, 1.8, 8, running=[2, 5])
-    assert session.stops[-1] == pytest.approx(bench.MODEL_COUNTING.length(10e-9) * 1e9,
+    assert session.stops[-1] == pytest.approx(bench.SUPPLY_COUNTING.length(10e-9) * 1e9,
                                               abs=1e-3)
+    array.counted(27.0, 1.8, 8, running=[2, 5])
+    assert session.stops[-1] == pytest.approx(bench.COUNTING.length(10e-9) * 1e9, abs=1e-3)
     assert "alter vselect3 dc = 0" in session.sent and "alter vselect5 dc = 1" in session.sent
 
 
 def test_array_fails_on_a_stopped_ring():
     session = FakeSession(10e-9, stopped=("v(out5)",))
-    array = bench.Array(corner(), session, 10e-9, bench.MODEL_COUNTING)
+    array = bench.Array(corner(), session, 10e-9, bench.COUNTING)
     with pytest.raises(WaveformError):
         array.counted(27.0, 1.8, 8)
     assert session.runs <= bench.ATTEMPTS
+
+
+def test_model_array_counts_with_the_stand_in_of_the_last_run():
+    session = FakeSession(10e-9, vring=0.997, load=61e-6)
+    loads = {(27.0, 1.8): 55e-6}
+    array = bench.ModelArray(corner(), session, 10e-9, loads)
+    frequencies = array.counted(85.0, 1.8, 8, bench.MODEL_COUNTING)
+    assert sorted(frequencies) == list(decks.RINGS)
+    assert all(value == pytest.approx(100e6, rel=1e-9) for value in frequencies.values())
+    assert "alter vstandin dc = 5.5e-05" in session.sent
+    assert "set temp = 85.0" in session.sent and "alter vsupply dc = 1.8" in session.sent
+    assert loads[(85.0, 1.8)] == pytest.approx(61e-6)
+    assert array.vring_error_pct == pytest.approx(0.3)
+    assert session.stops[-1] == pytest.approx(bench.MODEL_COUNTING.length(10e-9) * 1e9,
+                                              abs=1e-3)
+
+    # the next run takes its stand-in from the line through both loads
+    array.counted(125.0, 1.8, 8, bench.FIT_COUNTING)
+    assert f"alter vstandin dc = {61e-6 + 40 * 6e-6 / 58:.6g}" in session.sent[-7:]
+    assert session.stops[-1] == pytest.approx(bench.FIT_COUNTING.length(10e-9) * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("vring", [0.985, 1.012])
+def test_model_array_fails_on_an_unsettled_vring(vring):
+    session = FakeSession(10e-9, vring=vring)
+    array = bench.ModelArray(corner(), session, 10e-9, {(27.0, 1.8): 60e-6})
+    with pytest.raises(SimulationError):
+        array.counted(27.0, 1.8, 8, bench.MODEL_COUNTING)
+
+
+def test_model_array_probe_sets_the_first_stand_in():
+    session = FakeSession(10e-9, load=52e-6)
+    loads = {}
+    array = bench.ModelArray(corner(), session, 10e-9, loads)
+    array.probe(27.0, 1.8, 8)
+    assert "alter vstandin dc = 0" in session.sent
+    assert session.stops == [bench.PROBE_NS]
+    assert loads == {(27.0, 1.8): pytest.approx(52e-6)}
 
 
 # Inter-die distances and the population file
@@ -443,11 +679,13 @@ def test_inter_die_distances_average_to_the_uniqueness():
 def test_population_file_round_trip(tmp_path):
     population = Population(f0=91e6, s=tuple([0.001, -0.001] * 4), mismatch=0.011,
                             a=Spread(1.2e-4, 4e-5), b=Spread(7e-7, 4e-7), g=Spread(0.04, 0.002),
-                            noise_counts=0.07)
+                            noise_counts=noise_table(0.2, 0.07))
     path = tmp_path / "population.json"
     model.save_population(population, path)
     assert model.load_population(path) == population
-    for garbled in ("", "{}", '{"f0": "x"}', path.read_text().replace('"mismatch"', '"m"')):
+    written = path.read_text()
+    for garbled in ("", "{}", '{"f0": "x"}', written.replace('"mismatch"', '"m"'),
+                    written.replace('"short"', '"medium"')):
         path.write_text(garbled)
         with pytest.raises(ModelError):
             model.load_population(path)

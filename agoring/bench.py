@@ -14,7 +14,7 @@ import sys
 
 import numpy
 
-from agoring import evaluation, model, trim, waveform, whole
+from agoring import counter_power, evaluation, model, trim, waveform, whole
 from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, PERIODS, RINGS,
                            SETTLE_NS, SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
                            reference_ring_loads, supply_sources, trim_sources, vring_target)
@@ -301,19 +301,42 @@ def pulling_shift_pp(alone, together, pair):
 # so a seed ahead of the kit header's gives the second macro a draw of its
 # own, from the sample's seed plus MACRO_SEED_STEP.
 #
-# The fit and the judged temperatures run at 1.8 V and are counted as the
-# other array benches count; the supply points run at 27 C and are counted as
-# the supply bench counts, because at 1.62 V vring recovers slowly from the
-# rings' start and ten early periods would read that recovery as supply
-# sensitivity. Runs are sized from the slowest ring of the run before, which
-# is within a few percent, so they carry a smaller margin than a search does.
+# Eight rings starting at once pull vring down by about 4%, and it takes
+# 300 ns at 1.8 V and 500 ns at 1.62 V to come back within 1%, with the
+# rings' frequencies behind it. The model decks therefore hold a stand-in
+# load on vring, set to the rings' current expected from the runs before, that
+# is released as the enables rise, so the regulator never sees the step. The
+# rings are then settled 100 ns after the enable, and counting starts at the
+# first edge after that. Every run fails unless vring stays within 1% of its
+# target from there to the end of the run.
+#
+# Eight drawn rings pull each other through vring at their beat frequencies,
+# which moves a frequency counted over 20 periods by 0.1 to 0.2% and over 40
+# by 0.07 to 0.15%. The fit extrapolates the first macro's 0, 27 and 85 C
+# points to -40 and 125 C with about five times that error, so those three
+# runs count 40 periods and every other drawn run 20. The array without
+# mismatch has no beat and counts 10. Every run is sized from the slowest ring
+# of the run before, or the first from the trim search's period, so it carries
+# a smaller margin than a search does.
 FIT_TEMPS_C = (0.0, 27.0, 85.0)
 JUDGED_TEMPS_C = (-40.0, 125.0)
 NOMINAL_VDD = 1.8
 MACRO_SEED_STEP = 1000
+MODEL_SETTLE_NS = 100.0
 MODEL_MARGIN = 1.1
-MODEL_COUNTING = dataclasses.replace(COUNTING, margin=MODEL_MARGIN)
-MODEL_SUPPLY_COUNTING = dataclasses.replace(SUPPLY_COUNTING, margin=MODEL_MARGIN)
+
+
+def model_counting(periods):
+    return waveform.Counting(start=(ENABLE_NS + MODEL_SETTLE_NS) * 1e-9, skip=0,
+                             periods=periods, margin=MODEL_MARGIN,
+                             slowest_period=SLOWEST_PERIOD_S)
+
+
+MODEL_COUNTING = model_counting(20)
+FIT_COUNTING = model_counting(40)
+NOMINAL_COUNTING = model_counting(10)
+VRING_LIMIT_PCT = 1.0
+PROBE_NS = 100.0
 NOISE_FILE = "model_noise.txt"
 POPULATION_FILE = "model_population.json"
 NOISE_START_HZ = 1.0
@@ -328,20 +351,128 @@ def macro_seed(corner, macro):
     return None if macro == 0 else corner.seed + MACRO_SEED_STEP * macro
 
 
-def model_deck(corner, code, macro):
-    """One drawn macro of the model, with a select level on each ring's
-    enable."""
-    return array_deck(corner, code, f"drawn macro {macro} for the model",
-                      seed=macro_seed(corner, macro))
+def model_deck(corner, code, macro=None):
+    """A drawn macro of the model, or with macro None the array without
+    mismatch. The bias block and the array are wired as in agoring_top, with
+    a current sense in vring between them and the stand-in load on vring."""
+    if macro is None:
+        lines = [preamble(corner, "array without mismatch for the model"), MISMATCH_OFF]
+    else:
+        lines = [preamble(corner, f"drawn macro {macro} for the model",
+                          macro_seed(corner, macro))]
+    lines += supply_sources(corner.vdd, corner.vref)
+    lines += trim_sources(corner.vdd, code)
+    for ring in RINGS:
+        lines.append(f"vselect{ring} select{ring} 0 dc 1")
+        lines += enable_source(f"en{ring}", select=f"select{ring}")
+    enables = " ".join(f"en{ring}" for ring in RINGS)
+    outputs = " ".join(f"out{ring}" for ring in RINGS)
+    lines += [
+        "xbias vref t0 t1 t2 t3 bias_out bias_out reg_div reg_div vbias vring vdd 0 agoring_bias",
+        "vsense vring vring_array dc 0",
+        f"xarray {enables} vbias {outputs} vring_array vdd 0 agoring_array",
+        "vstandin standin 0 dc 0",
+        "bstandin vring 0 i = v(standin) * (1 - v(en0_drive) / v(vdd_pad))",
+    ]
+    lines += [f"cinput{ring} out{ring} 0 {INPUT_LOAD}" for ring in RINGS]
+
+    # KLU takes about a fifth less CPU time than the default solver on the
+    # array. It is kept out of the noise deck, where it fails.
+    lines.append(".options klu")
+    return "\n".join(lines + [".end", ""])
 
 
 def model_conditions(macro):
-    """(temperature, supply, counting) of each run of a macro, in order."""
-    conditions = [(temp, NOMINAL_VDD, MODEL_COUNTING) for temp in FIT_TEMPS_C]
+    """(temperature, supply, counting) of each run of a macro, in order,
+    27 C at 1.8 V first, so that every run has a load measured before it."""
+    fits = FIT_COUNTING if macro == 0 else MODEL_COUNTING
+    conditions = [(model.NOMINAL_TEMP_C, NOMINAL_VDD, fits)]
+    conditions += [(temp, NOMINAL_VDD, fits) for temp in FIT_TEMPS_C
+                   if temp != model.NOMINAL_TEMP_C]
     if macro == 0:
         conditions += [(temp, NOMINAL_VDD, MODEL_COUNTING) for temp in JUDGED_TEMPS_C]
-    conditions += [(model.NOMINAL_TEMP_C, vdd, MODEL_SUPPLY_COUNTING) for vdd in SUPPLY_V]
+    conditions += [(model.NOMINAL_TEMP_C, vdd, MODEL_COUNTING) for vdd in SUPPLY_V]
     return conditions
+
+
+def expected_load(loads, temp, vdd):
+    """The rings' current expected at (temp, vdd) from the loads measured so
+    far: the line through the two nearest temperatures at that supply, or
+    with only one there the condition nearest in temperature, then supply."""
+    if not loads:
+        raise SimulationError("no measured load to set the stand-in from")
+    known = sorted((abs(known_temp - temp), known_temp) for known_temp, known_vdd in loads
+                   if known_vdd == vdd)
+    if len(known) >= 2:
+        (_, first), (_, second) = known[:2]
+        slope = (loads[(second, vdd)] - loads[(first, vdd)]) / (second - first)
+        return loads[(first, vdd)] + slope * (temp - first)
+    nearest = min(sorted(loads), key=lambda condition: (abs(condition[0] - temp),
+                                                        abs(condition[1] - vdd)))
+    return loads[nearest]
+
+
+def mean_after(times, values, start):
+    """Time average of a waveform from start to its end."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 2 or not times[0] <= start < times[-1]:
+        raise SimulationError(f"no waveform to average after {start * 1e9:.1f} ns")
+    inside = times > start
+    span_times = numpy.concatenate([[start], times[inside]])
+    span_values = numpy.concatenate([[numpy.interp(start, times, values)], values[inside]])
+    return float(numpy.trapezoid(span_values, span_times) / (span_times[-1] - start))
+
+
+def largest_error_after_pct(times, values, target, start):
+    """Largest |v/target - 1| in percent from start to the end."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 2 or not times[0] <= start < times[-1]:
+        raise SimulationError(f"no waveform to judge after {start * 1e9:.1f} ns")
+    inside = values[times >= start]
+    return float(numpy.max(numpy.abs(inside / target - 1.0)) * 100.0)
+
+
+class ModelArray:
+    """The eight rings of one model deck, counted together on a vring that
+    the stand-in load has kept settled. loads maps (temperature, supply) to
+    the rings' current from vring, shared by the sessions of one bench."""
+
+    def __init__(self, corner, session, period, loads):
+        self.corner = corner
+        self.session = session
+        self.loads = loads
+        self.rings = Rings(session, ["v(vring)", "i(vsense)"], period, MODEL_COUNTING)
+        self.vring_error_pct = 0.0
+        session.send(["save " + " ".join(f"v(out{ring})" for ring in RINGS)
+                      + " v(vring) i(vsense)"])
+
+    def _set(self, temp, vdd, code, load):
+        self.session.send([f"set temp = {temp}", f"alter vsupply dc = {vdd}",
+                           f"alter vstandin dc = {load:.6g}"] + alter_code(code, vdd))
+
+    def probe(self, temp, vdd, code):
+        """The rings' current near the end of a short run without a stand-in,
+        a few percent low, to set the stand-in of the first counted run."""
+        self._set(temp, vdd, code, 0.0)
+        _, times, values = self.session.transient(PROBE_NS, ["i(vsense)"], STEP_NS)
+        self.loads[(temp, vdd)] = mean_after(times, values["i(vsense)"], PROBE_NS * 1e-9 / 2)
+
+    def counted(self, temp, vdd, code, counting):
+        """Frequencies of the eight rings, by ring, counted as counting says."""
+        self._set(temp, vdd, code, expected_load(self.loads, temp, vdd))
+        outputs = [f"out{ring}" for ring in RINGS]
+        _, frequencies, (times, values) = self.rings.counted(outputs, vdd, counting=counting)
+        start = counting.start
+        error = largest_error_after_pct(times, values["v(vring)"],
+                                        vring_target(self.corner.vref), start)
+        if error > VRING_LIMIT_PCT:
+            raise SimulationError(f"{self.session.name}: vring is {error:.2f}% from its target "
+                                  f"while the rings are counted at {temp:g} C and {vdd:g} V")
+        self.vring_error_pct = max(self.vring_error_pct, error)
+        self.loads[(temp, vdd)] = mean_after(times, values["i(vsense)"], start)
+        return {ring: frequencies[f"out{ring}"] for ring in RINGS}
 
 
 def distinct_draws(measured):
@@ -356,36 +487,39 @@ def distinct_draws(measured):
                                   "they drew the same mismatch")
 
 
-def model_frequencies(corner, code, period):
+def nominal_frequencies(corner, code, period, loads):
+    """The array without mismatch at 27 C and 1.8 V, in ring order. Its
+    session runs first and probes the rings' current for the stand-in."""
+    condition = (model.NOMINAL_TEMP_C, NOMINAL_VDD)
+    with Session(corner, "model_nominal", model_deck(corner, code)) as session:
+        array = ModelArray(corner, session, period, loads)
+        array.probe(*condition, code)
+        probed = loads[condition]
+        frequencies = array.counted(*condition, code, NOMINAL_COUNTING)
+    print(f"note: nominal array at 27 C and {NOMINAL_VDD} V runs at "
+          + in_mhz(frequencies[ring] for ring in RINGS) + f" MHz and draws "
+          f"{loads[condition] * 1e6:.1f} uA from vring, {probed * 1e6:.1f} uA probed")
+    return [frequencies[ring] for ring in RINGS]
+
+
+def model_frequencies(corner, code, period, loads):
     """Frequencies of the drawn rings by (temperature, supply), then by
     (macro, ring). The first run of each macro is sized for period."""
     measured = {}
     for macro in MACROS:
         name = f"model_macro{macro}"
         with Session(corner, name, model_deck(corner, code, macro)) as session:
-            array = Array(corner, session, period, MODEL_COUNTING)
+            array = ModelArray(corner, session, period, loads)
             for temp, vdd, counting in model_conditions(macro):
-                frequencies = array.counted(temp, vdd, code, counting=counting)
+                frequencies = array.counted(temp, vdd, code, counting)
                 row = measured.setdefault((temp, vdd), {})
                 row.update({(macro, ring): value for ring, value in frequencies.items()})
         seed = macro_seed(corner, macro)
         print(f"note: {name} drawn from seed {corner.seed if seed is None else seed}, in "
               f"{session.runs} runs, {array.rings.retries} of them retries; vring within "
-              f"{array.vring_error_pct:.3f}% of its target where counting starts")
+              f"{array.vring_error_pct:.3f}% of its target while counted")
     distinct_draws(measured)
     return measured
-
-
-def nominal_frequencies(corner, code, period):
-    """The array without mismatch at 27 C and 1.8 V, in ring order."""
-    title = "array without mismatch at the picked code"
-    with Session(corner, "model_nominal", array_deck(corner, code, title, mismatch=False)) \
-            as session:
-        array = Array(corner, session, period, MODEL_COUNTING)
-        frequencies = array.counted(model.NOMINAL_TEMP_C, NOMINAL_VDD, code)
-    print(f"note: nominal array at 27 C and {NOMINAL_VDD} V runs at "
-          + in_mhz(frequencies[ring] for ring in RINGS) + " MHz")
-    return [frequencies[ring] for ring in RINGS]
 
 # ------------------------------------------------------------------------------
 # Stage noise
@@ -438,8 +572,8 @@ def read_spectrum(path):
 
 
 def stage_noise(corner, code, ring_hz):
-    """Count noise of a ring over the window, estimated from .noise of one
-    stage at the corner."""
+    """Count noise of a ring over each of the counter's windows, by window
+    name, estimated from .noise of one stage at the corner."""
     with Session(corner, "model_noise", noise_deck(corner, code)) as session:
         levels = require(parse(session.send([
             "op",
@@ -474,7 +608,8 @@ def stage_noise(corner, code, ring_hz):
         session.send([f"setplot noise{int(plots[0]) - 1}", f"wrdata {NOISE_FILE} onoise_spectrum"])
     spectrum = read_spectrum(path)
     try:
-        noise = model.count_noise(spectrum, current, ring_hz)
+        noise = {name: model.count_noise(spectrum, current, ring_hz, window_s)
+                 for name, window_s in model.WINDOWS.items()}
     except model.ModelError as failure:
         raise SimulationError(f"model_noise: {failure}") from None
     print(f"note: stage at vbias {bias:.4f} V and vring {supply:.4f} V draws "
@@ -517,15 +652,54 @@ def bench_supply(corner):
     print(f"pair_shift_pp = {pair_shift_pp(low, high):.4f}")
 
 
+# ------------------------------------------------------------------------------
+# Power of the whole macro
+# ------------------------------------------------------------------------------
+# The counter is simulated on transistors only at the corners where the power
+# row is judged, because each run costs several CPU-minutes. Elsewhere the
+# function bench prints the analog power as a note and no power figure.
+COUNTER_POWER_CORNERS = ("tt",)
+
+
+def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
+    transistor = counter.transistor
+    span = transistor.span
+    return [
+        f"note: power split: analog from vdd {analog_vdd_uw:.3f} uW, analog from vref "
+        f"{analog_vref_uw:.3f} uW, counter on transistors {transistor.power_uw:.3f} uW",
+        f"note: counter synthesised to {transistor.instances} cells and "
+        f"{transistor.transistors} transistors, with no clock tree or wiring, on the kit's cell "
+        f"SPICE, which gives no junction areas; averaged from {span.begin_ns:.0f} to "
+        f"{span.end_ns:.0f} ns of its own run, halves {transistor.first_uw:.3f} and "
+        f"{transistor.second_uw:.3f} uW",
+        f"note: counter run took {transistor.cpu_s:.1f} s CPU and {transistor.wall_s:.1f} s wall; "
+        f"inv_1 pulls down {counter.pull_down_ua:.1f} uA, as a plain device of its size",
+        f"note: OpenSTA estimate of the same netlist and clocks {counter.sta_uw:.3f} uW ("
+        + ", ".join(f"{name.lower()} {value:.3f}" for name, value in counter.sta_groups.items())
+        + " uW)",
+    ]
+
+
 def bench_function(corner):
     picked, _ = trim_search(corner)
-    verdict, power_uw = whole.run_function(corner, picked.code)
-    for fault in verdict.faults:
+    function = whole.run_function(corner, picked.code)
+    analog_uw = function.supply_uw + function.reference_uw
+    for fault in function.verdict.faults:
         print(f"fault: {fault}")
+    if corner.name in COUNTER_POWER_CORNERS:
+        counter = counter_power.measure(corner, whole.RTL, function)
+        for line in counter_notes(counter, function.supply_uw, function.reference_uw):
+            print(line)
+    else:
+        counter = None
+        print(f"note: analog power {analog_uw:.3f} uW (vdd {function.supply_uw:.3f}, vref "
+              f"{function.reference_uw:.3f}); the counter is simulated only at "
+              + ", ".join(COUNTER_POWER_CORNERS))
     print(f"code = {picked.code}")
-    print(f"bit_errors = {verdict.bit_errors}")
-    print(f"decided_pairs = {verdict.decided_pairs}")
-    print(f"power_uw = {power_uw:.3f}")
+    print(f"bit_errors = {function.verdict.bit_errors}")
+    print(f"decided_pairs = {function.verdict.decided_pairs}")
+    if counter is not None:
+        print(f"power_uw = {analog_uw + counter.transistor.power_uw:.3f}")
 
 
 def bench_pulling(corner):
@@ -563,8 +737,9 @@ def bench_pulling(corner):
 def bench_model(corner):
     picked, period = trim_search(corner)
     code = picked.code
-    measured = model_frequencies(corner, code, period)
-    nominal = nominal_frequencies(corner, code, period)
+    loads = {}
+    nominal = nominal_frequencies(corner, code, period, loads)
+    measured = model_frequencies(corner, code, period, loads)
 
     # fits
     def ring_law(macro, ring):
@@ -580,10 +755,16 @@ def bench_model(corner):
     # noise and population
     every = [ring.frequency for macro in rings for ring in macro]
     noise = stage_noise(corner, code, sum(every) / len(every))
-    parameters = model.population(rings, nominal, noise.count_sigma)
+    parameters = model.population(rings, nominal, {name: noise[name].count_sigma
+                                                   for name in model.WINDOWS})
     model.save_population(parameters, corner.directory / POPULATION_FILE)
     dies = model.draw_dies(parameters)
-    result = model.figures(dies)
+    results = {name: model.figures(dies, window_s, parameters.noise_counts[name])
+               for name, window_s in model.WINDOWS.items()}
+    result = results["long"]
+    seeds = model.challenge_seeds()
+    challenged = model.challenge_uniqueness(dies, model.LONG_WINDOW_S,
+                                            parameters.noise_counts["long"], seeds)
     shift = float(numpy.median(model.pair_shift_pp(dies)))
     first_shift = float(model.pair_shift_pp(model.die_of(rings[0]))[0])
 
@@ -604,15 +785,23 @@ def bench_model(corner):
         spread = getattr(parameters, key)
         print(f"note: {key} mean {spread.mean:.4g}, sigma {spread.sigma:.4g}")
     print(f"note: count noise is an estimate from .noise of one stage at the corner: period "
-          f"jitter {noise.period_jitter_s * 1e15:.1f} fs, count sigma "
-          f"{noise.count_sigma:.4f} over the {evaluation.WINDOW_S * 1e6:.2f} us window, drift "
-          f"slower than {NOISE_START_HZ:g} Hz left out")
+          f"jitter {noise['long'].period_jitter_s * 1e15:.1f} fs, count sigma "
+          + " and ".join(f"{noise[name].count_sigma:.4f} over the {name} window "
+                         f"({window_s * 1e6:.2f} us)" for name, window_s in model.WINDOWS.items())
+          + f", drift slower than {NOISE_START_HZ:g} Hz left out")
     print(f"note: {model.DIES} model dies, seeds {model.DIE_SEED} and {model.EVALUATION_SEED}, "
-          f"{len(model.SELECTS)} select codes; {result.decided_share * 100:.1f}% of bits "
-          f"differ by more than "
-          f"{evaluation.DECISION_COUNTS} counts at enrolment and only those are judged; "
-          f"without that mask the native rate is {result.ber_native_unmasked * 100:.3f}%")
-    print(f"note: worst bit error rate at {result.worst_temp:g} C and {result.worst_vdd:g} V")
+          f"{len(model.SELECTS)} select codes, every bit judged with none masked")
+    for name, window_s in model.WINDOWS.items():
+        figures = results[name]
+        print(f"note: {name} window of {round(window_s / model.CLOCK_S)} cycles: uniqueness "
+              f"{figures.uniqueness:.4f}, native bit error rate {figures.ber_native * 100:.4f}%, "
+              f"worst {figures.ber_worst * 100:.4f}% at {figures.worst_temp:g} C and "
+              f"{figures.worst_vdd:g} V; {figures.undecided_share * 100:.2f}% of bits differ by "
+              f"{evaluation.DECISION_COUNTS} counts or less at enrolment")
+    print(f"note: uniqueness in challenge mode over the pairs that the LFSR visits, "
+          f"{len(seeds)} challenges each loaded into every die, {model.CHALLENGE_EVALUATIONS} "
+          f"evaluations each at the long window: mean {numpy.mean(challenged):.4f}, from "
+          f"{min(challenged):.4f} to {max(challenged):.4f}")
     print(f"note: model pair shift over supply, to set beside supply.pair_shift_pp: "
           f"{shift:.4f} pp median over the dies, {first_shift:.4f} pp on the first macro's "
           "fitted rings")

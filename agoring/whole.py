@@ -6,6 +6,7 @@ counter in Icarus through d_cosim, evaluating the four fixed pairs in turn."""
 
 import re
 import subprocess
+from dataclasses import dataclass
 
 from agoring import evaluation, waveform
 from agoring.decks import (EDGE_PS, PAIRS, RINGS, frequency_lines, supply_sources, trim_sources,
@@ -26,6 +27,7 @@ SETTLED_FRACTION = 0.01
 SETTLED_DRIFT_V = 1e-3
 VRING_TOLERANCE_PCT = 1.0
 VRING_FILE = "whole_vring.txt"
+EDGE_COUNT = 4
 
 # The Icarus shim cannot step back when ngspice rejects a time step after the
 # counter has advanced, and reports each case as a time reversal. Up to 50 ps
@@ -34,7 +36,11 @@ VRING_FILE = "whole_vring.txt"
 REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
 REVERSAL_LIMIT_S = 50e-12
 
-RTL = [ROOT / "rtl" / "agoring_counter.sv", ROOT / "bench" / "agoring_counter_cosim.sv"]
+# The counter's sources, which Icarus compiles with the wrapper and Yosys
+# synthesises alone. A .f file is an Icarus command file, such as the kit's
+# cell models, and Yosys takes those cells from the Liberty instead.
+RTL = [ROOT / "rtl" / "agoring_counter.sv", ROOT / "rtl" / "sky130_cells.f"]
+COSIM_WRAPPER = ROOT / "bench" / "agoring_counter_cosim.sv"
 
 # ------------------------------------------------------------------------------
 # Counter interface
@@ -85,10 +91,18 @@ def control_waveforms():
     return waves
 
 
+def icarus_sources(paths):
+    arguments = []
+    for path in paths:
+        arguments += ["-c", str(path)] if path.suffix == ".f" else [str(path)]
+    return arguments
+
+
 def compile_counter(directory):
     target = directory / "agoring_counter.vvp"
     process = subprocess.run(
-        ["iverilog", "-g2012", "-s", "agoring_counter_cosim", "-o", str(target)] + [str(path) for path in RTL],
+        ["iverilog", "-g2012", "-s", "agoring_counter_cosim", "-o", str(target)]
+        + icarus_sources(RTL + [COSIM_WRAPPER]),
         capture_output=True, text=True)
     if process.returncode != 0:
         raise SimulationError(f"iverilog failed: {process.stderr.strip()}")
@@ -176,13 +190,55 @@ def deck(corner, code, vvp):
                                      delay_ns=start + FREQUENCY_DELAY_NS)
     window_from = first + FREQUENCY_DELAY_NS
     window_to = first + FREQUENCY_DELAY_NS + 2000.0
+    lines += edge_lines(vdd, first)
+    lines += [f"meas tran stopped_r{ring} avg v(out{ring}) from={window_from}n to={window_to}n"
+              for ring in RINGS if ring not in PAIRS[0]]
+    lines += [f'echo "result stopped_r{ring} $&stopped_r{ring}"'
+              for ring in RINGS if ring not in PAIRS[0]]
     lines += [
         f"meas tran supply_current avg i(vsupply) from={window_from}n to={window_to}n",
         f"meas tran reference_current avg i(vreference) from={window_from}n to={window_to}n",
-        f"let power_uw = -(supply_current * {vdd} + reference_current * {corner.vref}) * 1e6",
-        'echo "result power_uw $&power_uw"',
+        f"let supply_uw = -supply_current * {vdd} * 1e6",
+        f"let reference_uw = -reference_current * {corner.vref} * 1e6",
+        'echo "result supply_uw $&supply_uw"',
+        'echo "result reference_uw $&reference_uw"',
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def edge_lines(vdd, start_ns):
+    """Measures of the first pair's output edges: 10 to 90% rise and fall of
+    EDGE_COUNT edges, the time high and the first rising edge after the start.
+    Each level is searched from a quarter period ahead of its edge, because a
+    search that starts inside the time step of an edge can miss or misplace
+    the crossing."""
+    half, low, high = (f"{share * vdd:.6g}" for share in (0.5, 0.1, 0.9))
+    lines = []
+    for ring in PAIRS[0]:
+        key, node = f"p0_r{ring}", f"v(out{ring})"
+        lines += [f"let {key}_ahead = f_{key}_first - 0.25 / f_{key}",
+                  f"let {key}_behind = f_{key}_first + 0.25 / f_{key}"]
+        for edge in range(1, EDGE_COUNT + 1):
+            name = f"{key}_e{edge}"
+            lines += [
+                f"meas tran {name}_rise_low when {node}={low} rise={edge} td=$&{key}_ahead",
+                f"meas tran {name}_rise_high when {node}={high} rise={edge} td=$&{key}_ahead",
+                f"meas tran {name}_fall_high when {node}={high} fall={edge} td=$&{key}_behind",
+                f"meas tran {name}_fall_low when {node}={low} fall={edge} td=$&{key}_behind",
+                f"let {name}_rise = {name}_rise_high - {name}_rise_low",
+                f"let {name}_fall = {name}_fall_low - {name}_fall_high",
+                f'echo "result {name}_rise $&{name}_rise"',
+                f'echo "result {name}_fall $&{name}_fall"',
+            ]
+        lines += [
+            f"meas tran {key}_fall_half when {node}={half} fall=1 td=$&{key}_behind",
+            f"meas tran {key}_wake when {node}={half} rise=1 td={start_ns}n",
+            f"let {key}_high = {key}_fall_half - f_{key}_first",
+            f"let {key}_wake_delay = {key}_wake - {start_ns}n",
+            f'echo "result {key}_high $&{key}_high"',
+            f'echo "result {key}_wake_delay $&{key}_wake_delay"',
+        ]
+    return lines
 
 # ------------------------------------------------------------------------------
 # Run and judge
@@ -209,6 +265,42 @@ def check_windows(windows, evaluations):
         if not start_times_ns()[index] < window.t_ns < record.t_ns:
             raise SimulationError(f"window {index} opened at {window.t_ns} ns, outside its "
                                   f"evaluation")
+
+
+def first_pair_edges(results):
+    """Frequency, mean 10 to 90% rise and fall, time high and the delay of
+    the first rising edge after the start, of each ring of the first pair."""
+    edges = {}
+    for ring in PAIRS[0]:
+        key = f"p0_r{ring}"
+        frequency, high, wake = require(results, [f"f_{key}", f"{key}_high", f"{key}_wake_delay"],
+                                        "whole")
+        ramps = {}
+        for direction in ("rise", "fall"):
+            times = require(results, [f"{key}_e{edge}_{direction}"
+                                      for edge in range(1, EDGE_COUNT + 1)], "whole")
+            if min(times) <= 0:
+                raise SimulationError(f"ring {ring} has a {direction} time of {min(times):.4g} s")
+            ramps[direction] = sum(times) / len(times)
+        edges[ring] = {"frequency": frequency, "rise": ramps["rise"], "fall": ramps["fall"],
+                       "high": high, "wake": wake}
+    return edges
+
+
+def stopped_levels(results):
+    """Output level of each ring that the first pair leaves stopped."""
+    rings = [ring for ring in RINGS if ring not in PAIRS[0]]
+    return dict(zip(rings, require(results, [f"stopped_r{ring}" for ring in rings], "whole")))
+
+
+@dataclass(frozen=True)
+class Function:
+    verdict: evaluation.Verdict
+    supply_uw: float
+    reference_uw: float
+    edges: dict
+    stopped: dict
+    window_s: float
 
 
 def run_function(corner, code):
@@ -247,7 +339,7 @@ def run_function(corner, code):
             raise SimulationError(f"evaluation {index} ended at {record.t_ns} ns, after the next start")
 
     verdict = evaluation.judge(PAIRS, evaluations, frequencies)
-    (power_uw,) = require(results, ["power_uw"], name)
+    supply_uw, reference_uw = require(results, ["supply_uw", "reference_uw"], name)
 
     # vring where each window opens
     windows = evaluation.read_windows(log)
@@ -259,4 +351,6 @@ def run_function(corner, code):
     if worst > VRING_TOLERANCE_PCT:
         raise SimulationError(f"vring is {worst:.2f}% from its target where a window opens, "
                               f"over {VRING_TOLERANCE_PCT}%")
-    return verdict, power_uw
+    return Function(verdict=verdict, supply_uw=supply_uw, reference_uw=reference_uw,
+                    edges=first_pair_edges(results), stopped=stopped_levels(results),
+                    window_s=(windows[0].t_ns - start_times_ns()[0]) * 1e-9)

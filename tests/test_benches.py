@@ -14,10 +14,10 @@ from tests.test_waveform import SWING, square
 CASES = Path(__file__).parent / "cases"
 
 
-def corner(tmp_path=Path("/tmp")):
+def corner(directory=Path("run")):
     return Corner(name="tt", process="tt", vdd=1.8, temp=27.0, vref=1.2, seed=0,
-                  directory=tmp_path, header=tmp_path / "header.spice",
-                  netlist=tmp_path / "cells.spice")
+                  directory=directory, header=directory / "header.spice",
+                  netlist=directory / "cells.spice")
 
 
 # Decks on vring
@@ -166,6 +166,11 @@ def test_vring_at_windows_worst_in_both_orders():
     assert whole.vring_at_windows((times, low_first), windows, 1.58) == pytest.approx(2.0)
     high_first = [1.58 * 1.004, 1.58, 1.58 * 0.997, 1.58]
     assert whole.vring_at_windows((times, high_first), windows, 1.58) == pytest.approx(0.4)
+    # the worst window last
+    low_last = [1.58 * 0.995, 1.58, 1.58 * 0.97, 1.58]
+    assert whole.vring_at_windows((times, low_last), windows, 1.58) == pytest.approx(3.0)
+    high_last = [1.58 * 1.001, 1.58, 1.58 * 1.006, 1.58]
+    assert whole.vring_at_windows((times, high_last), windows, 1.58) == pytest.approx(0.6)
     # half way between two points
     assert whole.vring_at_windows((times, low_first), windows_at([500.0]), 1.58) == \
         pytest.approx(1.0)
@@ -217,3 +222,24 @@ def test_run_sized_for_the_period_asked():
     rings = bench.Rings(session)
     rings.counted(["out"], SWING, 8e-9)
     assert session.stops == [pytest.approx(bench.COUNTING.length(8e-9) * 1e9)]
+
+
+# vring where counting starts
+def test_vring_error_known_answer():
+    start = bench.COUNTING.start
+    times = [0.0, start, 2 * start]
+    low = {"v(vring)": [1.0, 1.58 * 0.985, 1.58]}
+    assert bench.vring_error_pct((times, low), "vring", 1.58) == pytest.approx(-1.5)
+    high = {"v(vring)": [1.58, 1.58 * 1.004, 1.0]}
+    assert bench.vring_error_pct((times, high), "vring", 1.58) == pytest.approx(0.4)
+    # taken where counting starts, not at the first or last point
+    assert bench.vring_error_pct(([0.0, 2 * start], {"v(vring)": [1.58, 1.58 * 1.02]}),
+                                 "vring", 1.58) == pytest.approx(1.0)
+
+
+def test_vring_error_without_data_fails():
+    start = bench.COUNTING.start
+    with pytest.raises(WaveformError):
+        bench.vring_error_pct(([0.0, start / 2], {"v(vring)": [1.58, 1.58]}), "vring", 1.58)
+    with pytest.raises(KeyError):
+        bench.vring_error_pct(([0.0, 2 * start], {"v(other)": [1.58, 1.58]}), "vring", 1.58)

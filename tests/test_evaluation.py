@@ -94,6 +94,20 @@ def test_pair_shift_known_answer():
     assert pair_shift_pp(high, low) == pytest.approx(2.0)
 
 
+def test_pair_shift_takes_the_worst_of_every_pair_moved():
+    # every pair moves, by 1, 0.5, 0.25 and 3 pp; the worst is last
+    low = [100.5, 99.5, 100.25, 99.75, 100.125, 99.875, 101.5, 98.5]
+    high = [100.0] * 8
+    assert pair_shift_pp(low, high) == pytest.approx(3.0, rel=1e-3)
+    assert pair_shift_pp(high, low) == pytest.approx(3.0, rel=1e-3)
+    # the same moves in the other order, the worst first
+    low = [101.5, 98.5, 100.125, 99.875, 100.25, 99.75, 100.5, 99.5]
+    assert pair_shift_pp(low, high) == pytest.approx(3.0, rel=1e-3)
+    # pairs that move in opposite directions do not cancel
+    low = [99.5, 100.5, 100.5, 99.5, 100.0, 100.0, 100.0, 100.0]
+    assert pair_shift_pp(low, high) == pytest.approx(1.0, rel=1e-3)
+
+
 # ngspice output
 def test_parse_reads_results_and_rejects_garbage():
     assert parse("result f_k0 1.5E+08\n") == {"f_k0": 1.5e8}

@@ -57,7 +57,30 @@ error           output    the last start was refused or a ring did not
                           acknowledge within 64 cycles
 response        output    1 when ring sel_a counted more than ring sel_b
 count[11:0]     output    count of ring sel_a in the last window
+long_window     input     counts over 1024 cycles of clk in place of 128,
+                          sampled at start
+challenge_mode  input     takes the pair from the challenge LFSR in place of
+                          sel_a and sel_b, sampled at start
+challenge[15:0] input     seed of the challenge LFSR
+load            input     loads challenge into the LFSR while idle
 =============== ========= ====================================================
+
+The corners named in this datasheet are defined below. Every corner sets vref
+to 1.2 V. Resistors and capacitors are the kit's nominal values unless the
+table says otherwise.
+
+============ ======= ====== =========== ========== ===========
+Corner       Process vdd    Temperature Resistors  Capacitors
+============ ======= ====== =========== ========== ===========
+tt           tt      1.80 V 27 C        nominal    nominal
+slow_cold    ss      1.62 V -40 C       high       high
+fast_hot     ff      1.98 V 125 C       low        low
+sf           sf      1.80 V 27 C        nominal    nominal
+fs           fs      1.80 V 27 C        nominal    nominal
+============ ======= ====== =========== ========== ===========
+
+The trim and model benches also move the temperature from -40 to 125 C and
+the supply between 1.62 and 1.98 V inside a run, as their sections say.
 
 3. Ring oscillator
 ==================
@@ -373,7 +396,7 @@ frequency. The pulling run (``make pulling``, design run at tt, seeds 1 and
 2) counts each ring alone and then the closest fixed pair together over the
 counter's 2.56 us window, at code 8. The pair's fractional difference moved
 by 0.35 pp (pair (2,3), -0.41% alone and -0.75% together) and by 0.23 pp
-(seed 2), against the plan's 0.1 pp. With four times C_ring a scratch draw
+(seed 2), against the architecture's 0.1 pp. With four times C_ring a scratch draw
 moved by 0.09 pp, but the regulator's phase margin then fell to 37 deg at tt,
 so that change was not kept. This figure is unmet and stands in the pending
 list.
@@ -406,7 +429,7 @@ ring drift there (%)    +0.37         -1.78, +3.05  +0.37   -1.78, +3.06
 ======================= ============= ============= ======= ============
 
 Every locked row holds at the crossings. The regulator's rejection of vdd at
-ff, 125 C and 1.62 V is 21.8 dB, under the plan's 25 dB near dropout. There
+ff, 125 C and 1.62 V is 21.8 dB, under the architecture's 25 dB near dropout. There
 the pass device's gate sits close to vdd with every ring stopped, and the
 error amplifier has little gain left. This miss stands in the pending list.
 The ring sweep runs on an ideal vring, so its crossings repeat the process

@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. design_review.rst        Findings of the plan's design review
+.. design_review.rst        Findings of the architecture's design review
 .. ==============================================================================
 
 ========================
@@ -9,12 +9,18 @@ agoring design review
 1. Findings
 ===========
 
-The plan was reviewed by reading alone before any circuit was drawn, and the
-plan was fixed for each finding. Two further cases (S1, S2) came from a second
-reading of the plan. The regulated ring supply was reviewed the same way
+The architecture was reviewed by reading alone before any circuit was drawn,
+and it was fixed for each finding. Two further cases (S1, S2) came from a
+second reading of it. The regulated ring supply was reviewed the same way
 before it was built (R12 to R18), after the first cut had shown that the rings
-on vdd move too far with the supply. The table below keeps every finding with its severity, the fix
-and the run or test that covers it.
+on vdd move too far with the supply. A third review (R19 to R30) measured the
+built macro in the modes that it runs and at the skewed process corners, and
+its revision was read once more. The findings that this revision of the
+counter and the model answers are listed here (R19, R22, R25 to R27, R29,
+R30). R20, R21, R23, R24 and R28 concern the temperature compensation at every
+process corner, the trim search and the ring supply's rejection, and enter
+this table with that work. The table below keeps every finding with its
+severity, the fix and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +205,62 @@ and the run or test that covers it.
      - A stale reading is detected from an evaluation number that must
        advance, not from the ring's slope.
      - ``tests/test_trim.py`` (equal honest neighbours, a stale reading)
+   * - R19
+     - The pair counter is most of the power. OpenSTA on the first routed
+       counter at tt, clocks only, gave 658 uW, and the macro's power row
+       left the counter out.
+     - high
+     - Ripple counters on the ring clocks and for the window, clock gates
+       on clk off every register that does not change, and nothing clocked
+       in a stopped ring domain (failure F20). The power row holds the
+       counter simulated on transistors.
+     - ``power`` row (``function`` bench, the counter's synthesised netlist
+       on the kit's standard-cell SPICE)
+   * - R22
+     - The bit error rates were judged only on bits whose counts differ by
+       more than two at enrolment (55 to 76% of them). Over every bit the
+       native rate was 2.75 to 5.41% at the 128-cycle window.
+     - high
+     - A 1024-cycle window (long_window), and the model judges every bit of
+       every die at it, with the short window's rates printed beside.
+     - ``ber_native`` and ``ber_worst`` rows (``model`` bench), stretch,
+       unmet as failure F22 records
+   * - R25
+     - CI took 33.7 minutes against a 30-minute aim, half of it in the
+       op-amp fault's six model reruns.
+     - medium
+     - The model bench counts on a settled vring with fewer periods where a
+       sweep showed them enough, and its array decks use KLU (failure F21).
+     - README sections 5 and 6
+   * - R26
+     - A counter budget of 60 uW is out of reach once the gate
+       synchroniser, the clock gate and the flip-flops left on clk are
+       counted.
+     - high
+     - Budget 110 uW at tt, counted in clock events (about 1.55 billion a
+       second in a window, about 73 uW).
+     - ``power`` row, datasheet section 7
+   * - R27
+     - A pulling of 0.23 to 0.35 pp is 2.2 to 3.3 counts of 1900 at the
+       long window, beyond the two-count tolerance of the function row.
+     - high
+     - The function and supply rows stay at the 128-cycle window. The long
+       window serves the model's bit error rates and authentication.
+     - ``function`` rows (short window in the whole-circuit run), Icarus
+       bench cases of both windows
+   * - R29
+     - The counter on transistors over a whole evaluation would take about
+       30 minutes a run.
+     - high
+     - The counter's power is taken over a settled slice of 32 clk cycles
+       inside the first pair's window, at tt alone, where the power row
+       judges it.
+     - ``function`` bench at tt; its cost is in README section 5
+   * - R30
+     - A zero seed locks the challenge LFSR, and a load held across an
+       evaluation repeats one pair.
+     - medium
+     - load with a zero challenge raises error and loads nothing, and load
+       is ignored while busy.
+     - Icarus self-checking bench (zero loads, loads while busy, the
+       register's period and pair counts)

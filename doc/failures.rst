@@ -32,7 +32,7 @@ gives the cause and the fix, or says that the failure is still open.
        and 1.98 V in 32 scratch mismatch draws, against 0.3 pp.
      - The weak pull-up makes the rising edges about half of the period, and
        their current depends strongly on vdd. The ring moves by about 72%/V
-       with a spread of 3.4%/V between rings. The plan's claim that the
+       with a spread of 3.4%/V between rings. The architecture's claim that the
        swing is independent of vdd to first order does not hold.
      - The rings, their NAND and the first inverter of each output buffer
        now run from vring, regulated from vref by agoring_ldo, after a
@@ -176,3 +176,40 @@ gives the cause and the fix, or says that the failure is still open.
        keeps the first seed that it reads. The bench fails if two macros run
        at the same frequencies. A run at one corner took 6.0 to 6.4 minutes
        in CI with every core busy, its trim search included.
+   * - F20
+     - The first pair counter drew about 658 uW at tt with one pair running
+       (OpenSTA on the routed netlist, clocks only), against a power row of
+       300 uW for the whole macro. It had 233 flip-flops, 97 of them on an
+       ungated clk, and twelve synchronous flip-flops toggling on every edge
+       of each running ring.
+     - Ripple counters on the ring clocks and for the window, three clock
+       gates (sky130_fd_sc_hd__dlclkp_1) on clk and one on each ring's
+       counter, and every ring domain held clear while idle. About 1.55
+       billion clock events a second in a window at tt, about 73 uW at 47 fJ
+       an event. The flow's default clock trees of clkbuf_16 alone raised
+       OpenSTA's figure to 474 uW, so the trees are limited to the sequencer
+       and result clocks and built from clkbuf_2.
+   * - F21
+     - The model bench (design runs at tt, slow_cold and fast_hot, two
+       samples each) counted its rings while vring was still 1.86 to 2.11%
+       under its target after eight rings started, so the rings read
+       about 2% slow and the supply slope g came out at 0.040 per V against
+       0.017 on a settled vring at tt. Ten periods of eight rings that pull
+       each other through vring also moved each frequency by 0.13 to 0.29%
+       rms, which the fit carries five times over to -40 and 125 C.
+     - Each model deck holds a current sink on vring equal to the rings'
+       expected current until the enables rise, so vring stays within 0.3 to
+       0.6% of its target, counting starts at 105 ns, and a run fails when
+       vring leaves 1% while it counts. The first macro's fit temperatures
+       count 40 periods, the other drawn runs 20.
+   * - F22
+     - Judged over every bit with none masked, the model's worst bit error
+       rate over temperature and supply is 5.7 to 12.1% at the long window
+       (model bench, design runs at three corners, two samples each),
+       against the 5% stretch goal, and its native rate at slow_cold is 1.13
+       and 1.60% against 1%.
+     - Open. Count noise at slow_cold (0.65 to 0.78 counts over the long
+       window, mostly flicker) gives 1.0 to 1.5% on its own. The worst rate
+       follows the spread of the fitted curvature b, so it falls with the
+       temperature compensation of the rings at every corner, which is the
+       next piece of work.

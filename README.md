@@ -58,7 +58,7 @@ at fast_hot, at most 0.8 µW). The power figure holds the analog macro only (vdd
 the pair counter runs in Icarus inside the transient. The model's pair shift over supply, the median
 over its dies, is 0.068 to 0.209 pp, beside the supply bench's 0.066 to 0.190 pp. The stretch row
 ber_worst, which gates nothing, misses its 5 % at fast_hot and stands in `signoff/pending`. Two
-figures of the plan are not met and
+figures of the architecture are not met and
 stand in `signoff/pending` with their reasons: the pulling of a close pair through vring (0.23 and
 0.35 pp against 0.1 pp, design run) and the regulator's rejection of vdd at the ff, 125 C, 1.62 V
 crossing (21.8 dB against 25 dB, design run).

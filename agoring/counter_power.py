@@ -269,6 +269,24 @@ def port_bits(ports, header):
     return tuple(bits)
 
 
+def connected_jumpers(body, ports, jumpers):
+    """The jumpers that reach a cell pin or a port. write_spice ties the
+    constant bits of an unused vector to each other, and such an island of
+    jumpers alone would leave ngspice a singular matrix."""
+    reached = {bit.node for bit in ports} | set(CONSTANTS.values())
+    for line in body:
+        reached.update(line.split()[1:-1])
+    kept, left = [], list(jumpers)
+    while True:
+        joined = [jumper for jumper in left if jumper[0] in reached or jumper[1] in reached]
+        if not joined:
+            return kept
+        kept += joined
+        left = [jumper for jumper in left if jumper not in joined]
+        for first, second, _ in joined:
+            reached.update((first, second))
+
+
 def adapt(text, design, library):
     """write_spice's counter as one subcircuit on the kit's cells: each cell's
     pins in the kit's order, its supply pins on vpwr and vgnd, and every
@@ -276,6 +294,7 @@ def adapt(text, design, library):
     instances and transistors."""
     header = None
     body = []
+    jumpers = []
     nets = dict(CONSTANTS)
     inner = []
     instances = transistors = 0
@@ -323,13 +342,15 @@ def adapt(text, design, library):
             transistors += count
             body.append(f"x{instances} {' '.join(order)} {cell}")
         elif keyword.startswith("v") and len(words) == 5 and words[3].lower() == "dc":
-            body.append(f"vjumper{len(body)} {net(words[1])} {net(words[2])} dc {words[4]}")
+            jumpers.append((net(words[1]), net(words[2]), words[4]))
         else:
             raise SimulationError(f"unexpected write_spice line: {statement}")
     if header is None:
         raise SimulationError(f"write_spice wrote no subcircuit {TOP}")
     if not instances:
         raise SimulationError(f"{TOP} holds no cell")
+    body += [f"vjumper{index} {first} {second} dc {volts}"
+             for index, (first, second, volts) in enumerate(connected_jumpers(body, ports, jumpers))]
 
     nodes = " ".join(bit.node for bit in ports)
     lines = [f"* {TOP} on the kit's standard cells, from Yosys write_spice",

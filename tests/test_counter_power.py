@@ -81,6 +81,18 @@ def test_adapt_orders_pins_as_the_kit():
     assert [bit.direction for bit in ports] == ["input", "input", "input", "output"]
 
 
+def test_jumpers_alone_are_dropped():
+    ports = (PortBit("clk", 0, 1, "input"), PortBit("busy", 0, 1, "output"))
+    body = ["x1 clk n1 vgnd vgnd vpwr vpwr n2 sky130_fd_sc_hd__dfrtp_1"]
+    jumpers = [("n5", "n6", "0"),      # an island of constant bits
+               ("n2", "busy", "0"),    # an output alias
+               ("n7", "n8", "0"),      # reaches a cell through the next one
+               ("n8", "n1", "0")]
+    kept = counter_power.connected_jumpers(body, ports, jumpers)
+    assert sorted(kept) == sorted([("n2", "busy", "0"), ("n8", "n1", "0"), ("n7", "n8", "0")])
+    assert counter_power.connected_jumpers(body, ports, [("n5", "n6", "0")]) == []
+
+
 @pytest.mark.parametrize("broken", [
     WRITTEN.replace("sky130_fd_sc_hd__clkinv_1", "sky130_fd_sc_hd__clkinv_9"),
     WRITTEN.replace("X0 clk 7 ", "X0 clk "),

@@ -177,6 +177,15 @@ def trim_search(corner):
 # ------------------------------------------------------------------------------
 
 
+def ring_selects():
+    """A select level on each ring's enable, all high."""
+    lines = []
+    for ring in RINGS:
+        lines.append(f"vselect{ring} select{ring} 0 dc 1")
+        lines += enable_source(f"en{ring}", select=f"select{ring}")
+    return lines
+
+
 def array_deck(corner, code, title, mismatch=True, seed=None):
     """agoring_top with a select level on each ring's enable; without
     mismatch, the nominal array; with seed, a draw of its own."""
@@ -185,9 +194,7 @@ def array_deck(corner, code, title, mismatch=True, seed=None):
         lines.append(MISMATCH_OFF)
     lines += supply_sources(corner.vdd, corner.vref)
     lines += trim_sources(corner.vdd, code)
-    for ring in RINGS:
-        lines.append(f"vselect{ring} select{ring} 0 dc 1")
-        lines += enable_source(f"en{ring}", select=f"select{ring}")
+    lines += ring_selects()
     enables = " ".join(f"en{ring}" for ring in RINGS)
     outputs = " ".join(f"out{ring}" for ring in RINGS)
     lines.append(f"xtop vref t0 t1 t2 t3 {enables} {outputs} vdd 0 agoring_top")
@@ -362,9 +369,7 @@ def model_deck(corner, code, macro=None):
                           macro_seed(corner, macro))]
     lines += supply_sources(corner.vdd, corner.vref)
     lines += trim_sources(corner.vdd, code)
-    for ring in RINGS:
-        lines.append(f"vselect{ring} select{ring} 0 dc 1")
-        lines += enable_source(f"en{ring}", select=f"select{ring}")
+    lines += ring_selects()
     enables = " ".join(f"en{ring}" for ring in RINGS)
     outputs = " ".join(f"out{ring}" for ring in RINGS)
     lines += [

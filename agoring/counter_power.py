@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agoring.decks import EDGE_PS, MISMATCH_OFF, PAIRS
-from agoring.ngspice import SimulationError, require, run
+from agoring.ngspice import SimulationError, require, run, statements
 from agoring.whole import CLOCK_NS, PIN_LOAD, PIN_OHMS, pwl
 
 TOP      = "agoring_counter"
@@ -195,20 +195,6 @@ def synthesise(directory, sources):
 # ------------------------------------------------------------------------------
 # SPICE on the kit's pins
 # ------------------------------------------------------------------------------
-
-
-def statements(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
 
 
 def read_design(text):

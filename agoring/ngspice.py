@@ -312,7 +312,7 @@ class Session:
 # ------------------------------------------------------------------------------
 
 
-def _statements(text):
+def statements(text):
     """Netlist lines with continuations joined and comments dropped."""
     joined = []
     for line in text.splitlines():
@@ -331,7 +331,7 @@ def subcircuit_capacitors(text, top):
     C elements and instances of the kit's capacitor cells."""
     bodies = {}
     current = None
-    for statement in _statements(text):
+    for statement in statements(text):
         words = statement.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:

@@ -233,20 +233,29 @@ duty cycle (%)      47.6     46.6      48.1     40 to 60
 7. Pair counter
 ===============
 
-The pair counter has one 12-bit counter for each ring, clocked by that ring,
-so no clock is muxed. One evaluation runs the steps below, in cycles of clk.
+The pair counter has one 12-bit ripple counter for each ring, clocked by that
+ring through a clock gate (sky130_fd_sc_hd__dlclkp_1) whose enable is the
+window gate synchronised into the ring's domain by two flops. No clock is
+muxed. Every ring domain is held clear while the counter is idle, through
+the settle step and after an abort, so no evaluation inherits a domain left
+mid-way, and a stopped ring clocks nothing. On clk, three clock gates feed
+the sequencer, the result registers and the window counter. The sequencer's
+clock stops once both rings are seen counting and runs again for the
+window's last cycle, and the result clock runs only in the cycles that
+change a result, a held input or the challenge register. The window counter
+is a ripple counter too, and its end crosses two flops, for which it starts
+at 3, so the gate is high for exactly 128 or 1024 cycles. One evaluation runs
+the steps below, in cycles of clk.
 
 ========== ================== ==============================================
 Step       Cycles             Action
 ========== ================== ==============================================
-start      1                  latch the selects and test_mode, raise busy
-                              and the ring enables
+start      1                  latch the pair, test_mode and long_window,
+                              raise busy and the ring enables
 settle     8                  wait for vring to recover from the rings' start
-flush      until acknowledged wait until old acknowledges from the ring
-                              domains are low
-clear      until acknowledged each enabled ring clears its counter and
-                              acknowledges through two flops
-window     128                gate high, each ring counts while its own
+warm-up    until acknowledged release the ring domains; each enabled ring
+                              acknowledges after one edge, through two flops
+window     128 or 1024        gate high, each ring counts while its own
                               synchronised gate is high
 drain      until acknowledged each ring acknowledges that it was seen
                               counting and has stopped
@@ -255,41 +264,104 @@ compare    2                  response, count and done
 
 A step that is not acknowledged within 64 cycles raises error and ends the
 evaluation. A start with sel_a equal to sel_b raises error and starts nothing
-when test_mode is 0. In test mode sel_b is ignored and only ring sel_a runs.
-rst_n clears the ring enables at once. The sequencer leaves reset two clk
-cycles after rst_n rises, so a start in those cycles is ignored. A ring
-slower than about 2.4 MHz cannot acknowledge the clear within the 64-cycle
-time-out and always ends in error. count settles one cycle before done
-rises.
+when test_mode and challenge_mode are 0. In test mode sel_b is ignored and
+only ring sel_a runs. rst_n clears the ring enables at once. The sequencer
+leaves reset two clk cycles after rst_n rises, so a start in those cycles is
+ignored. count settles one cycle before done rises.
+
+The long window (long_window high at start) counts over 20.48 us, about
+1900 counts at tt, where quantisation is about one eighth of its share at
+the short window, and is the window recommended for authentication. The
+function and supply rows are taken at the short window, because a pulling of
+0.3 pp would be three counts at the long one.
+
+In challenge mode (challenge_mode high at start) the pair comes from a 16-bit
+maximal-length LFSR in Galois form, next(s) = (s >> 1) xor (0xB400 if s is
+odd), which steps once at each accepted start. The state s picks pair index
+(28 s) >> 16 among the 28 pairs a < b in the order (0,1), (0,2) to (6,7), so
+each pair is picked by 2340 or 2341 of the 65535 states, and never a ring
+with itself. load, while the counter is idle and start is low, takes
+challenge into the register and clears error. A zero challenge would lock
+the register, so it raises error and loads nothing, and load is ignored while
+busy. The register resets to 1. A sequence of starts returns a response
+string whose pair order is hidden from anyone who does not hold the
+challenge, and from no one who does. test_mode takes precedence over
+challenge_mode, and the register does not step in test mode.
 
 The counter's self-checking testbench (``logic`` bench, CI run) compares the
-counter with a reference model over 37 directed cases and 1500 seeded random
-runs, with rings from 3 to 130 MHz, stopped and dying rings, equal selects,
-test mode and resets mid-run. It holds each count to within one of the ring
-frequency times the window, checks the settle step and the window length to
-the cycle, and reported no failure. The reset test checks all 24 output bits
-at 91 points after reset is asserted, from time zero with unknown inputs and
-in every step of an evaluation, and found no unknown bit.
+counter with a reference model written from the rules above over 55
+directed evaluations and 8 directed loads, then 1500 seeded random
+evaluations and 223 random loads, with rings from 3 to 130 MHz, stopped and
+dying rings, equal selects, test mode, both windows, challenge mode, loads of
+zero and loads while busy, and resets mid-run. The reference model first
+checks its own register (period 65535, 2340 or 2341 states a pair). The bench
+holds each count to within one of the ring frequency times the window,
+checks the settle step and the window length to the cycle, and reported no
+failure. The reset test checks all 24 output bits at 163 points after reset
+is asserted, from time zero with unknown inputs and in every step of an
+evaluation in both modes, and found no unknown bit.
+
+The counter's power in a window is counted in clock events below, at tt with
+one pair at 100 MHz, at about 47 fJ an event for a clocked flip-flop.
+
+================================================ ==================
+Source                                           Events a second
+================================================ ==================
+each running ring: gate synchroniser, ready flop 300 million
+each running ring: clock gate                    100 million
+each running ring: ripple counter                about 200 million
+clk: three clock gates                           150 million
+clk: window counter's first stage and end flops  150 million
+clk: window counter's ripple stages              50 million
+total with two rings                             about 1.55 billion
+================================================ ==================
+
+That is about 73 uW. The power row takes the counter on transistors in the
+function bench at tt (section 10): Yosys synthesises the counter onto
+sky130_fd_sc_hd (922 cells, 10654 transistors, no clock tree or wiring), and
+ngspice simulates that netlist on the kit's standard-cell SPICE from reset
+into the first pair's window, driven by that pair's frequencies and the rise
+and fall times of its buffers measured in the whole-circuit run. The power is
+the counter's supply current over 32 clk cycles of the window, whose two
+halves must agree within 5%. The kit's cell SPICE gives no junction areas.
+OpenSTA's report_power of the same netlist and clocks is printed beside it.
+The split is listed below for sample 1 at tt of the CI run of commit 5343636:
+the analog power from its whole-circuit run, and the counter from that run's
+own counter deck, rerun on the mended netlist (failure F23) as a design run.
+The counter run of sample 2 was not made.
+
+=========================== ==========
+Part                        Power
+=========================== ==========
+analog macro, from vdd      123.1 uW
+analog macro, from vref     9.6 uW
+counter, on transistors     51.2 uW
+total                       183.9 uW
+counter, OpenSTA estimate   122.4 uW
+=========================== ==========
+
+The two halves of the slice gave 50.9 and 51.4 uW. The run took 21.1
+CPU-minutes and 6.4 GB (failure F24). OpenSTA's estimate counts the
+sequencer's clock, which is stopped in the window, and no activity past the
+first stage of a ripple counter.
 
 The counter is placed and routed by the stock OpenROAD flow on
 sky130_fd_sc_hd (``flow`` bench). The eight ring clocks are timed at 5 ns and
 clk at 20 ns, as asynchronous groups, at the slow (ss, 100 C, 1.60 V) and
-fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. The flow's
-figures are listed below, from the CI run.
+fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. The clock trees
+are built from clkbuf_2 for the sequencer and result clocks alone, because
+the flow's default trees of clkbuf_16 raised OpenSTA's estimate to 474 uW.
+The ripple stages past the first of each counter are not timed: their value
+is read only when static, and the window's end crosses two flops. The
+flow's figures are listed below, from the CI run.
 
 =================== ===========================================================
 Figure              Value
 =================== ===========================================================
 route violations    0
-setup slack         1.165 ns (ring 6, slow corner)
-hold slack          0.155 ns (reset removal, fast corner)
-power               3.08 mW slow corner, 4.51 mW fast corner (flow report)
+setup slack         2.653 ns
+hold slack          0.303 ns (hold margin 0.3 ns in the flow)
 =================== ===========================================================
-
-The flow's power assumes every ring clock at its constrained 200 MHz and the
-tool's default activity, so it is far above the counter's share in use, where
-two rings run near 100 MHz during a 2.9 us evaluation. It is not part of the
-transistor power figure.
 
 8. Trim
 =======
@@ -341,52 +413,58 @@ the schematic bias block.
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, all from the CI run of README section 6, with two mismatch samples
-where the row takes them.
+figure, from the CI run of commit 5343636 (README section 6), with two
+mismatch samples where the row takes them. That run gave no function figure
+at tt, because the counter's transistor run stopped on a singular matrix in
+its netlist, since mended. The power figure comes from the same run's counter
+deck rerun on the mended netlist (design run) and that CI run's analog power.
 
 ====================== ============ ========================== ===========================
 Row                    Limit        Figure                     Run
 ====================== ============ ========================== ===========================
-temp_drift             5 %          1.79 and 2.19 % tt,        trim, extracted array,
-                                    0.97 and 0.95 % slow_cold, two samples at each corner
-                                    3.89 and 4.03 % fast_hot
+temp_drift             5 %          0.95 to 4.03 %             trim, extracted array,
+                                                               two samples at each corner
+temp_drift_skewed      5 %          5.63 and 5.81 % sf,        trim, extracted array,
+                                    1.02 and 1.09 % fs         two samples at sf and fs
+                                                               (missed at sf, pending)
 supply_pair_shift      0.3 pp       0.066 to 0.190 pp          supply, extracted array,
                                                                two samples at each corner
 psrr_dc                30 dB        71.7 dB                    psrr, slow_cold, worst code
 psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, worst code
-function_tt            0            0 (3 of 4 pairs decided)   function, tt, two samples
-function               0            0 (3 of 4 pairs decided)   function, two samples at
-                                                               each corner
-power                  300 uW       130.8 and 132.7 uW         function, tt, two samples
-loop_phase_margin      45 deg       74.3 deg                   loop, fast_hot, worst code
+function_tt            0            no figure                  function, tt, two samples
+function               0            0 at slow_cold and         function, two samples at
+                                    fast_hot, none at tt       each corner
+power                  300 uW       183.9 uW, sample 1                   function, tt, counter on
+                                                               the kit's cell SPICE
+loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
 startup_settle         20 us        9.82 us                    startup, slow_cold
-uniqueness             0.45 to 0.55 0.4949 to 0.4982           model, extracted array,
+uniqueness             0.45 to 0.55 0.4986 to 0.4998           model, extracted array,
                                                                two samples at each corner
-model_agreement        2 %          0.71 to 1.75 %             model, extracted array,
+model_agreement        2 %          0.55 to 1.04 %             model, extracted array,
                                                                two samples at each corner
 logic_failures         0            0                          logic, Icarus
 logic_reset_unknowns   0            0                          logic, Icarus reset test
 flow_violations        0            0                          flow, OpenROAD
-flow_setup_slack       0 ns         +1.165 ns                  flow, slow corner
-flow_hold_slack        0 ns         +0.155 ns                  flow, fast corner
+flow_setup_slack       0 ns         +2.653 ns                  flow, slow and fast corners
+flow_hold_slack        0 ns         +0.303 ns                  flow, slow and fast corners
 ====================== ============ ========================== ===========================
 
-Each ring's drift at the picked code on the extracted array (trim bench,
-sample 1 of the CI run) and the fixed pairs' difference against supply
-(supply bench, sample 1) are plotted below.
+Each ring's drift at the picked code on the extracted array and the fixed
+pairs' difference against supply are plotted below, from sample 1 of an
+earlier CI run (commit cb66fa5) whose trim and supply figures were the same.
 
 .. image:: plots/array_drift.png
 
 .. image:: plots/pair_supply.png
 
 The function, supply and trim benches hold the extracted array, and every
-other block in them is schematic. With one pair running the macro draws 92.5
-to 93.9 uW at slow_cold and 189.8 to 192.2 uW at fast_hot (function bench).
-The power figure holds the analog macro only, because the pair counter runs in
-Icarus inside the transient. The temperature drift at fast_hot is close to its
-limit because the ring has no flat bias there (section 3), and the trim picks
-the top code.
+other block in them is schematic. With one pair running the analog macro
+draws 130.8 and 132.7 uW at tt, 92.5 and 93.9 uW at slow_cold and 189.8 and
+192.2 uW at fast_hot (function bench). The counter's share is simulated at tt
+alone, where the power row judges it. The temperature drift at fast_hot is
+close to its limit, and misses it at sf, because the ring has no flat bias
+there (section 3) and the trim picks an end code.
 
 11. Pulling
 ===========
@@ -451,53 +529,66 @@ sixteen extracted rings with independent mismatch) at 0, 27 and 85 C and at
 macro's fits at -40 and 125 C against its simulated rings. s_i comes from the
 array without mismatch, and m_i and the spreads of a, b and g from the
 sixteen rings. Count noise is an estimate from .noise of one stage at the
-corner. 1000 model dies with fixed seeds give the figures below over the 56
-ordered select pairs that the counter accepts, with counts quantised as the
-counter quantises them and a difference of two counts or less not judged.
+corner, for each window. 1000 model dies with fixed seeds give the figures
+below over the 56 ordered select pairs that the counter accepts. Every bit of
+every die is judged, with none masked, at the 1024-cycle window. A count is
+the frequency times the window plus a phase drawn afresh at each evaluation,
+rounded down, plus the count noise, so the synchroniser at each end of the
+window is represented. The 128-cycle window's rates are printed beside as
+notes. Uniqueness is also printed over the pairs that the challenge LFSR
+visits, with every die answering the same 16 fixed challenges of 128
+evaluations each.
 
 Each macro runs in an ngspice session of its own, because in one deck the
 edges of sixteen rings set the time steps of both macros (failure F19). The
-second macro draws its mismatch from the sample's seed plus 1000. The fit
-and judged temperatures are counted over ten periods from 205 ns after the
-enable, as the trim bench counts, and the supply points over 40 periods from
-405 ns, as the supply bench counts. At 205 ns vring is still recovering from
-the start of eight rings (up to 1.9% under its target where counting starts),
-so the fitted frequencies are those of this count and not of settled rings:
-in a scratch run of one macro at tt, its rings counted from 1 us on ran about
-2% faster. Counted early, the supply points would read that recovery as
-supply sensitivity (g of 0.05 against 0.04 per V at 405 ns, same scratch
-run). In the CI run of commit fa4e2d6 a model run
-took 6.0 to 6.4 minutes with every core busy, its trim search included. Its
-figures at each corner and sample are listed below, with the macro's code.
+second macro draws its mismatch from the sample's seed plus 1000. Each model
+deck holds a current sink on vring equal to the rings' expected current until
+the enables rise, so vring stays within about 0.6% of its target when eight
+rings start, counting starts 105 ns after the enable, and a run fails when
+vring leaves 1% of its target while it counts (failure F21). The sink's
+value comes from a 100 ns probe of the nominal array and then from the runs
+already made at the nearest temperatures. The first macro's fit temperatures
+are counted over 40 periods, because eight rings pull each other through
+vring and ten periods left 0.13 to 0.29% of scatter that the fit carries to
+-40 and 125 C. The other drawn runs count 20 periods and the nominal array
+10. In the CI run of commit 5343636 a model run took 4.1 to 4.6 minutes with every
+core busy, its trim search included. Its figures at each corner and sample are listed below, with the
+macro's code.
 
 =================== ============== ============== ============== ==============
 Figure              Limit          tt             slow_cold      fast_hot
 =================== ============== ============== ============== ==============
 code                               15, 15         3, 3           15, 15
-uniqueness          0.45 to 0.55   0.4977, 0.4980 0.4949, 0.4965 0.4979, 0.4982
-agreement (%)       2              1.14, 1.33     0.71, 0.91     1.75, 1.32
-native errors (%)   1 (stretch)    0, 0           0.0097, 0      0, 0
-worst errors (%)    5 (stretch)    3.74, 2.08     1.22, 0.50     8.45, 13.73
-pair shift (pp)     0.3            0.109, 0.116   0.086, 0.068   0.209, 0.205
-ring sigma (%)                     1.82, 1.98     1.67, 2.09     1.86, 2.02
-count sigma                        0.075, 0.057   0.118, 0.098   0.077, 0.059
+uniqueness          0.45 to 0.55   0.4998, 0.4998 0.4998, 0.4998 0.4986, 0.4988
+agreement (%)       2              0.66, 0.55     0.56, 0.55     1.04, 0.94
+native errors (%)   1 (stretch)    0.76, 0.59     1.60, 1.13     0.64, 0.49
+worst errors (%)    5 (stretch)    9.96, 6.61     8.14, 5.66     12.09, 10.63
+native, 128 cycles                 3.47, 3.28     5.48, 4.30     2.77, 2.71
+worst, 128 cycles                  10.50, 7.42    9.62, 7.08     12.40, 10.87
+LFSR uniqueness                    0.4997, 0.4997 0.4997, 0.4997 0.4985, 0.4986
+pair shift (pp)     0.3            0.209, 0.124   0.078, 0.076   0.327, 0.351
 =================== ============== ============== ============== ==============
 
-The worst bit error rate misses its stretch goal of 5% in both samples at
-fast_hot, at 125 C and 1.98 V, where the fitted temperature terms spread
-about twice as much as at tt (sigma of a 6.3e-5 and 7.4e-5 per K against 3.8e-5
-at tt, notes of the same CI runs). It gates nothing. Only
-bits whose counts differ by more than two at enrolment are judged (55 to 76%
-of them). The model's pair shift, the median over the dies, stands beside the
-supply bench's 0.066 to 0.190 pp. The agreement at fast_hot, 1.75% against
-2%, has the least margin of the model's rows: a quadratic through 0, 27 and
-85 C carries a frequency error at those points to 125 C with weights of 1.7,
-3.2 and 2.5, so 0.1% at each can add up to 0.7% there.
+The rows without a limit are notes of the same runs. The model's pair shift
+at fast_hot, 0.33 and 0.35 pp, is larger than the supply bench's 0.066 to
+0.190 pp on the same extracted array. The model draws its dies from the
+spread of the fitted supply slopes, and the difference has not been traced
+further.
+
+The stretch rows are missed over every bit (failure F22). At slow_cold the
+native rate is set mostly by count noise, 0.65 to 0.78 counts over the long
+window and mostly flicker, which gives 1.0 to 1.5% on its own. The worst
+rate follows the spread of the fitted curvature b between rings. Both gate
+nothing and stand in the pending list. The model's pair shift, the median
+over the dies, stands beside the supply bench's figure. A quadratic through
+0, 27 and 85 C carries a frequency error at those points to 125 C with
+weights of 1.7, 3.2 and 2.5, which is why the first macro's fit points take
+40 periods.
 
 The histogram below holds the inter-die distances of the 1000 dies of the
 tt sample 1 run in CI (bench/model_plot.py draws the same dies from the
-population that the bench wrote), and each die's share of decided bits that
-flip at 125 C and 1.98 V, that run's worst condition.
+population that the bench wrote), and each die's share of bits that flip at
+that run's worst condition.
 
 .. image:: plots/model_distance.png
 
@@ -514,14 +605,14 @@ Fault                                           Caught by                       
 vbias comb one column short (layout script)     LVS of the array                 1 s
 second buffer PMOS at minimum length (outbuf)   buffer_static row (outbuf bench) a few s
 settle step one cycle long (counter RTL)        logic_failures row (logic bench) a few s
-op-amp mirror load in standard-Vt PMOS (opamp)  model_agreement row (model       5.1 to
-                                                bench), 11.4% at fast_hot        5.8 min
+op-amp mirror load in standard-Vt PMOS (opamp)  model_agreement row (model       3.9 to
+                                                bench), 11.0% at fast_hot        4.2 min
                                                                                  a run, 6
                                                                                  runs
 =============================================== ================================ ==========
 
-The op-amp fault was caught in five of its six runs in CI: the agreement
-rose to 2.65 and 1.84% at tt, 4.90 and 4.96% at slow_cold and 11.25 and
-11.38% at fast_hot. Its trim search found no flat code at fast_hot (a spread
-of 16 and 13 counts at code 15). Its six model runs took 34 minutes of wall
-time in all, which bounds their CPU time.
+The op-amp fault was caught in four of its six runs in CI: the agreement
+rose to 4.33 and 4.63% at slow_cold and 10.84 and 11.03% at fast_hot, and
+stayed at 1.99 and 1.27% at tt. The settle fault gave 942 failures in a
+design run of the logic bench on a patched copy. The faults check took 12.4
+minutes of wall time in all.

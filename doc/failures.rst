@@ -213,3 +213,23 @@ gives the cause and the fix, or says that the failure is still open.
        follows the spread of the fitted curvature b, so it falls with the
        temperature compensation of the rings at every corner, which is the
        next piece of work.
+   * - F23
+     - In the CI run of commit 5343636 the counter's transistor run at tt
+       stopped at its first step on a singular matrix, so the function
+       bench gave no figure at tt.
+     - Yosys's write_spice ties the two constant low bits of an internal
+       vector to each other with a 0 V source and to nothing else, which
+       leaves an island that no device reaches. Such jumpers are now
+       dropped, with a pytest case, and the run's own deck completed on the
+       mended netlist.
+   * - F24
+     - The counter's transistor run takes far longer than its budget of 5
+       CPU-minutes: 25.3 to 25.6 CPU-minutes on the first counter's netlist
+       in design runs beside other runs, 21.1 CPU-minutes on an otherwise quiet machine on the redesigned
+       one.
+     - Open. About 2 minutes go to ngspice's set-up of some 10,000 kit
+       transistors in subcircuits (6.6 minutes with the kit's ngspice
+       library in place of the continuous one, which needs 6.8 GB), and the
+       rest to a transient whose steps follow the edges of two rings and
+       clk. Relaxed tolerances did not shorten it. The run is made at tt
+       alone, and CI exceeds its 30-minute aim.

@@ -6,7 +6,8 @@ starving NFETs of every ring share one gate voltage near the zero-temperature-co
 nfet_01v8. A 4-bit resistor-string DAC on the 1.2 V reference sets that voltage, a two-stage Miller
 op-amp buffers it, and a production trim picks the code that holds ring frequency flat from -40 to
 125 C. A SystemVerilog pair counter enables two rings, counts both over 128 cycles of the 50 MHz
-clock and returns the sign of the difference as the response bit.
+clock (or 1024 in the long window) and returns the sign of the difference as the response bit. In
+challenge mode a 16-bit LFSR, seeded through the challenge pins, picks the pair.
 
 ```
  vref ──► trim DAC (res_high_po string, switch tree) ──tap──► op-amp buffer ──R_iso──┬──► vbias
@@ -14,7 +15,8 @@ clock and returns the sign of the difference as the response bit.
  vref ──► ring-supply regulator (agoring_ldo, divider 79/60) ──► vring 1.58 V ── C_ring
                         beta multiplier + start-up (ibias, ibias_ldo)
  vbias, vring ──► 8 × [NAND(en) → INV → 5 starved stages] ──► 8 output buffers ──► ring_out[7:0]
- ring_en[7:0] ◄── pair counter ◄── ring_out[7:0], clk, rst_n, start, sel_a, sel_b, test_mode
+ ring_en[7:0] ◄── pair counter ◄── ring_out[7:0], clk, rst_n, start, sel_a, sel_b, test_mode,
+                                     long_window, challenge_mode, challenge[15:0], load
                   pair counter ──► response, done, busy, error, count[11:0]
 ```
 
@@ -24,44 +26,51 @@ holds it simulates the extraction.
 
 ## 1. Results
 
-The table below gives every row of the specification as it stands, from the CI run recorded in
-section 6, with the kit's mismatch models where the row takes samples. A figure from the
-extracted array says so; the blocks around the array are schematic. The datasheet holds the block
-figures behind them.
+The table below gives every row of the specification as it stands, from the clean-clone CI run of
+commit 5343636 recorded in section 6, with the kit's mismatch models where the row takes samples.
+That run ended in SIGNOFF FAIL, because the pair counter's transistor run at tt stopped on a
+singular matrix (an island of Yosys's 0 V jumpers between two unused constant bits), so the
+function bench gave no figure at tt. Commit 4c79400 drops such jumpers. The power figure below
+comes from that run's own counter deck, rerun on the mended netlist as a design run, with the
+analog power of the same CI run. A figure from the extracted array says so; the blocks around the
+array are schematic. The datasheet holds the block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| temp_drift | ≤ 5 % | 1.79 to 2.19 % tt, 0.95 to 0.97 % slow_cold, 3.89 to 4.03 % fast_hot | trim bench, extracted array, three corners, two samples each | met |
+| temp_drift | ≤ 5 % | 0.95 to 4.03 % (4.03 % at fast_hot) | trim bench, extracted array, three corners, two samples each | met |
+| temp_drift_skewed | ≤ 5 % | 5.63 and 5.81 % at sf (code 0), 1.02 and 1.09 % at fs | trim bench, extracted array, sf and fs, two samples each | missed at sf, pending |
 | supply_pair_shift | ≤ 0.3 pp | 0.066 to 0.190 pp | supply bench, extracted array, three corners, two samples each | met |
 | psrr_dc | ≥ 30 dB | 71.7 dB worst code | psrr bench, slow_cold, schematic bias block | met |
 | psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
-| function_tt | 0 bit errors | 0 (3 of 4 pairs decided) | function bench, tt, two samples, extracted array | met |
-| function | 0 bit errors | 0 (3 of 4 pairs decided in each run) | function bench, three corners, two samples each, extracted array | met |
-| power | ≤ 300 µW | 130.8 to 132.7 µW | function bench, tt, two samples, extracted array | met |
-| loop_phase_margin | ≥ 45 deg | 74.3 deg worst code | loop bench, fast_hot, schematic bias block | met |
+| function_tt | 0 bit errors | no figure in the last CI run (the bench stopped at the counter run) | function bench, tt, two samples, extracted array | not measured with the redesigned counter |
+| function | 0 bit errors | 0 at slow_cold and fast_hot (3 of 4 pairs decided in each run), none at tt | function bench, three corners, two samples each, extracted array | met where measured |
+| power | ≤ 300 µW | 183.9 µW at sample 1: analog 132.7 µW and counter 51.2 µW (sample 2's counter run not made) | function bench, tt, extracted array, counter on the kit's standard-cell SPICE | met at sample 1, not yet measured in CI |
+| loop_phase_margin | ≥ 45 deg | 73.7 deg worst code (fs) | loop bench, five corners, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
-| logic_failures | 0 | 0 (37 directed cases, 1500 random runs) | logic bench (Icarus, self-checking) | met |
-| logic_reset_unknowns | 0 | 0 (24 bits at 91 points) | logic bench (Icarus reset test) | met |
+| logic_failures | 0 | 0 (55 directed evaluations and 8 directed loads, 1500 random evaluations and 223 random loads) | logic bench (Icarus, self-checking) | met |
+| logic_reset_unknowns | 0 | 0 (24 bits at 163 points) | logic bench (Icarus reset test) | met |
 | flow_violations | 0 | 0 | flow bench (OpenROAD, sky130_fd_sc_hd) | met |
-| flow_setup_slack | ≥ 0 ns | 1.165 ns (ring 6, slow corner) | flow bench, slow and fast corners, 5% derate | met |
-| flow_hold_slack | ≥ 0 ns | 0.155 ns (reset removal, fast corner) | flow bench, slow and fast corners, 5% derate | met |
-| uniqueness | 0.45 to 0.55 | 0.4949 to 0.4982 | model bench, 1000 model dies from the extracted array's rings, three corners, two samples each | met |
-| model_agreement | ≤ 2 % | 0.71 to 1.75 % | model bench, extracted array, three corners, two samples each | met |
-| ber_native (stretch) | ≤ 1 % | 0 to 0.0097 % | model bench, three corners, two samples each | met |
-| ber_worst (stretch) | ≤ 5 % | 0.50 to 13.7 % | model bench, three corners, two samples each | missed at fast_hot (8.4 and 13.7 %), pending |
+| flow_setup_slack | ≥ 0 ns | 2.653 ns | flow bench, slow and fast corners, 5% derate | met |
+| flow_hold_slack | ≥ 0 ns | 0.303 ns | flow bench, slow and fast corners, 5% derate | met |
+| uniqueness | 0.45 to 0.55 | 0.4986 to 0.4998 | model bench, 1000 model dies from the extracted array's rings, three corners, two samples each | met |
+| model_agreement | ≤ 2 % | 0.55 to 1.04 % | model bench, extracted array, three corners, two samples each | met |
+| ber_native (stretch) | ≤ 1 % | 0.49 to 1.60 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed at slow_cold (1.60 and 1.13 %), pending |
+| ber_worst (stretch) | ≤ 5 % | 5.66 to 12.1 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed at every corner, pending |
 
 Four rows of the project's own are met in the same runs: the output buffer's static current from
-vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.1 %,
-40 to 60 %) and, in the array's own configuration, the stopped array's power from vring (0.148 µW
-at fast_hot, at most 0.8 µW). The power figure holds the analog macro only (vdd and vref), because
-the pair counter runs in Icarus inside the transient. The model's pair shift over supply, the median
-over its dies, is 0.068 to 0.209 pp, beside the supply bench's 0.066 to 0.190 pp. The stretch row
-ber_worst, which gates nothing, misses its 5 % at fast_hot and stands in `signoff/pending`. Two
-figures of the architecture are not met and
-stand in `signoff/pending` with their reasons: the pulling of a close pair through vring (0.23 and
-0.35 pp against 0.1 pp, design run) and the regulator's rejection of vdd at the ff, 125 C, 1.62 V
-crossing (21.8 dB against 25 dB, design run).
+vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.5 %,
+40 to 60 %) and, in the array's own configuration, the stopped array's power from vring. With one
+pair running the analog macro draws 130.8 and 132.7 µW at tt (vdd 121.1 and 123.1 µW, vref 9.6 µW),
+92.5 and 93.9 µW at slow_cold and 189.8 and 192.2 µW at fast_hot. The counter is simulated on
+transistors at tt alone, where the power row judges it, because a run takes 21 to 26 CPU-minutes
+and 6.4 to 6.8 GB. At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
+uniqueness over the pairs that the challenge LFSR visits is 0.4985 to 0.4997. The model's pair
+shift over supply, the median over its dies, is 0.076 to 0.351 pp, beside the supply bench's 0.066
+to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their
+reasons: the pulling of a close pair through vring (0.23 and 0.35 pp against 0.1 pp, design run)
+and the regulator's rejection of vdd at the ff, 125 C, 1.62 V crossing (21.8 dB against 25 dB,
+design run).
 
 ## 2. Sign-off
 
@@ -73,7 +82,8 @@ figure to the specification's limits in `signoff/agoring.limits.toml`. The last 
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason. `signoff/agoring_design.toml` adds the
 design runs that CI does not make (pulling and the op-amp's range). In the CI run of section 6
-both configurations ended in `SIGNOFF PASS`.
+the array's configuration ended in `SIGNOFF PASS` and the macro's in `SIGNOFF FAIL`, for the
+reason given in section 1.
 
 ## 3. Set-up and use
 
@@ -84,7 +94,7 @@ SKY130 PDK under `$PDK_ROOT` and `signoff`. The layout script needs the klayout 
 repository root:
 
 ```
-make function    # whole circuit at typical: trim search, then bias, array and counter in one transient
+make function    # whole circuit at typical: trim search, the whole-circuit transient, then the counter on transistors
 make test        # pytest, the counter's Icarus test, the layout, and signoff run on both configurations
 ```
 
@@ -127,28 +137,33 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the CI run of commit fa4e2d6 (section 6), the
-slower of the last two, in which eight or more
-runs shared the eight cores for most of its time, so they are times with every core busy. Every
-ngspice run is one thread, so its CPU time is at most its wall time. The trim, supply, function and
-model benches each run the trim search first, because benches share no results, and each command
-bench's time-out is at least twice its longest time here.
+The times below are the wall times of each run in the clean-clone CI run of commit 5343636
+(section 6), in which eight or more runs shared the eight cores for most of its time, so they are
+times with every core busy. Every ngspice run is one thread, so its CPU time is at most its wall
+time. The trim, supply, function and model benches each run the trim search first, because
+benches share no results, and each command bench's time-out is at least twice its longest time.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| psrr | deck, 16 codes | 15 to 18 s | 3 | default |
-| loop | deck, 16 codes, three regulator cases with load steps | 55 to 59 s | 3 | default |
-| startup | deck, two ramps and a release from zero current | 23 to 25 s | 3 | default |
-| outbuf | deck, static buffers and one running ring | 3 s | 3 | default |
-| trim | command, search and array at five temperatures | 2.5 to 2.7 min | 6 | 20 min |
-| supply | command, search and array at two supplies | 2.4 to 3.1 min | 6 | 15 min |
-| function | command, search and 12.8 µs of the whole circuit | 8.1 to 8.8 min | 6 | 40 min |
-| model | command, search, two drawn macros at seven conditions, noise, 1000 dies | 6.0 to 6.4 min | 6 | 15 min |
-| logic | command, Icarus self-checking bench and reset test | 7 s | 1 | 5 min |
-| flow | command, OpenROAD flow of the counter | 4.6 min | 1 | 20 min |
+| psrr | deck, 16 codes | 15 to 20 s | 5 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | 52 to 57 s | 5 | default |
+| startup | deck, two ramps and a release from zero current | 22 to 23 s | 5 | default |
+| outbuf | deck, static buffers and one running ring | 2 to 4 s | 5 | default |
+| trim | command, search and array at five temperatures | 2.5 to 3.2 min | 10 | 20 min |
+| supply | command, search and array at two supplies | 2.7 to 3.2 min | 6 | 15 min |
+| function | command, search and 12.8 µs of the whole circuit; at tt also the counter on transistors | 7.9 to 8.5 min at slow_cold and fast_hot, 9.2 to 9.9 min at tt before the counter run | 6 | 90 min |
+| model | command, search, two drawn macros at seven conditions, noise, 1000 dies | 4.1 to 4.6 min | 6 | 15 min |
+| logic | command, Icarus self-checking bench and reset test | 15 s | 1 | 5 min |
+| flow | command, OpenROAD flow of the counter | 4.2 min | 1 | 20 min |
 | array DRC, LVS, extraction, array_idle | analog configuration | a few seconds | 1 | default |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
+
+The counter's transistor run stopped at its first step in that CI run. Design runs of the same run
+on the first counter's netlist (11538 transistors) took 25.3 to 25.6 CPU-minutes beside other
+runs, about 2 minutes of it in ngspice's set-up of the netlist, and 21.1 CPU-minutes (6.4 GB) on an otherwise quiet machine on the
+redesigned one. The function bench at tt is therefore expected to take about 40 minutes with every
+core busy, and its time-out is 90 minutes.
 
 The planted faults rerun their rows in copies of the project. Their cost in the same CI run is
 listed below, as wall time, which bounds their CPU time.
@@ -156,22 +171,24 @@ listed below, as wall time, which bounds their CPU time.
 | Fault | Reruns | Time |
 |---|---|---|
 | layout_short_bias_comb (array configuration) | LVS of the array | 1 s |
-| circuit_short_buffer_pmos | outbuf at three corners | 7 s in all |
-| logic_settle_one_long | logic bench | 5 s |
-| circuit_standard_vt_mirror | model bench at three corners, two samples each | 5.1 to 5.8 min a run, 34 min in all |
+| circuit_short_buffer_pmos | outbuf at five corners | a few s |
+| logic_settle_one_long | logic bench | a few s |
+| circuit_standard_vt_mirror | model bench at three corners, two samples each | 3.9 to 4.2 min a run |
 
 ## 6. Continuous integration
 
-`.ci/run` checks the tools, installs pytest and runs `make test`: pytest, the counter's Icarus
-test and logic benches, the layout script, `signoff run` on the array's configuration and then on
-the macro's. The last CI run, of commit cb66fa5 on a clean clone with an empty HOME on an 8-core
-machine with nothing else running, took 34.3 minutes of wall time and 153.8 CPU-minutes (user and
-system time of its own processes, from bash's `time`), against the budget of 45 minutes and 200
-CPU-minutes. Of its wall time, the macro's spec check took 17.1 minutes and its faults 17.0
-minutes, mostly the op-amp fault's model runs, two at a time; its model runs took 5.9 to 6.1
-minutes. The run before it, of commit fa4e2d6, whose times fill section 5, took 35.6 minutes and
-163.7 CPU-minutes. Both gave the same figure for every row and ended in `SIGNOFF PASS` for the
-array and `SIGNOFF PASS` for the macro; `signoff/pending`, which CI prints last, holds only rows of
-the project's own (the ber_worst stretch row, the pulling run and the regulator's rejection at one
-crossing), under which no locked row fails. The commit between them only restructures code of the
-model bench and its plot script. The commits after cb66fa5 change only documents and comments.
+`.ci/run` checks the tools, installs pytest and numpy, and runs `make test`: pytest, the counter's
+Icarus test and logic benches, the layout script, `signoff run` on the array's configuration and
+then on the macro's. The last CI run, of commit 5343636 on a clean clone with an empty HOME and the
+shared documents beside it, on an 8-core machine with nothing else running for its first 20
+minutes and two design runs of the function bench beside it for the next 17, took 31.3 minutes of wall time and 160.5 CPU-minutes (user and system time, from bash's
+`time`). The macro's spec check took 18.4 minutes and its faults 12.4 minutes, the op-amp fault
+catching model_agreement in four of six runs (4.33 to 11.03 % at slow_cold and fast_hot). The
+array ended in `SIGNOFF PASS` and the macro in `SIGNOFF FAIL`, because the counter's transistor
+run at tt stopped on a singular matrix, so .ci/run exited with 2. Commit 4c79400 mends that
+netlist, and the counter run was repeated alone on it (section 1). The whole of CI was not run
+again on the commits after 5343636. With the counter run of about 21.1 CPU-minutes (6.4 GB) on an otherwise quiet machine after the
+whole-circuit run, the function bench at tt becomes the longest run, and CI is expected to take
+about 50 minutes and about 210 CPU-minutes, over its aims of 30 minutes and 200 CPU-minutes; that
+stands in `signoff/pending`. The last CI run before this change, of commit cb66fa5, took 34.3
+minutes and 153.8 CPU-minutes and ended in `SIGNOFF PASS` for both configurations.

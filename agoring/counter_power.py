@@ -49,6 +49,11 @@ STEP_NS            = 0.2
 MAX_STEP_NS = 2.0
 OPTIONS     = ".option klu bypass=1"
 
+# The first-cut counter took 25 CPU-minutes at tt and over 30 at fast_hot, so
+# the run is bounded by the function bench's own time-out rather than by the
+# driver's default of 30 minutes.
+RUN_TIMEOUT_S = 3600
+
 # The two halves of the slice must agree, because the activity in a window
 # repeats with the counts.
 SETTLED_PCT = 5.0
@@ -574,7 +579,7 @@ def simulate(corner, netlist, drive, cell_library=None):
     text = deck(corner, netlist, drive, cell_library)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    results = run(corner, "counter", text)
+    results = run(corner, "counter", text, timeout_s=RUN_TIMEOUT_S)
     wall = time.monotonic() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -28,6 +28,7 @@ SETTLED_DRIFT_V = 1e-3
 VRING_TOLERANCE_PCT = 1.0
 VRING_FILE = "whole_vring.txt"
 EDGE_COUNT = 4
+STOPPED_RINGS = tuple(ring for ring in RINGS if ring not in PAIRS[0])
 
 # The Icarus shim cannot step back when ngspice rejects a time step after the
 # counter has advanced, and reports each case as a time reversal. Up to 50 ps
@@ -192,9 +193,8 @@ def deck(corner, code, vvp):
     window_to = first + FREQUENCY_DELAY_NS + 2000.0
     lines += edge_lines(vdd, first)
     lines += [f"meas tran stopped_r{ring} avg v(out{ring}) from={window_from}n to={window_to}n"
-              for ring in RINGS if ring not in PAIRS[0]]
-    lines += [f'echo "result stopped_r{ring} $&stopped_r{ring}"'
-              for ring in RINGS if ring not in PAIRS[0]]
+              for ring in STOPPED_RINGS]
+    lines += [f'echo "result stopped_r{ring} $&stopped_r{ring}"' for ring in STOPPED_RINGS]
     lines += [
         f"meas tran supply_current avg i(vsupply) from={window_from}n to={window_to}n",
         f"meas tran reference_current avg i(vreference) from={window_from}n to={window_to}n",
@@ -289,8 +289,8 @@ def first_pair_edges(results):
 
 def stopped_levels(results):
     """Output level of each ring that the first pair leaves stopped."""
-    rings = [ring for ring in RINGS if ring not in PAIRS[0]]
-    return dict(zip(rings, require(results, [f"stopped_r{ring}" for ring in rings], "whole")))
+    return dict(zip(STOPPED_RINGS, require(results, [f"stopped_r{ring}" for ring in STOPPED_RINGS],
+                                           "whole")))
 
 
 @dataclass(frozen=True)

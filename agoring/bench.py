@@ -703,6 +703,9 @@ def bench_function(corner):
     print(f"code = {picked.code}")
     print(f"bit_errors = {function.verdict.bit_errors}")
     print(f"decided_pairs = {function.verdict.decided_pairs}")
+    # The analog power differs from sample to sample at every corner, which
+    # shows that each run drew its own mismatch.
+    print(f"analog_power_uw = {analog_uw:.3f}")
     if counter is not None:
         print(f"power_uw = {analog_uw + counter.transistor.power_uw:.3f}")
 

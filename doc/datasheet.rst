@@ -323,27 +323,33 @@ ngspice simulates that netlist on the kit's standard-cell SPICE from reset
 into the first pair's window, driven by that pair's frequencies and the rise
 and fall times of its buffers measured in the whole-circuit run. The power is
 the counter's supply current over 32 clk cycles of the window, whose two
-halves must agree within 5%. The kit's cell SPICE gives no junction areas.
-OpenSTA's report_power of the same netlist and clocks is printed beside it.
-The split is listed below for sample 1 at tt of the CI run of commit 5343636:
-the analog power from its whole-circuit run, and the counter from that run's
-own counter deck, rerun on the mended netlist (failure F23) as a design run.
-The counter run of sample 2 was not made.
+halves must agree within 5%. OpenSTA's report_power of the same netlist and
+clocks is printed beside it. The split is listed below for both samples at
+tt of the CI run of commit c90eb5e (README section 6).
 
-=========================== ==========
-Part                        Power
-=========================== ==========
-analog macro, from vdd      123.1 uW
-analog macro, from vref     9.6 uW
-counter, on transistors     51.2 uW
-total                       183.9 uW
-counter, OpenSTA estimate   122.4 uW
-=========================== ==========
+=========================== ========== ==========
+Part                        Sample 1   Sample 2
+=========================== ========== ==========
+analog macro, from vdd      123.1 uW   121.1 uW
+analog macro, from vref     9.6 uW     9.6 uW
+counter, on transistors     51.1 uW    52.3 uW
+total                       183.8 uW   183.0 uW
+counter, OpenSTA estimate   122.4 uW   122.1 uW
+=========================== ========== ==========
 
-The two halves of the slice gave 50.9 and 51.4 uW. The run took 21.1
-CPU-minutes and 6.4 GB (failure F24). OpenSTA's estimate counts the
-sequencer's clock, which is stopped in the window, and no activity past the
-first stage of a ripple counter.
+The two halves of the slice gave 50.9 and 51.4 uW in sample 1 and 52.2 and
+52.4 uW in sample 2. Each run took about 19.7 CPU-minutes and 6.4 GB
+(failure F24). OpenSTA's estimate counts the sequencer's clock, which is
+stopped in the window, and no activity past the first stage of a ripple
+counter.
+
+The kit's standard-cell SPICE has no wiring and gives its transistors no
+junction areas, so the transistor figure leaves out the drain junctions and
+the wires of the placed counter, and is low by an amount that was not
+measured here. OpenSTA's Liberty estimate is 2.3 to 2.4 times the transistor
+figure; with it in place of the transistor figure the macro would draw 255.1
+and 252.9 uW, still within 300 uW. Neither figure holds the routed counter's
+wires.
 
 The counter is placed and routed by the stock OpenROAD flow on
 sky130_fd_sc_hd (``flow`` bench). The eight ring clocks are timed at 5 ns and
@@ -413,11 +419,10 @@ the schematic bias block.
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, from the CI run of commit 5343636 (README section 6), with two
-mismatch samples where the row takes them. That run gave no function figure
-at tt, because the counter's transistor run stopped on a singular matrix in
-its netlist, since mended. The power figure comes from the same run's counter
-deck rerun on the mended netlist (design run) and that CI run's analog power.
+figure, from the CI run of commit c90eb5e (README section 6), with two
+mismatch samples where the row takes them. Every bench completed in that run;
+signoff gave the function row no verdict, because at slow_cold both samples
+printed the same counts (failure F25), which the next commit mends.
 
 ====================== ============ ========================== ===========================
 Row                    Limit        Figure                     Run
@@ -431,10 +436,10 @@ supply_pair_shift      0.3 pp       0.066 to 0.190 pp          supply, extracted
                                                                two samples at each corner
 psrr_dc                30 dB        71.7 dB                    psrr, slow_cold, worst code
 psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, worst code
-function_tt            0            no figure                  function, tt, two samples
-function               0            0 at slow_cold and         function, two samples at
-                                    fast_hot, none at tt       each corner
-power                  300 uW       183.9 uW, sample 1                   function, tt, counter on
+function_tt            0            0                          function, tt, two samples
+function               0            0 in every run (no         function, two samples at
+                                    verdict, F25)              each corner
+power                  300 uW       183.0 and 183.8 uW         function, tt, counter on
                                                                the kit's cell SPICE
 loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
@@ -551,9 +556,9 @@ already made at the nearest temperatures. The first macro's fit temperatures
 are counted over 40 periods, because eight rings pull each other through
 vring and ten periods left 0.13 to 0.29% of scatter that the fit carries to
 -40 and 125 C. The other drawn runs count 20 periods and the nominal array
-10. In the CI run of commit 5343636 a model run took 4.1 to 4.6 minutes with every
+10. In the CI run of commit c90eb5e a model run took 4.1 to 4.9 minutes with every
 core busy, its trim search included. Its figures at each corner and sample are listed below, with the
-macro's code.
+macro's code; the CI run of commit 5343636 gave the same.
 
 =================== ============== ============== ============== ==============
 Figure              Limit          tt             slow_cold      fast_hot
@@ -605,14 +610,15 @@ Fault                                           Caught by                       
 vbias comb one column short (layout script)     LVS of the array                 1 s
 second buffer PMOS at minimum length (outbuf)   buffer_static row (outbuf bench) a few s
 settle step one cycle long (counter RTL)        logic_failures row (logic bench) a few s
-op-amp mirror load in standard-Vt PMOS (opamp)  model_agreement row (model       3.9 to
-                                                bench), 11.0% at fast_hot        4.2 min
+op-amp mirror load in standard-Vt PMOS (opamp)  model_agreement row (model       3.8 to
+                                                bench), 11.0% at fast_hot        4.6 min
                                                                                  a run, 6
                                                                                  runs
 =============================================== ================================ ==========
 
 The op-amp fault was caught in four of its six runs in CI: the agreement
 rose to 4.33 and 4.63% at slow_cold and 10.84 and 11.03% at fast_hot, and
-stayed at 1.99 and 1.27% at tt. The settle fault gave 942 failures in a
-design run of the logic bench on a patched copy. The faults check took 12.4
-minutes of wall time in all.
+stayed at 1.99 and 1.27% at tt (CI run of commit 5343636; the run of commit
+c90eb5e gave 1.27 to 11.03%, four of six over 2%). The settle fault gave
+942 failures in the CI run. The faults check took 12.9 minutes of wall time in
+all, the model bench's six runs going two at a time.

@@ -225,11 +225,31 @@ gives the cause and the fix, or says that the failure is still open.
    * - F24
      - The counter's transistor run takes far longer than its budget of 5
        CPU-minutes: 25.3 to 25.6 CPU-minutes on the first counter's netlist
-       in design runs beside other runs, 21.1 CPU-minutes on an otherwise quiet machine on the redesigned
-       one.
-     - Open. About 2 minutes go to ngspice's set-up of some 10,000 kit
-       transistors in subcircuits (6.6 minutes with the kit's ngspice
-       library in place of the continuous one, which needs 6.8 GB), and the
-       rest to a transient whose steps follow the edges of two rings and
-       clk. Relaxed tolerances did not shorten it. The run is made at tt
-       alone, and CI exceeds its 30-minute aim.
+       in design runs beside other runs, and 18.1 and 18.4 CPU-minutes on the
+       redesigned one (function bench at tt, samples 1 and 2, design run of
+       commit c90eb5e, beside one or two other ngspice runs).
+     - Open. ngspice's own accounting (rusage all) on the first 160 ns of
+       that deck gives the cause: the kit's transistors in subcircuits make
+       56,915 equations for 10,654 transistors and take about 64 s to parse
+       and expand, and each time point of the transient needs 5.2 Newton
+       iterations of 17 ms of device load and 4 ms of factoring, at about
+       four points a nanosecond, which the edges of two rings, their ripple
+       counters and clk set. Five changes were tried on the first 250 ns of
+       the CI deck, none of them kept: relative tolerance 5e-3 took 10% less
+       CPU time and moved the supply current by 3.4%; absolute current
+       tolerance 1e-10 A left the 999 time points and the iterations as they
+       were; Gear integration took 1195 points and 8% more CPU time; device
+       bypass off took 30% more; and mismatch off, on a 2 ns cut of the
+       deck, saved 9 s of set-up. The first change kept, KLU
+       with device bypass and 2 ns steps, had halved the run. The run is made
+       at tt alone, and CI exceeds its 30-minute aim.
+   * - F25
+     - The clean-clone CI run of commit c90eb5e ended in SIGNOFF FAIL with
+       an error on the function row, although every run of the function
+       bench completed with 0 bit errors and power at tt was 183.0 and
+       183.8 uW: at slow_cold both samples printed the same figures, so
+       nothing showed that each sample drew its own mismatch.
+     - With the counter simulated at tt alone, the bench printed only
+       counts elsewhere (code, bit errors, decided pairs), and the analog
+       power had become a note. It now prints analog_power_uw at every
+       corner, which differs from sample to sample, with a pytest check.

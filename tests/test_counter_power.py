@@ -420,6 +420,7 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     bench.bench_function(corner(Path("function")))
     printed = capsys.readouterr().out.splitlines()
     assert "power_uw = 311.250" in printed
+    assert "analog_power_uw = 131.000" in printed
     assert "bit_errors = 0" in printed and "decided_pairs = 3" in printed
     assert any("OpenSTA" in line and "331.000" in line for line in printed)
 
@@ -427,4 +428,5 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     bench.bench_function(other)
     printed = capsys.readouterr().out.splitlines()
     assert not any(line.startswith("power_uw") for line in printed)
+    assert "analog_power_uw = 131.000" in printed
     assert "bit_errors = 0" in printed

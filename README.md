@@ -27,13 +27,12 @@ holds it simulates the extraction.
 ## 1. Results
 
 The table below gives every row of the specification as it stands, from the clean-clone CI run of
-commit 5343636 recorded in section 6, with the kit's mismatch models where the row takes samples.
-That run ended in SIGNOFF FAIL, because the pair counter's transistor run at tt stopped on a
-singular matrix (an island of Yosys's 0 V jumpers between two unused constant bits), so the
-function bench gave no figure at tt. Commit 4c79400 drops such jumpers. The power figure below
-comes from that run's own counter deck, rerun on the mended netlist as a design run, with the
-analog power of the same CI run. A figure from the extracted array says so; the blocks around the
-array are schematic. The datasheet holds the block figures behind them.
+commit c90eb5e recorded in section 6, with the kit's mismatch models where the row takes samples.
+Every bench of that run completed, but the run ended in SIGNOFF FAIL: at slow_cold the function
+bench printed only counts, the same in both samples, so nothing showed that each sample drew its
+own mismatch (failure F25). The bench now also prints the analog power at every corner. A figure
+from the extracted array says so; the blocks around the array are schematic. The datasheet holds
+the block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -42,9 +41,9 @@ array are schematic. The datasheet holds the block figures behind them.
 | supply_pair_shift | ≤ 0.3 pp | 0.066 to 0.190 pp | supply bench, extracted array, three corners, two samples each | met |
 | psrr_dc | ≥ 30 dB | 71.7 dB worst code | psrr bench, slow_cold, schematic bias block | met |
 | psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
-| function_tt | 0 bit errors | no figure in the last CI run (the bench stopped at the counter run) | function bench, tt, two samples, extracted array | not measured with the redesigned counter |
-| function | 0 bit errors | 0 at slow_cold and fast_hot (3 of 4 pairs decided in each run), none at tt | function bench, three corners, two samples each, extracted array | met where measured |
-| power | ≤ 300 µW | 183.9 µW at sample 1: analog 132.7 µW and counter 51.2 µW (sample 2's counter run not made) | function bench, tt, extracted array, counter on the kit's standard-cell SPICE | met at sample 1, not yet measured in CI |
+| function_tt | 0 bit errors | 0 in both samples (3 of 4 pairs decided in each run) | function bench, tt, two samples, extracted array | met |
+| function | 0 bit errors | 0 in every run (3 of 4 pairs decided in each); signoff gave no verdict, as the slow_cold samples printed the same counts (F25) | function bench, three corners, two samples each, extracted array | 0 everywhere, judged again in the next CI run |
+| power | ≤ 300 µW | 183.0 and 183.8 µW: analog 130.8 and 132.7 µW, counter 52.3 and 51.1 µW | function bench, tt, two samples, extracted array, counter on the kit's standard-cell SPICE | met (see the note on parasitics below) |
 | loop_phase_margin | ≥ 45 deg | 73.7 deg worst code (fs) | loop bench, five corners, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
@@ -63,8 +62,12 @@ vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's inpu
 40 to 60 %) and, in the array's own configuration, the stopped array's power from vring. With one
 pair running the analog macro draws 130.8 and 132.7 µW at tt (vdd 121.1 and 123.1 µW, vref 9.6 µW),
 92.5 and 93.9 µW at slow_cold and 189.8 and 192.2 µW at fast_hot. The counter is simulated on
-transistors at tt alone, where the power row judges it, because a run takes 21 to 26 CPU-minutes
-and 6.4 to 6.8 GB. At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
+transistors at tt alone, where the power row judges it, because a run takes about 20 CPU-minutes
+and 6.4 GB. The kit's standard-cell SPICE has no wiring and no junction areas, so the transistor
+figure leaves out the drain junctions and the wires of the placed counter. OpenSTA's Liberty
+estimate of the same netlist and clocks, 122.1 and 122.4 µW, is 2.3 to 2.4 times the transistor figure;
+with it in place of the transistor figure the macro would draw 252.9 and 255.1 µW, still within
+300 µW. The routed counter's wires are in neither figure. At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
 uniqueness over the pairs that the challenge LFSR visits is 0.4985 to 0.4997. The model's pair
 shift over supply, the median over its dies, is 0.076 to 0.351 pp, beside the supply bench's 0.066
 to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their
@@ -137,7 +140,7 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the clean-clone CI run of commit 5343636
+The times below are the wall times of each run in the clean-clone CI run of commit c90eb5e
 (section 6), in which eight or more runs shared the eight cores for most of its time, so they are
 times with every core busy. Every ngspice run is one thread, so its CPU time is at most its wall
 time. The trim, supply, function and model benches each run the trim search first, because
@@ -145,25 +148,23 @@ benches share no results, and each command bench's time-out is at least twice it
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| psrr | deck, 16 codes | 15 to 20 s | 5 | default |
-| loop | deck, 16 codes, three regulator cases with load steps | 52 to 57 s | 5 | default |
-| startup | deck, two ramps and a release from zero current | 22 to 23 s | 5 | default |
-| outbuf | deck, static buffers and one running ring | 2 to 4 s | 5 | default |
-| trim | command, search and array at five temperatures | 2.5 to 3.2 min | 10 | 20 min |
-| supply | command, search and array at two supplies | 2.7 to 3.2 min | 6 | 15 min |
-| function | command, search and 12.8 µs of the whole circuit; at tt also the counter on transistors | 7.9 to 8.5 min at slow_cold and fast_hot, 9.2 to 9.9 min at tt before the counter run | 6 | 90 min |
-| model | command, search, two drawn macros at seven conditions, noise, 1000 dies | 4.1 to 4.6 min | 6 | 15 min |
-| logic | command, Icarus self-checking bench and reset test | 15 s | 1 | 5 min |
-| flow | command, OpenROAD flow of the counter | 4.2 min | 1 | 20 min |
+| psrr | deck, 16 codes | 17 to 25 s | 5 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | 58 to 64 s | 5 | default |
+| startup | deck, two ramps and a release from zero current | 26 to 31 s | 5 | default |
+| outbuf | deck, static buffers and one running ring | 3 s | 5 | default |
+| trim | command, search and array at five temperatures | 2.9 to 3.4 min | 10 | 20 min |
+| supply | command, search and array at two supplies | 2.7 to 3.5 min | 6 | 15 min |
+| function | command, search and 12.8 µs of the whole circuit; at tt also the counter on transistors | 8.9 to 10.5 min at slow_cold and fast_hot, 29.0 and 29.1 min at tt, of which the counter run took 19.7 min | 6 | 90 min |
+| model | command, search, two drawn macros at seven conditions, noise, 1000 dies | 4.1 to 4.9 min | 6 | 15 min |
+| logic | command, Icarus self-checking bench and reset test | 16 s | 1 | 5 min |
+| flow | command, OpenROAD flow of the counter | 4.3 min | 1 | 20 min |
 | array DRC, LVS, extraction, array_idle | analog configuration | a few seconds | 1 | default |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
 
-The counter's transistor run stopped at its first step in that CI run. Design runs of the same run
-on the first counter's netlist (11538 transistors) took 25.3 to 25.6 CPU-minutes beside other
-runs, about 2 minutes of it in ngspice's set-up of the netlist, and 21.1 CPU-minutes (6.4 GB) on an otherwise quiet machine on the
-redesigned one. The function bench at tt is therefore expected to take about 40 minutes with every
-core busy, and its time-out is 90 minutes.
+The counter's transistor run took 1184 and 1179 s of CPU time (6.4 GB each) in that CI run,
+about a minute of it in ngspice's set-up of the netlist (failure F24). The function bench at tt
+is the longest run, at 29 minutes, and its time-out is 90 minutes.
 
 The planted faults rerun their rows in copies of the project. Their cost in the same CI run is
 listed below, as wall time, which bounds their CPU time.
@@ -173,22 +174,20 @@ listed below, as wall time, which bounds their CPU time.
 | layout_short_bias_comb (array configuration) | LVS of the array | 1 s |
 | circuit_short_buffer_pmos | outbuf at five corners | a few s |
 | logic_settle_one_long | logic bench | a few s |
-| circuit_standard_vt_mirror | model bench at three corners, two samples each | 3.9 to 4.2 min a run |
+| circuit_standard_vt_mirror | model bench at three corners, two samples each, two at a time | 3.8 to 4.6 min a run, 12.9 min in all |
 
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, installs pytest and numpy, and runs `make test`: pytest, the counter's
 Icarus test and logic benches, the layout script, `signoff run` on the array's configuration and
-then on the macro's. The last CI run, of commit 5343636 on a clean clone with an empty HOME and the
-shared documents beside it, on an 8-core machine with nothing else running for its first 20
-minutes and two design runs of the function bench beside it for the next 17, took 31.3 minutes of wall time and 160.5 CPU-minutes (user and system time, from bash's
-`time`). The macro's spec check took 18.4 minutes and its faults 12.4 minutes, the op-amp fault
-catching model_agreement in four of six runs (4.33 to 11.03 % at slow_cold and fast_hot). The
-array ended in `SIGNOFF PASS` and the macro in `SIGNOFF FAIL`, because the counter's transistor
-run at tt stopped on a singular matrix, so .ci/run exited with 2. Commit 4c79400 mends that
-netlist, and the counter run was repeated alone on it (section 1). The whole of CI was not run
-again on the commits after 5343636. With the counter run of about 21.1 CPU-minutes (6.4 GB) on an otherwise quiet machine after the
-whole-circuit run, the function bench at tt becomes the longest run, and CI is expected to take
-about 50 minutes and about 210 CPU-minutes, over its aims of 30 minutes and 200 CPU-minutes; that
-stands in `signoff/pending`. The last CI run before this change, of commit cb66fa5, took 34.3
-minutes and 153.8 CPU-minutes and ended in `SIGNOFF PASS` for both configurations.
+then on the macro's. The last CI run, of commit c90eb5e on a clean clone with an empty HOME and the
+shared documents beside it, on an 8-core machine with nothing else running, took 48.8 minutes of
+wall time and 214.0 CPU-minutes (user and system time, from bash's `time`). The macro's spec check
+took 35.3 minutes, most of it the function bench at tt with its two counter runs, and its faults
+12.9 minutes, the op-amp fault catching model_agreement in four of six runs (up to 11.03 % at
+fast_hot). The array ended in `SIGNOFF PASS` and the macro in `SIGNOFF FAIL` for the reason given
+in section 1 (F25), so .ci/run exited with 2. The commit after it prints the analog power at every
+corner; the whole of CI was not run on that commit before this text was written. CI is over its
+aims of 30 minutes and 200 CPU-minutes, which stands in `signoff/pending`: the counter's
+transistor run alone takes about 20 minutes after the 9-minute whole-circuit run, and the faults
+rerun the model bench six times, two at a time.

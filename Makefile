@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function ring-sweep plots clean pulling opamp-range flow model \
+.PHONY: all test pytest logic cosim-check signoff function function-long ring-sweep plots clean pulling opamp-range flow model \
         model-plot
 
 all: test
@@ -60,6 +60,9 @@ model: layout
 # The histogram of the model's dies, from the first sample of `make model`
 model-plot:
 	$(PYTHON) bench/model_plot.py --run build/model/spec/model/tt_sample_1
+
+function-long: layout
+	signoff sim $(DESIGN_CONFIG) function_long --corner tt --samples 2 -j 2
 
 opamp-range:
 	signoff sim $(DESIGN_CONFIG) opamp_range --corner tt,slow_cold,fast_hot -j 3

@@ -710,6 +710,23 @@ def bench_function(corner):
         print(f"power_uw = {analog_uw + counter.transistor.power_uw:.3f}")
 
 
+def bench_function_long(corner):
+    """The whole circuit over the four fixed pairs with long_window held high,
+    a design run: the function rows are judged at the short window, and the
+    counter's power is taken there too."""
+    picked, _ = trim_search(corner)
+    function = whole.run_function(corner, picked.code, long_window=True)
+    for fault in function.verdict.faults:
+        print(f"fault: {fault}")
+    print(f"note: long window of {whole.LONG_CYCLES} cycles; analog power "
+          f"{function.supply_uw + function.reference_uw:.3f} uW (vdd {function.supply_uw:.3f}, "
+          f"vref {function.reference_uw:.3f})")
+    print(f"code = {picked.code}")
+    print(f"bit_errors = {function.verdict.bit_errors}")
+    print(f"decided_pairs = {function.verdict.decided_pairs}")
+    print(f"analog_power_uw = {function.supply_uw + function.reference_uw:.3f}")
+
+
 def bench_pulling(corner):
     """One fixed pair alone and together on the whole macro, at code 8. Pulling
     comes from the coupling through vring and vbias, which a code step
@@ -822,7 +839,7 @@ def bench_model(corner):
 
 
 BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
-           "pulling": bench_pulling, "model": bench_model}
+           "function_long": bench_function_long, "pulling": bench_pulling, "model": bench_model}
 
 
 def main(argv):

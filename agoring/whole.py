@@ -16,7 +16,11 @@ from agoring.ngspice import ROOT, SimulationError, preamble, require, run
 CLOCK_NS = 20.0
 RESET_NS = 100.0
 FIRST_START_NS = 400.0
-START_SPACING_NS = 3100.0
+# One evaluation takes the window and about 540 ns of settle, warm-up, drain
+# and result around it.
+SHORT_CYCLES = 128
+LONG_CYCLES = 1024
+EVALUATION_OVERHEAD_NS = 540.0
 PIN_OHMS = 100.0
 ENABLE_OHMS = 200.0
 OUTPUT_LOAD = "20f"
@@ -51,17 +55,25 @@ COSIM_WRAPPER = ROOT / "bench" / "agoring_counter_cosim.sv"
 # lists them reversed.
 INPUTS = (["clk", "rst_n", "start"] + [f"sel_a{bit}" for bit in range(3)]
           + [f"sel_b{bit}" for bit in range(3)] + ["test_mode"]
-          + [f"ring{ring}" for ring in RINGS])
+          + [f"ring{ring}" for ring in RINGS] + ["long_window"])
 OUTPUTS = ([f"en{ring}" for ring in RINGS] + ["busy", "done", "error", "response"]
            + [f"count{bit}" for bit in range(12)])
 
 
-def start_times_ns():
-    return [FIRST_START_NS + index * START_SPACING_NS for index in range(len(PAIRS))]
+def window_cycles(long_window):
+    return LONG_CYCLES if long_window else SHORT_CYCLES
 
 
-def stop_ns():
-    return start_times_ns()[-1] + START_SPACING_NS
+def start_spacing_ns(long_window=False):
+    return window_cycles(long_window) * CLOCK_NS + EVALUATION_OVERHEAD_NS
+
+
+def start_times_ns(long_window=False):
+    return [FIRST_START_NS + index * start_spacing_ns(long_window) for index in range(len(PAIRS))]
+
+
+def stop_ns(long_window=False):
+    return start_times_ns(long_window)[-1] + start_spacing_ns(long_window)
 
 
 def pwl(points, vdd):
@@ -76,15 +88,17 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(values) + ")"
 
 
-def control_waveforms():
-    """Steps of every control pin: reset, then one start for each pair."""
-    waves = {"rst_n": [(0, 0), (RESET_NS, 1)], "start": [(0, 0)], "test_mode": [(0, 0)]}
+def control_waveforms(long_window=False):
+    """Steps of every control pin: reset, then one start for each pair.
+    long_window is held for the whole run."""
+    waves = {"rst_n": [(0, 0), (RESET_NS, 1)], "start": [(0, 0)], "test_mode": [(0, 0)],
+             "long_window": [(0, int(long_window))]}
     for bit in range(3):
         waves[f"sel_a{bit}"] = [(0, 0)]
         waves[f"sel_b{bit}"] = [(0, 0)]
 
     half = CLOCK_NS / 2
-    for (ring_a, ring_b), start in zip(PAIRS, start_times_ns()):
+    for (ring_a, ring_b), start in zip(PAIRS, start_times_ns(long_window)):
         for bit in range(3):
             waves[f"sel_a{bit}"].append((start - 2 * CLOCK_NS, (ring_a >> bit) & 1))
             waves[f"sel_b{bit}"].append((start - 2 * CLOCK_NS, (ring_b >> bit) & 1))
@@ -114,7 +128,7 @@ def compile_counter(directory):
 # ------------------------------------------------------------------------------
 
 
-def deck(corner, code, vvp):
+def deck(corner, code, vvp, long_window=False):
     vdd = corner.vdd
     lines = [preamble(corner, "whole circuit with the pair counter")]
     lines += supply_sources(vdd, corner.vref)
@@ -124,7 +138,7 @@ def deck(corner, code, vvp):
     period = f"{CLOCK_NS}n"
     width = f"{CLOCK_NS / 2 - EDGE_PS / 1000}n"
     lines.append(f"vclk clk_drive 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {width} {period})")
-    for pin, points in control_waveforms().items():
+    for pin, points in control_waveforms(long_window).items():
         if pin != "clk":
             lines.append(f"v{pin} {pin}_drive 0 {pwl(points, vdd)}")
     for pin in INPUTS:
@@ -164,14 +178,14 @@ def deck(corner, code, vvp):
 
     # Analysis and measures
     half = vdd / 2
-    starts = start_times_ns()
+    starts = start_times_ns(long_window)
     # XSPICE cuts trtol to 1, which makes the run about 40% longer. At trtol 7
     # the ring frequencies move by about 0.2%, well inside the two counts
     # allowed.
     lines += [".option xtrtol=7", ".control",
               "save " + " ".join(f"v(out{ring})" for ring in RINGS)
               + " v(xtop.vbias) v(xtop.xbias.tap) v(xtop.vring) i(vsupply) i(vreference)",
-              f"tran 0.2n {stop_ns()}n",
+              f"tran 0.2n {stop_ns(long_window)}n",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata {VRING_FILE} v(xtop.vring)"]
@@ -254,7 +268,7 @@ def vring_at_windows(waves, windows, target):
                for window in windows)
 
 
-def check_windows(windows, evaluations):
+def check_windows(windows, evaluations, long_window=False):
     """One window for each evaluation, opened between its start and its end."""
     if len(windows) != len(PAIRS):
         raise SimulationError(f"{len(windows)} counting windows for {len(PAIRS)} pairs")
@@ -262,7 +276,7 @@ def check_windows(windows, evaluations):
         if (window.sel_a, window.sel_b) != PAIRS[index]:
             raise SimulationError(f"window {index} of ({window.sel_a},{window.sel_b}) where "
                                   f"{PAIRS[index]} was due")
-        if not start_times_ns()[index] < window.t_ns < record.t_ns:
+        if not start_times_ns(long_window)[index] < window.t_ns < record.t_ns:
             raise SimulationError(f"window {index} opened at {window.t_ns} ns, outside its "
                                   f"evaluation")
 
@@ -303,11 +317,13 @@ class Function:
     window_s: float
 
 
-def run_function(corner, code):
+def run_function(corner, code, long_window=False):
+    """The whole circuit over the four fixed pairs, at the short window or
+    with long_window held high."""
     vvp = compile_counter(corner.directory)
     name = "whole"
     (corner.directory / VRING_FILE).unlink(missing_ok=True)
-    results = run(corner, name, deck(corner, code, vvp), tolerated=REVERSAL)
+    results = run(corner, name, deck(corner, code, vvp, long_window), tolerated=REVERSAL)
     log = (corner.directory / f"{name}.log").read_text(errors="replace")
     reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
     if reversals:
@@ -333,17 +349,18 @@ def run_function(corner, code):
     evaluations = evaluation.read_evaluations(log)
     if len(evaluations) != len(PAIRS):
         raise SimulationError(f"{len(evaluations)} evaluations for {len(PAIRS)} pairs")
-    starts = start_times_ns() + [stop_ns()]
+    starts = start_times_ns(long_window) + [stop_ns(long_window)]
     for index, record in enumerate(evaluations):
         if record.t_ns >= starts[index + 1]:
             raise SimulationError(f"evaluation {index} ended at {record.t_ns} ns, after the next start")
 
-    verdict = evaluation.judge(PAIRS, evaluations, frequencies)
+    verdict = evaluation.judge(PAIRS, evaluations, frequencies,
+                               window_cycles(long_window) * CLOCK_NS * 1e-9)
     supply_uw, reference_uw = require(results, ["supply_uw", "reference_uw"], name)
 
     # vring where each window opens
     windows = evaluation.read_windows(log)
-    check_windows(windows, evaluations)
+    check_windows(windows, evaluations, long_window)
     times, columns = waveform.read_wrdata(corner.directory / VRING_FILE, ["v(xtop.vring)"])
     target = vring_target(corner.vref)
     worst = vring_at_windows((times, columns["v(xtop.vring)"]), windows, target)
@@ -353,4 +370,4 @@ def run_function(corner, code):
                               f"over {VRING_TOLERANCE_PCT}%")
     return Function(verdict=verdict, supply_uw=supply_uw, reference_uw=reference_uw,
                     edges=first_pair_edges(results), stopped=stopped_levels(results),
-                    window_s=(windows[0].t_ns - start_times_ns()[0]) * 1e-9)
+                    window_s=(windows[0].t_ns - start_times_ns(long_window)[0]) * 1e-9)

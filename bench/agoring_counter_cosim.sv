@@ -5,7 +5,7 @@
 
 // The ports are one vector each way because the co-simulation shim maps ports
 // by position. ngspice connects the first node of each d_cosim vector to the
-// most significant bit, so a deck lists din[17] first and din[0] last.
+// most significant bit, so a deck lists din[18] first and din[0] last.
 //
 //   din[0]       clk            dout[7:0]    ring_en[7:0]
 //   din[1]       rst_n          dout[8]      busy
@@ -14,8 +14,9 @@
 //   din[8:6]     sel_b[2:0]     dout[11]     response
 //   din[9]       test_mode      dout[23:12]  count[11:0]
 //   din[17:10]   ring_out[7:0]
+//   din[18]      long_window
 module agoring_counter_cosim (
-    input  logic [17:0] din,
+    input  logic [18:0] din,
     output logic [23:0] dout
 );
 
@@ -23,8 +24,8 @@ module agoring_counter_cosim (
     logic        busy, done, error, response;
     logic [11:0] count;
 
-    // The whole-circuit bench runs the short window on fixed pairs, so the
-    // window, challenge and load inputs are tied low.
+    // The whole-circuit bench runs the fixed pairs, so the challenge and
+    // load inputs are tied low.
     agoring_counter counter (
         .clk            (din[0]),
         .rst_n          (din[1]),
@@ -39,7 +40,7 @@ module agoring_counter_cosim (
         .error          (error),
         .response       (response),
         .count          (count),
-        .long_window    (1'b0),
+        .long_window    (din[18]),
         .challenge_mode (1'b0),
         .challenge      (16'h0000),
         .load           (1'b0)

@@ -45,9 +45,9 @@ agate2  [free2 en2] ring2 gate_and
 * ------------------------------------------------------------------------------
 * Counter
 * ------------------------------------------------------------------------------
-* din:  ring_out[7:0] test_mode sel_b[2:0] sel_a[2:0] start rst_n clk
+* din:  long_window ring_out[7:0] test_mode sel_b[2:0] sel_a[2:0] start rst_n clk
 * dout: count[11:0] response error done busy ring_en[7:0]
-acnt    [zero zero zero zero zero ring2 ring1 zero
+acnt    [zero zero zero zero zero zero ring2 ring1 zero
 +        zero zero one zero zero zero one start rst_n clk]
 +       [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 +        response error done busy en7 en6 en5 en4 en3 en2 en1 en0]

@@ -262,6 +262,20 @@ def test_whole_deck_measures_the_first_pair():
     assert "stopped_r0" not in deck and "p1_r2_e1_rise" not in deck and "p0_r0_e5_" not in deck
 
 
+def test_whole_deck_holds_the_long_window_when_asked():
+    short = whole.deck(corner(Path("whole")), 8, Path("counter.vvp"))
+    long = whole.deck(corner(Path("whole")), 8, Path("counter.vvp"), long_window=True)
+    # evaluations 128 cycles plus 540 ns apart, or 1024 cycles plus 540 ns
+    assert whole.start_times_ns() == [400.0, 3500.0, 6600.0, 9700.0]
+    assert whole.start_times_ns(True) == [400.0, 21420.0, 42440.0, 63460.0]
+    assert "tran 0.2n 12800.0n" in short and "tran 0.2n 84480.0n" in long
+    assert "vlong_window long_window_drive 0 pwl(0 0.0)" in short
+    assert "vlong_window long_window_drive 0 pwl(0 1.8)" in long
+    # long_window is the last input of the wrapper, so the first node of the
+    # d_cosim vector, its most significant bit
+    assert "acounter [d_long_window d_ring7" in long
+
+
 # Slice and measures
 def test_slice_follows_the_window():
     span = counter_power.slice_after(300e-9, start_ns=120.0)

@@ -114,6 +114,7 @@ Other targets are listed below.
 | `make layout` | draws build/gds/agoring_array.gds |
 | `make ring-sweep` | ring frequency against vbias at three corners (design run, not in CI) |
 | `make pulling` | one fixed pair alone and together, tt, two seeds (design run, not in CI) |
+| `make function-long` | the whole circuit with the long window at tt, two samples (design run, not in CI, about an hour) |
 | `make opamp-range` | the op-amp's follower error over the DAC window (design run, not in CI) |
 | `make model` | the model bench at tt, two samples, in build/model |
 | `make model-plot` | doc/plots/model_distance.png from the first sample of `make model` (needs matplotlib) |

@@ -41,6 +41,11 @@ STOPPED_RINGS = tuple(ring for ring in RINGS if ring not in PAIRS[0])
 REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
 REVERSAL_LIMIT_S = 50e-12
 
+# The long window's run holds about 85 us of co-simulation, some seven times
+# the short one's, and took over 30 minutes beside other runs, so it is bounded
+# by its bench's own time-out rather than by the driver's default.
+LONG_RUN_TIMEOUT_S = 7200
+
 # The counter's sources, which Icarus compiles with the wrapper and Yosys
 # synthesises alone. A .f file is an Icarus command file, such as the kit's
 # cell models, and Yosys takes those cells from the Liberty instead.
@@ -323,7 +328,8 @@ def run_function(corner, code, long_window=False):
     vvp = compile_counter(corner.directory)
     name = "whole"
     (corner.directory / VRING_FILE).unlink(missing_ok=True)
-    results = run(corner, name, deck(corner, code, vvp, long_window), tolerated=REVERSAL)
+    limit = {"timeout_s": LONG_RUN_TIMEOUT_S} if long_window else {}
+    results = run(corner, name, deck(corner, code, vvp, long_window), tolerated=REVERSAL, **limit)
     log = (corner.directory / f"{name}.log").read_text(errors="replace")
     reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
     if reversals:

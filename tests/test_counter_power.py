@@ -444,3 +444,19 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     assert not any(line.startswith("power_uw") for line in printed)
     assert "analog_power_uw = 131.000" in printed
     assert "bit_errors = 0" in printed
+
+
+def test_long_window_run_has_its_own_time_out(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(corner, name, deck, **options):
+        seen[("long_window pwl(0 1.8)" in deck.replace("_drive 0 ", " "))] = options
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(whole, "compile_counter", lambda directory: Path("counter.vvp"))
+    monkeypatch.setattr(whole, "run", fake_run)
+    for long_window in (False, True):
+        with pytest.raises(SimulationError):
+            whole.run_function(corner(tmp_path), 8, long_window=long_window)
+    assert seen[True]["timeout_s"] == whole.LONG_RUN_TIMEOUT_S > 1800
+    assert "timeout_s" not in seen[False]

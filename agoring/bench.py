@@ -727,6 +727,21 @@ def bench_function_long(corner):
     print(f"analog_power_uw = {function.supply_uw + function.reference_uw:.3f}")
 
 
+def bench_flop_parasitics(corner):
+    """The kit's flip-flop on its cell SPICE and on Magic's extraction of its
+    layout, clocked side by side; a design run that sizes what the counter's
+    transistor run leaves out."""
+    energies, transistors, capacitors = counter_power.flop_parasitics(corner)
+    print(f"note: {counter_power.PARASITIC_CELL} extracted by Magic with {transistors} "
+          f"transistors and {capacitors} capacitors, clocked at "
+          f"{1e3 / counter_power.FLOP_CLOCK_NS:g} MHz with {counter_power.FLOP_LOAD} on Q")
+    for case in counter_power.FLOP_CASES:
+        kit, extracted = energies[("kit", case)], energies[("extracted", case)]
+        print(f"{case}_kit_fj = {kit:.2f}")
+        print(f"{case}_extracted_fj = {extracted:.2f}")
+        print(f"{case}_ratio = {extracted / kit:.3f}")
+
+
 def bench_pulling(corner):
     """One fixed pair alone and together on the whole macro, at code 8. Pulling
     comes from the coupling through vring and vbias, which a code step
@@ -839,7 +854,8 @@ def bench_model(corner):
 
 
 BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
-           "function_long": bench_function_long, "pulling": bench_pulling, "model": bench_model}
+           "function_long": bench_function_long, "flop_parasitics": bench_flop_parasitics,
+           "pulling": bench_pulling, "model": bench_model}
 
 
 def main(argv):

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agoring.decks import EDGE_PS, MISMATCH_OFF, PAIRS
-from agoring.ngspice import SimulationError, require, run, statements
+from agoring.ngspice import SimulationError, preamble, require, run, statements
 from agoring.whole import CLOCK_NS, PIN_LOAD, PIN_OHMS, pwl
 
 TOP      = "agoring_counter"
@@ -744,3 +744,117 @@ def measure(corner, sources, function):
     return Estimate(transistor=transistor, sta_uw=total * 1e6,
                     sta_groups={name: value * 1e6 for name, value in groups.items()},
                     pull_down_ua=pull_down_current * 1e6)
+
+# ------------------------------------------------------------------------------
+# Parasitics the kit's cell SPICE leaves out
+# ------------------------------------------------------------------------------
+# The kit's cell SPICE gives each transistor its width and length alone. Magic
+# extracts the same cell from the kit's layout with junction areas and
+# perimeters and every wire's capacitance, and both netlists are clocked side
+# by side: once with Q toggling in every cycle, as in a ripple stage, and once
+# with D held high, as a flop whose clock runs and whose data rests.
+PARASITIC_CELL = "sky130_fd_sc_hd__dfrtp_1"
+EXTRACTED_SUFFIX = "_extracted"
+FLOP_CLOCK_NS = 20.0
+FLOP_LOAD = "2f"
+FLOP_FROM_NS = 80.0
+FLOP_TO_NS = 400.0
+FLOP_CASES = ("toggle", "clock")
+
+
+def extraction_script(cell, output):
+    return "\n".join([f"load {cell}", "select top cell", "extract all", "ext2spice lvs",
+                      "ext2spice cthresh 0", f"ext2spice -o {output}", "quit -noprompt", ""])
+
+
+def extract_cell(directory, cell=PARASITIC_CELL):
+    """Magic's extraction of a kit cell as the subcircuit cell_extracted;
+    returns its path and its counts of transistors and capacitors."""
+    layout = kit_file("mag", f"{cell}.mag")
+    rc_file = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not rc_file.is_file():
+        raise SimulationError(f"{rc_file} is missing")
+    work = directory / "extraction"
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(layout, work / layout.name)
+    raw = work / f"{cell}.spice"
+    raw.unlink(missing_ok=True)
+    (work / "extract.tcl").write_text(extraction_script(cell, raw.name))
+    process = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc_file),
+                              "extract.tcl"], cwd=work, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, timeout=300)
+    (work / "extract.log").write_text(process.stdout + process.stderr)
+    if process.returncode != 0 or not raw.is_file():
+        raise SimulationError(f"magic did not extract {cell}")
+    text = raw.read_text(errors="replace")
+    if not re.search(rf"^\.subckt {cell} ", text, re.M):
+        raise SimulationError(f"magic's netlist holds no subcircuit {cell}")
+    renamed = re.sub(rf"^\.subckt {cell} ", f".subckt {cell}{EXTRACTED_SUFFIX} ", text,
+                     flags=re.M)
+    path = directory / f"{cell}{EXTRACTED_SUFFIX}.spice"
+    path.write_text(renamed)
+    devices = statements(renamed)
+    transistors = sum(1 for line in devices if line.split()[0].lower().startswith("x")
+                      and "fet" in line)
+    capacitors = sum(1 for line in devices if line.split()[0].lower().startswith("c"))
+    if not transistors:
+        raise SimulationError(f"magic's {cell} holds no transistor")
+    return path, transistors, capacitors
+
+
+def flop_deck(corner, extracted, cell=PARASITIC_CELL, cell_library=None):
+    """Both netlists of the cell, in both cases, each on its own supply."""
+    cell_library = cell_library or kit_file("spice", f"{LIBRARY}.spice")
+    vdd = corner.vdd
+    width = FLOP_CLOCK_NS / 2 - EDGE_PS / 1000
+    lines = [preamble(corner, f"{cell}: kit cell SPICE against its extraction"),
+             f".include {cell_library}", f".include {extracted}",
+             f"vclk clk 0 pulse(0 {vdd} {FLOP_CLOCK_NS / 4}n {EDGE_PS}p {EDGE_PS}p {width}n "
+             f"{FLOP_CLOCK_NS}n)",
+             # D changes half a cycle before each rising edge, so Q toggles
+             f"vtoggle d_toggle 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p "
+             f"{FLOP_CLOCK_NS - EDGE_PS / 1000}n {2 * FLOP_CLOCK_NS}n)",
+             f"vclock d_clock 0 dc {vdd}",
+             f"vreset reset_b 0 dc {vdd}"]
+    keys = []
+    for case in FLOP_CASES:
+        for kind, name in (("kit", cell), ("extracted", cell + EXTRACTED_SUFFIX)):
+            key = f"{kind}_{case}"
+            lines += [f"v{key} p_{key} 0 dc {vdd}",
+                      f"x{key} clk d_{case} reset_b 0 0 p_{key} p_{key} q_{key} {name}",
+                      f"c{key} q_{key} 0 {FLOP_LOAD}"]
+            keys.append(key)
+    lines += [".option klu", ".control", f"tran 10p {FLOP_TO_NS}n"]
+    for key in keys:
+        lines += [f"meas tran i_{key} avg i(v{key}) from={FLOP_FROM_NS}n to={FLOP_TO_NS}n",
+                  f'echo "result i_{key} $&i_{key}"']
+    # Q of the toggling pair, one cycle apart
+    for key in ("kit_toggle", "extracted_toggle"):
+        for edge, at in (("first", FLOP_FROM_NS), ("second", FLOP_FROM_NS + FLOP_CLOCK_NS)):
+            lines += [f"meas tran q_{key}_{edge} find v(q_{key}) at={at}n",
+                      f'echo "result q_{key}_{edge} $&q_{key}_{edge}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def energy_fj(current, vdd, clock_ns=FLOP_CLOCK_NS):
+    """Energy a clock cycle from a supply's mean branch current."""
+    return supply_power_uw(current, vdd) * 1e-6 * clock_ns * 1e-9 * 1e15
+
+
+def flop_parasitics(corner):
+    """Energy a cycle of the kit's flop on its cell SPICE and on its
+    extraction, by case; and the extraction's counts."""
+    extracted, transistors, capacitors = extract_cell(corner.directory)
+    results = run(corner, "flop_parasitics", flop_deck(corner, extracted))
+    for key in ("kit_toggle", "extracted_toggle"):
+        first, second = require(results, [f"q_{key}_first", f"q_{key}_second"], "flop_parasitics")
+        if abs(first - second) < 0.8 * corner.vdd:
+            raise SimulationError(f"{key}: Q reads {first:.3f} and {second:.3f} V a cycle apart, "
+                                  "so it does not toggle")
+    energies = {}
+    for case in FLOP_CASES:
+        for kind in ("kit", "extracted"):
+            (current,) = require(results, [f"i_{kind}_{case}"], "flop_parasitics")
+            energies[(kind, case)] = energy_fj(current, corner.vdd)
+    return energies, transistors, capacitors

@@ -325,31 +325,47 @@ and fall times of its buffers measured in the whole-circuit run. The power is
 the counter's supply current over 32 clk cycles of the window, whose two
 halves must agree within 5%. OpenSTA's report_power of the same netlist and
 clocks is printed beside it. The split is listed below for both samples at
-tt of the CI run of commit c90eb5e (README section 6).
+tt of the CI run of commit 9d9876a (README section 6).
 
 =========================== ========== ==========
 Part                        Sample 1   Sample 2
 =========================== ========== ==========
 analog macro, from vdd      123.1 uW   121.1 uW
 analog macro, from vref     9.6 uW     9.6 uW
-counter, on transistors     51.1 uW    52.3 uW
-total                       183.8 uW   183.0 uW
-counter, OpenSTA estimate   122.4 uW   122.1 uW
+counter, on transistors     52.3 uW    52.3 uW
+total                       185.0 uW   183.1 uW
+counter, OpenSTA estimate   122.4 uW   122.2 uW
 =========================== ========== ==========
 
-The two halves of the slice gave 50.9 and 51.4 uW in sample 1 and 52.2 and
-52.4 uW in sample 2. Each run took about 19.7 CPU-minutes and 6.4 GB
-(failure F24). OpenSTA's estimate counts the sequencer's clock, which is
+The two halves of the slice gave 52.5 and 52.1 uW in sample 1 and 52.2 and
+52.4 uW in sample 2. Each run took about 18 CPU-minutes and 6.4 GB
+(failure F24). In the CI run of commit c90eb5e, whose whole-circuit deck
+lacked the long_window pin, sample 1's ring drive differed by up to 23 ps in
+its edges and 0.1 ns in its time high, and its counter drew 51.1 uW; sample
+2 drew 52.3 uW in both runs. The figure therefore moves by about 2% with the
+drive's small details. OpenSTA's estimate counts the sequencer's clock, which is
 stopped in the window, and no activity past the first stage of a ripple
 counter.
 
 The kit's standard-cell SPICE has no wiring and gives its transistors no
 junction areas, so the transistor figure leaves out the drain junctions and
-the wires of the placed counter, and is low by an amount that was not
-measured here. OpenSTA's Liberty estimate is 2.3 to 2.4 times the transistor
-figure; with it in place of the transistor figure the macro would draw 255.1
-and 252.9 uW, still within 300 uW. Neither figure holds the routed counter's
-wires.
+the wires inside each cell and between the placed cells. The
+``flop_parasitics`` design run (``make flop-parasitics``, tt) clocks sky130_fd_sc_hd__dfrtp_1 at 50 MHz on the kit's cell SPICE and
+on Magic's extraction of the kit's layout of it, side by side:
+
+====================== ============== ============== =======
+Case                   cell SPICE     extracted      ratio
+====================== ============== ============== =======
+Q toggling each cycle  40.9 fJ        83.4 fJ        2.04
+clock only, D high     16.8 fJ        42.8 fJ        2.56
+====================== ============== ============== =======
+
+Scaled by those ratios, the counter would draw about 107 to 134 uW and the
+macro about 237 to 267 uW, within 300 uW; that is an estimate, not a run of
+the counter on extracted cells, which stands open in signoff/pending.
+OpenSTA's Liberty estimate, 2.3 times the transistor figure, falls in the
+same range: with it the macro would draw 255.1 and 252.9 uW. None of these
+figures holds the routed counter's wires between cells.
 
 The counter is placed and routed by the stock OpenROAD flow on
 sky130_fd_sc_hd (``flow`` bench). The eight ring clocks are timed at 5 ns and
@@ -419,10 +435,8 @@ the schematic bias block.
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, from the CI run of commit c90eb5e (README section 6), with two
-mismatch samples where the row takes them. Every bench completed in that run;
-signoff gave the function row no verdict, because at slow_cold both samples
-printed the same counts (failure F25), which the next commit mends.
+figure, from the CI run of commit 9d9876a (README section 6), with two
+mismatch samples where the row takes them.
 
 ====================== ============ ========================== ===========================
 Row                    Limit        Figure                     Run
@@ -437,9 +451,9 @@ supply_pair_shift      0.3 pp       0.066 to 0.190 pp          supply, extracted
 psrr_dc                30 dB        71.7 dB                    psrr, slow_cold, worst code
 psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, worst code
 function_tt            0            0                          function, tt, two samples
-function               0            0 in every run (no         function, two samples at
-                                    verdict, F25)              each corner
-power                  300 uW       183.0 and 183.8 uW         function, tt, counter on
+function               0            0 in every run             function, two samples at
+                                                               each corner
+power                  300 uW       183.1 and 185.0 uW         function, tt, counter on
                                                                the kit's cell SPICE
 loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring

@@ -253,3 +253,11 @@ gives the cause and the fix, or says that the failure is still open.
        counts elsewhere (code, bit errors, decided pairs), and the analog
        power had become a note. It now prints analog_power_uw at every
        corner, which differs from sample to sample, with a pytest check.
+   * - F26
+     - The first design run of the whole circuit at the long window (commit
+       9d9876a, tt, two samples, beside a CI run) stopped after 30 minutes
+       with two and one of its four evaluations done.
+     - The driver bounds an ngspice run by 30 minutes unless told otherwise,
+       and the long window's 85 us of co-simulation take about an hour.
+       That run now has a time-out of two hours, with a pytest check, and
+       its bench keeps 150 minutes.

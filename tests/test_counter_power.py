@@ -460,3 +460,30 @@ def test_long_window_run_has_its_own_time_out(monkeypatch, tmp_path):
             whole.run_function(corner(tmp_path), 8, long_window=long_window)
     assert seen[True]["timeout_s"] == whole.LONG_RUN_TIMEOUT_S > 1800
     assert "timeout_s" not in seen[False]
+
+
+# Parasitics of the kit's flop
+def test_flop_deck_clocks_both_netlists_in_both_cases(tmp_path):
+    deck = counter_power.flop_deck(corner(tmp_path), tmp_path / "extracted.spice",
+                                   cell_library=tmp_path / "cells.spice")
+    for kind, name in (("kit", "sky130_fd_sc_hd__dfrtp_1"),
+                       ("extracted", "sky130_fd_sc_hd__dfrtp_1_extracted")):
+        for case in ("toggle", "clock"):
+            key = f"{kind}_{case}"
+            assert f"x{key} clk d_{case} reset_b 0 0 p_{key} p_{key} q_{key} {name}" in deck
+            assert f'echo "result i_{key} $&i_{key}"' in deck
+    assert "vclock d_clock 0 dc 1.8" in deck
+    assert "meas tran q_extracted_toggle_second find v(q_extracted_toggle) at=100.0n" in deck
+
+
+def test_flop_energy_known_answer():
+    # 1 uA from 1.8 V over a 20 ns cycle is 36 fJ
+    assert counter_power.energy_fj(-1e-6, 1.8) == pytest.approx(36.0)
+    with pytest.raises(SimulationError):
+        counter_power.energy_fj(1e-6, 1.8)
+
+
+def test_extraction_script_writes_the_named_netlist():
+    script = counter_power.extraction_script("sky130_fd_sc_hd__dfrtp_1", "out.spice")
+    assert script.splitlines()[0] == "load sky130_fd_sc_hd__dfrtp_1"
+    assert "ext2spice cthresh 0" in script and "ext2spice -o out.spice" in script

@@ -27,12 +27,10 @@ holds it simulates the extraction.
 ## 1. Results
 
 The table below gives every row of the specification as it stands, from the clean-clone CI run of
-commit c90eb5e recorded in section 6, with the kit's mismatch models where the row takes samples.
-Every bench of that run completed, but the run ended in SIGNOFF FAIL: at slow_cold the function
-bench printed only counts, the same in both samples, so nothing showed that each sample drew its
-own mismatch (failure F25). The bench now also prints the analog power at every corner. A figure
-from the extracted array says so; the blocks around the array are schematic. The datasheet holds
-the block figures behind them.
+commit 9d9876a recorded in section 6, with the kit's mismatch models where the row takes samples.
+That run ended in SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A figure from
+the extracted array says so; the blocks around the array are schematic. The datasheet holds the
+block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -42,8 +40,8 @@ the block figures behind them.
 | psrr_dc | ≥ 30 dB | 71.7 dB worst code | psrr bench, slow_cold, schematic bias block | met |
 | psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
 | function_tt | 0 bit errors | 0 in both samples (3 of 4 pairs decided in each run) | function bench, tt, two samples, extracted array | met |
-| function | 0 bit errors | 0 in every run (3 of 4 pairs decided in each); signoff gave no verdict, as the slow_cold samples printed the same counts (F25) | function bench, three corners, two samples each, extracted array | 0 everywhere, judged again in the next CI run |
-| power | ≤ 300 µW | 183.0 and 183.8 µW: analog 130.8 and 132.7 µW, counter 52.3 and 51.1 µW | function bench, tt, two samples, extracted array, counter on the kit's standard-cell SPICE | met (see the note on parasitics below) |
+| function | 0 bit errors | 0 in every run (3 of 4 pairs decided in each) | function bench, three corners, two samples each, extracted array | met |
+| power | ≤ 300 µW | 183.1 and 185.0 µW: analog 130.8 and 132.7 µW, counter 52.3 µW in each | function bench, tt, two samples, extracted array, counter on the kit's standard-cell SPICE | met (see the note on parasitics below) |
 | loop_phase_margin | ≥ 45 deg | 73.7 deg worst code (fs) | loop bench, five corners, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
@@ -64,10 +62,13 @@ pair running the analog macro draws 130.8 and 132.7 µW at tt (vdd 121.1 and 123
 92.5 and 93.9 µW at slow_cold and 189.8 and 192.2 µW at fast_hot. The counter is simulated on
 transistors at tt alone, where the power row judges it, because a run takes about 20 CPU-minutes
 and 6.4 GB. The kit's standard-cell SPICE has no wiring and no junction areas, so the transistor
-figure leaves out the drain junctions and the wires of the placed counter. OpenSTA's Liberty
-estimate of the same netlist and clocks, 122.1 and 122.4 µW, is 2.3 to 2.4 times the transistor figure;
-with it in place of the transistor figure the macro would draw 252.9 and 255.1 µW, still within
-300 µW. The routed counter's wires are in neither figure. At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
+figure leaves out the drain junctions and the wires. A design run (`make flop-parasitics`) clocks
+the kit's dfrtp_1 on its cell SPICE and on Magic's extraction of its layout: the extraction takes
+2.04 times the energy a cycle with Q toggling and 2.56 times with the clock alone. Scaled so, the
+counter would draw about 107 to 134 µW and the macro about 237 to 267 µW, an estimate that stands
+open in `signoff/pending` until the counter runs on extracted cells. OpenSTA's Liberty estimate of
+the same netlist and clocks, 122.2 and 122.4 µW, falls in that range (macro 252.9 and 255.1 µW).
+The routed counter's wires between cells are in none of these figures. At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
 uniqueness over the pairs that the challenge LFSR visits is 0.4985 to 0.4997. The model's pair
 shift over supply, the median over its dies, is 0.076 to 0.351 pp, beside the supply bench's 0.066
 to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their
@@ -115,6 +116,7 @@ Other targets are listed below.
 | `make ring-sweep` | ring frequency against vbias at three corners (design run, not in CI) |
 | `make pulling` | one fixed pair alone and together, tt, two seeds (design run, not in CI) |
 | `make function-long` | the whole circuit with the long window at tt, two samples (design run, not in CI, about an hour) |
+| `make flop-parasitics` | the kit's dfrtp_1 on its cell SPICE and on Magic's extraction, tt (design run, not in CI) |
 | `make opamp-range` | the op-amp's follower error over the DAC window (design run, not in CI) |
 | `make model` | the model bench at tt, two samples, in build/model |
 | `make model-plot` | doc/plots/model_distance.png from the first sample of `make model` (needs matplotlib) |
@@ -142,7 +144,7 @@ The folders are listed below.
 ## 5. Benches and CPU time
 
 The times below are the wall times of each run in the clean-clone CI run of commit c90eb5e
-(section 6), in which eight or more runs shared the eight cores for most of its time, so they are
+(section 6), which had the machine to itself, in which eight or more runs shared the eight cores for most of its time, so they are
 times with every core busy. Every ngspice run is one thread, so its CPU time is at most its wall
 time. The trim, supply, function and model benches each run the trim search first, because
 benches share no results, and each command bench's time-out is at least twice its longest time.
@@ -181,14 +183,20 @@ listed below, as wall time, which bounds their CPU time.
 
 `.ci/run` checks the tools, installs pytest and numpy, and runs `make test`: pytest, the counter's
 Icarus test and logic benches, the layout script, `signoff run` on the array's configuration and
-then on the macro's. The last CI run, of commit c90eb5e on a clean clone with an empty HOME and the
-shared documents beside it, on an 8-core machine with nothing else running, took 48.8 minutes of
-wall time and 214.0 CPU-minutes (user and system time, from bash's `time`). The macro's spec check
-took 35.3 minutes, most of it the function bench at tt with its two counter runs, and its faults
-12.9 minutes, the op-amp fault catching model_agreement in four of six runs (up to 11.03 % at
-fast_hot). The array ended in `SIGNOFF PASS` and the macro in `SIGNOFF FAIL` for the reason given
-in section 1 (F25), so .ci/run exited with 2. The commit after it prints the analog power at every
-corner; the whole of CI was not run on that commit before this text was written. CI is over its
-aims of 30 minutes and 200 CPU-minutes, which stands in `signoff/pending`: the counter's
-transistor run alone takes about 20 minutes after the 9-minute whole-circuit run, and the faults
-rerun the model bench six times, two at a time.
+then on the macro's. Two clean-clone CI runs, each with an empty HOME and the shared documents
+beside it on an 8-core machine, are recorded here, with wall time and CPU time (user and system
+time of `.ci/run`, from bash's `time`).
+
+| Commit | Beside it | Wall time | CPU time | spec | faults | Verdicts |
+|---|---|---|---|---|---|---|
+| c90eb5e | nothing | 48.8 min | 214.0 CPU-min | 35.3 min | 12.9 min | array PASS, macro FAIL (F25), exit 2 |
+| 9d9876a | two design runs of the long window, one core each | 50.9 min | 199.4 CPU-min | 36.8 min | 13.6 min | array PASS, macro OPEN, exit 0 |
+
+The second run's times are longer than they would be alone, by the two cores that the design runs
+took; its CPU time counts CI's own processes only. The commits after 9d9876a bound the long
+window's design run by two hours and change documents; the whole of CI was not run on them before
+this text was written. In both runs most of the spec check is the function bench at tt with its
+two counter runs, and the faults check reruns the model bench six times, two at a time, the op-amp
+fault catching model_agreement in four of six runs (1.27 to 11.03 %). CI is over its aims of 30
+minutes and 200 CPU-minutes, which stands in `signoff/pending`: the counter's transistor run alone
+takes about 20 minutes after the 9-minute whole-circuit run.

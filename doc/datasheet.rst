@@ -275,6 +275,26 @@ the short window, and is the window recommended for authentication. The
 function and supply rows are taken at the short window, because a pulling of
 0.3 pp would be three counts at the long one.
 
+A design run of the whole circuit with long_window held high
+(``make function-long``, tt, two samples, extracted array, commit 00a2e65,
+58 minutes a run) bears that out. Every evaluation ended in done, and
+every pair whose counts differed by more than two gave the bit of its
+measured frequencies (4 and 3 decided pairs). Each sample still counts one
+error under the function row's rule, from the count check alone: ring 6
+counted 1874 against 1871.8 from its frequency, and in sample 2 rings 2
+and 3 both counted 1905 against 1902.5 and 1908.9, two rings that ran
+0.34% apart when measured after the start and counted alike over the
+window (failure F27).
+
+========= ================ ================ ================ ================
+Sample    pair (0,1)       pair (2,3)       pair (4,5)       pair (6,7)
+========= ================ ================ ================ ================
+1         1874, 1920 (0)   1927, 1868 (1)   1896, 1899 (0)   1874, 1898 (0)
+2         1904, 1869 (1)   1905, 1905 (0)   1894, 1856 (1)   1801, 1829 (0)
+========= ================ ================ ================ ================
+
+Counts of the first and second ring with the response bit in brackets.
+
 In challenge mode (challenge_mode high at start) the pair comes from a 16-bit
 maximal-length LFSR in Galois form, next(s) = (s >> 1) xor (0xB400 if s is
 odd), which steps once at each accepted start. The state s picks pair index

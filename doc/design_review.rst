@@ -215,7 +215,8 @@ severity, the fix and the run or test that covers it.
        in a stopped ring domain (failure F20). The power row holds the
        counter simulated on transistors.
      - ``power`` row (``function`` bench, the counter's synthesised netlist
-       on the kit's standard-cell SPICE)
+       on the kit's standard-cell SPICE); the ``flop_parasitics`` design
+       run sizes what that SPICE leaves out
    * - R22
      - The bit error rates were judged only on bits whose counts differ by
        more than two at enrolment (55 to 76% of them). Over every bit the
@@ -247,7 +248,8 @@ severity, the fix and the run or test that covers it.
      - The function and supply rows stay at the 128-cycle window. The long
        window serves the model's bit error rates and authentication.
      - ``function`` rows (short window in the whole-circuit run), Icarus
-       bench cases of both windows
+       bench cases of both windows, and the ``function_long`` design run,
+       whose count check misses by up to 3.9 counts (failure F27)
    * - R29
      - The counter on transistors over a whole evaluation would take about
        30 minutes a run.

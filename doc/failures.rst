@@ -261,3 +261,17 @@ gives the cause and the fix, or says that the failure is still open.
        and the long window's 85 us of co-simulation take about an hour.
        That run now has a time-out of two hours, with a pytest check, and
        its bench keeps 150 minutes.
+   * - F27
+     - At the long window the whole circuit counts a ring more than two
+       counts from its measured frequency times the window: 1874 against
+       1871.8 (sample 1), and 1905 and 1905 against 1902.5 and 1908.9 for
+       rings 2 and 3 (sample 2), so the function rule counts one error in
+       each sample (function_long design run at tt, commit 00a2e65). No
+       response bit was wrong.
+     - Open. Rings 2 and 3 of sample 2 ran 0.34% apart when measured 400 ns
+       after the start and counted alike over 20.48 us, which is the pulling
+       through vring of failure F18 at eight times the window; the
+       frequency itself is measured over only 40 periods. The function rows
+       stay at the short window, and the quiet vring of the temperature
+       work is the fix to try.
+

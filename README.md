@@ -68,7 +68,7 @@ the kit's dfrtp_1 on its cell SPICE and on Magic's extraction of its layout: the
 counter would draw about 107 to 134 µW and the macro about 237 to 267 µW, an estimate that stands
 open in `signoff/pending` until the counter runs on extracted cells. OpenSTA's Liberty estimate of
 the same netlist and clocks, 122.2 and 122.4 µW, falls in that range (macro 252.9 and 255.1 µW).
-The routed counter's wires between cells are in none of these figures. At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
+The routed counter's wires between cells are in none of these figures. A design run of the whole circuit with the long window (`make function-long`, tt, two samples) gave no wrong response bit, but one ring in each sample counted 2.2 to 3.9 counts from its frequency times the window, an error under the function row's rule, from pulling through vring (F27, in `signoff/pending`). At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
 uniqueness over the pairs that the challenge LFSR visits is 0.4985 to 0.4997. The model's pair
 shift over supply, the median over its dies, is 0.076 to 0.351 pp, beside the supply bench's 0.066
 to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their

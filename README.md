@@ -191,12 +191,14 @@ time of `.ci/run`, from bash's `time`).
 |---|---|---|---|---|---|---|
 | c90eb5e | nothing | 48.8 min | 214.0 CPU-min | 35.3 min | 12.9 min | array PASS, macro FAIL (F25), exit 2 |
 | 9d9876a | two design runs of the long window, one core each | 50.9 min | 199.4 CPU-min | 36.8 min | 13.6 min | array PASS, macro OPEN, exit 0 |
+| b95591c | nothing | 45.7 min | 197.4 CPU-min | 32.4 min | 12.9 min | array PASS, macro OPEN, exit 0 |
 
 The second run's times are longer than they would be alone, by the two cores that the design runs
-took; its CPU time counts CI's own processes only. The commits after 9d9876a bound the long
-window's design run by two hours and change documents; the whole of CI was not run on them before
-this text was written. In both runs most of the spec check is the function bench at tt with its
+took; its CPU time counts CI's own processes only. The third run, of commit b95591c, gave the same
+figures as the second (power 183.1 and 185.0 µW), with counter runs of 1108 and 1072 s of CPU
+time. The commit after it changes documents only, and CI was not run on it before this text was
+written. In both runs most of the spec check is the function bench at tt with its
 two counter runs, and the faults check reruns the model bench six times, two at a time, the op-amp
-fault catching model_agreement in four of six runs (1.27 to 11.03 %). CI is over its aims of 30
-minutes and 200 CPU-minutes, which stands in `signoff/pending`: the counter's transistor run alone
+fault catching model_agreement in four of six runs (1.27 to 11.03 %). CI is over its aim of 30
+minutes, and near its 200 CPU-minutes, which stands in `signoff/pending`: the counter's transistor run alone
 takes about 20 minutes after the 9-minute whole-circuit run.

@@ -685,10 +685,20 @@ def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
     ]
 
 
+def print_function_figures(code, function):
+    """The figures of a whole-circuit run. The analog power differs from
+    sample to sample at every corner, which shows that each run drew its own
+    mismatch."""
+    print(f"code = {code}")
+    print(f"bit_errors = {function.verdict.bit_errors}")
+    print(f"decided_pairs = {function.verdict.decided_pairs}")
+    print(f"analog_power_uw = {function.analog_uw:.3f}")
+
+
 def bench_function(corner):
     picked, _ = trim_search(corner)
     function = whole.run_function(corner, picked.code)
-    analog_uw = function.supply_uw + function.reference_uw
+    analog_uw = function.analog_uw
     for fault in function.verdict.faults:
         print(f"fault: {fault}")
     if corner.name in COUNTER_POWER_CORNERS:
@@ -700,12 +710,7 @@ def bench_function(corner):
         print(f"note: analog power {analog_uw:.3f} uW (vdd {function.supply_uw:.3f}, vref "
               f"{function.reference_uw:.3f}); the counter is simulated only at "
               + ", ".join(COUNTER_POWER_CORNERS))
-    print(f"code = {picked.code}")
-    print(f"bit_errors = {function.verdict.bit_errors}")
-    print(f"decided_pairs = {function.verdict.decided_pairs}")
-    # The analog power differs from sample to sample at every corner, which
-    # shows that each run drew its own mismatch.
-    print(f"analog_power_uw = {analog_uw:.3f}")
+    print_function_figures(picked.code, function)
     if counter is not None:
         print(f"power_uw = {analog_uw + counter.transistor.power_uw:.3f}")
 
@@ -719,12 +724,9 @@ def bench_function_long(corner):
     for fault in function.verdict.faults:
         print(f"fault: {fault}")
     print(f"note: long window of {whole.LONG_CYCLES} cycles; analog power "
-          f"{function.supply_uw + function.reference_uw:.3f} uW (vdd {function.supply_uw:.3f}, "
+          f"{function.analog_uw:.3f} uW (vdd {function.supply_uw:.3f}, "
           f"vref {function.reference_uw:.3f})")
-    print(f"code = {picked.code}")
-    print(f"bit_errors = {function.verdict.bit_errors}")
-    print(f"decided_pairs = {function.verdict.decided_pairs}")
-    print(f"analog_power_uw = {function.supply_uw + function.reference_uw:.3f}")
+    print_function_figures(picked.code, function)
 
 
 def bench_flop_parasitics(corner):

@@ -321,6 +321,11 @@ class Function:
     stopped: dict
     window_s: float
 
+    @property
+    def analog_uw(self):
+        """The analog macro's power from vdd and vref."""
+        return self.supply_uw + self.reference_uw
+
 
 def run_function(corner, code, long_window=False):
     """The whole circuit over the four fixed pairs, at the short window or

@@ -9,15 +9,14 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from agoring.decks import EDGE_PS, MISMATCH_OFF, PAIRS
-from agoring.ngspice import SimulationError, preamble, require, run, statements
+from agoring import binning
+from agoring.ngspice import SimulationError, preamble, require, run, run_timed, statements
 from agoring.whole import CLOCK_NS, PIN_LOAD, PIN_OHMS, pwl
 
 TOP      = "agoring_counter"
@@ -466,8 +465,9 @@ def drive_lines(bit, vdd, drive):
         source = f"pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {width}n {CLOCK_NS}n)"
     elif bit.name == RING_PORT:
         if bit.index in drive.rings:
-            return [f"v{node} {node} 0 {drive.rings[bit.index].pulse(vdd, START_NS)}"]
-        return [f"v{node} {node} 0 dc {drive.stopped[bit.index]}"]
+            source = drive.rings[bit.index].pulse(vdd, START_NS)
+        else:
+            source = f"dc {drive.stopped[bit.index]}"
     elif bit.name in STEPPED_PORTS:
         source = pwl(stepped_levels(drive.pair)[node], vdd)
     elif bit.name in HELD_LOW_PORTS:
@@ -544,6 +544,7 @@ class CounterPower:
     span: Slice
     instances: int
     transistors: int
+    binned: int
     cpu_s: float
     wall_s: float
 
@@ -576,13 +577,12 @@ def settled(first_uw, second_uw):
 
 def simulate(corner, netlist, drive, cell_library=None):
     cell_library = cell_library or kit_file("spice", f"{LIBRARY}.spice")
-    text = deck(corner, netlist, drive, cell_library)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.monotonic()
-    results = run(corner, "counter", text, timeout_s=RUN_TIMEOUT_S)
-    wall = time.monotonic() - started
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    library = corner.directory / "counter_library.spice"
+    corner.directory.mkdir(parents=True, exist_ok=True)
+    binned = binning.prebinned_library(corner.header, cell_library, library)
+    timed = run_timed(corner, "counter", deck(corner, netlist, drive, library),
+                      timeout_s=RUN_TIMEOUT_S)
+    results = timed.results
 
     check_levels(results, drive.pair, corner.vdd)
     current, first, second = require(results, ["counter_current", "counter_first",
@@ -592,7 +592,8 @@ def simulate(corner, netlist, drive, cell_library=None):
     settled(first_uw, second_uw)
     return CounterPower(power_uw=power, first_uw=first_uw, second_uw=second_uw,
                         span=slice_after(drive.window), instances=netlist.instances,
-                        transistors=netlist.transistors, cpu_s=cpu, wall_s=wall)
+                        transistors=netlist.transistors, binned=binned, cpu_s=timed.cpu_s,
+                        wall_s=timed.wall_s)
 
 # ------------------------------------------------------------------------------
 # Device sizes

@@ -86,6 +86,19 @@ def run(corner, name, deck, timeout_s=1800, tolerated=None):
 
     Any ngspice error, a non-zero exit or a malformed result line raises, so a
     run that did not finish never reads as a figure."""
+    return run_timed(corner, name, deck, timeout_s, tolerated).results
+
+
+@dataclass(frozen=True)
+class Timed:
+    results: dict
+    cpu_s: float
+    wall_s: float
+
+
+def run_timed(corner, name, deck, timeout_s=1800, tolerated=None):
+    """As run, with the CPU and wall time of that ngspice process alone, so
+    that runs side by side in one bench are timed apart."""
     directory = corner.directory
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(SPICEINIT)
@@ -93,19 +106,27 @@ def run(corner, name, deck, timeout_s=1800, tolerated=None):
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
 
+    started = time.monotonic()
     with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(timeout_s, process.kill)
+        timer.start()
         try:
-            process = subprocess.run(
-                ["ngspice", "-b", deck_path.name],
-                cwd=directory, stdout=log, stderr=subprocess.STDOUT,
-                stdin=subprocess.DEVNULL, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from None
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            expired = timer.finished.is_set()
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - started
+    if expired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s")
 
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log_path}")
-    return parse(text, name, log_path, tolerated)
+    return Timed(results=parse(text, name, log_path, tolerated),
+                 cpu_s=usage.ru_utime + usage.ru_stime, wall_s=wall)
 
 
 def check_errors(text, name="deck", log_path=None, tolerated=None):

@@ -307,7 +307,12 @@ def test_ports_without_a_drive_fail():
     held = counter_power.drive_lines(PortBit("challenge", 3, 16, "input"), 1.8, drive)
     assert held[0] == "vchallenge3 challenge3_drive 0 dc 0"
     stopped = counter_power.drive_lines(PortBit("ring_out", 5, 8, "input"), 1.8, drive)
-    assert stopped == ["vring_out5 ring_out5 0 dc 0.0"]
+    assert stopped == ["vring_out5 ring_out5_drive 0 dc 0.0",
+                       "rring_out5 ring_out5_drive ring_out5 100.0", "cring_out5 ring_out5 0 2f"]
+    running = counter_power.drive_lines(PortBit("ring_out", 1, 8, "input"), 1.8, drive)
+    assert running[0].startswith("vring_out1 ring_out1_drive 0 pulse(0 1.8 ")
+    assert running[1:] == ["rring_out1 ring_out1_drive ring_out1 100.0",
+                           "cring_out1 ring_out1 0 2f"]
     with pytest.raises(SimulationError):
         counter_power.check_ports((PortBit("clk", 0, 1, "input"),))
 
@@ -335,10 +340,17 @@ def counter_ports():
                  for name, direction, width in widths for index in range(width))
 
 
+def binned_library(directory):
+    """A header with one binned FET and a library that calls it."""
+    (directory / "header.spice").write_text(f".include {CASES / 'binned_fet.spice'}\n")
+    library = directory / "library.spice"
+    library.write_text(".subckt unused_cell A Y VGND VNB\n"
+                       "X0 Y A VGND VNB test_nfet w=420000u l=150000u\n.ends\n")
+    return library
+
+
 def test_counter_power_of_a_known_load(tmp_path):
-    (tmp_path / "header.spice").write_text("* no models\n")
-    library = tmp_path / "library.spice"
-    library.write_text("* no cells\n")
+    library = binned_library(tmp_path)
     netlist = stand_in(tmp_path, counter_ports(), 18e3)
     result = counter_power.simulate(corner(tmp_path), netlist, pair_drive(), library)
     assert isinstance(result, CounterPower)
@@ -346,14 +358,12 @@ def test_counter_power_of_a_known_load(tmp_path):
     assert result.power_uw == pytest.approx(180.0, rel=1e-4)
     assert result.first_uw == pytest.approx(result.second_uw, rel=1e-6)
     deck = (tmp_path / "counter.sp").read_text()
-    assert "vring_out0 ring_out0 0 pulse(0 1.8 " in deck
+    assert "vring_out0 ring_out0_drive 0 pulse(0 1.8 " in deck
     assert "vsel_b0 sel_b0_drive 0 pwl(0 0.0 80.0n 0.0 80.1n 1.8)" in deck
 
 
 def test_counter_outside_its_window_fails(tmp_path):
-    (tmp_path / "header.spice").write_text("* no models\n")
-    library = tmp_path / "library.spice"
-    library.write_text("* no cells\n")
+    library = binned_library(tmp_path)
     ports = counter_ports()
     netlist = stand_in(tmp_path, ports, 18e3)
     text = netlist.cells.read_text().replace("rtie_busy busy vpwr", "rtie_busy busy vgnd")
@@ -421,7 +431,7 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     function = whole.Function(verdict=Verdict(0, 3, ()), supply_uw=129.5, reference_uw=1.5,
                               edges=function.edges, stopped=function.stopped,
                               window_s=function.window_s)
-    transistor = CounterPower(power_uw=180.25, first_uw=180.0, second_uw=180.5,
+    transistor = CounterPower(power_uw=180.25, first_uw=180.0, second_uw=180.5, binned=4,
                               span=counter_power.slice_after(function.window_s), instances=855,
                               transistors=11538, cpu_s=60.0, wall_s=61.0)
     estimate = counter_power.Estimate(transistor=transistor, sta_uw=331.0,

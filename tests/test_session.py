@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from agoring.ngspice import Corner, Session, SimulationError
+from agoring.ngspice import Corner, Session, SimulationError, run_timed
 from agoring.waveform import rising_edges, window_frequency
 
 DECK = (Path(__file__).parent / "cases" / "pulse_rc.sp").read_text()
@@ -53,3 +53,21 @@ def test_broken_deck_fails(tmp_path):
 
 def test_ngspice_is_installed():
     assert shutil.which("ngspice")
+
+
+# Batch runs timed alone
+def batch_deck(stop):
+    return DECK.replace(".end", "").rstrip() + "\n" + "\n".join([
+        ".control", f"tran 1p {stop}", "meas tran last find v(out) at=" + stop,
+        'echo "result last $&last"', ".endc", ".end", ""])
+
+
+def test_batch_run_reports_its_own_time(tmp_path):
+    timed = run_timed(corner(tmp_path), "short", batch_deck("20n"))
+    assert "last" in timed.results
+    assert 0 < timed.cpu_s <= timed.wall_s + 0.5
+
+
+def test_batch_run_past_its_time_fails(tmp_path):
+    with pytest.raises(SimulationError, match="ran past"):
+        run_timed(corner(tmp_path), "long", batch_deck("1m"), timeout_s=1)

@@ -3,7 +3,7 @@
 # ==============================================================================
 CONFIG  := signoff/agoring.toml
 ARRAY_CONFIG := signoff/agoring_array.toml
-DESIGN_CONFIG := signoff/agoring_design.toml
+DESIGN_CONFIG := bench/agoring_design.toml
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -84,10 +84,11 @@ the drawn array alone: DRC in KLayout and Magic, LVS in netgen, capacitance extr
 stopped array's power. `signoff/agoring.toml` runs every bench at the locked corners and holds each
 figure to the specification's limits in `signoff/agoring.limits.toml`. The last line of each run
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, with its reason. `signoff/agoring_design.toml` adds the
-design runs that CI does not make (pulling and the op-amp's range). In the CI run of section 6
-the array's configuration ended in `SIGNOFF PASS` and the macro's in `SIGNOFF FAIL`, for the
-reason given in section 1.
+failed is listed in `signoff/pending`, with its reason. `bench/agoring_design.toml` adds the
+design runs that CI does not make (pulling, the op-amp's range, the long window and the flip-flop's
+parasitics), and is kept out of `signoff/` because every configuration there is run in CI. In the
+CI run of section 6 the array's configuration ended in `SIGNOFF PASS` and the macro's in
+`SIGNOFF FAIL`, for the reason given in section 1.
 
 ## 3. Set-up and use
 

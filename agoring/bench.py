@@ -9,8 +9,10 @@ code."""
 import dataclasses
 import itertools
 import math
+import queue
 import re
 import sys
+import threading
 
 import numpy
 
@@ -306,7 +308,10 @@ def pulling_shift_pp(alone, together, pair):
 # sixteen rings would set the time steps of both macros, and a run would cost
 # about four times one macro's. ngspice keeps the first seed that a deck gives,
 # so a seed ahead of the kit header's gives the second macro a draw of its
-# own, from the sample's seed plus MACRO_SEED_STEP.
+# own, from the sample's seed plus MACRO_SEED_STEP. The two sessions run at the
+# same time, one thread each, and each macro starts from its own copy of the
+# loads that the nominal array measured, so neither depends on how far the
+# other has got.
 #
 # Eight rings starting at once pull vring down by about 4%, and it takes
 # 300 ns at 1.8 V and 500 ns at 1.62 V to come back within 1%, with the
@@ -442,7 +447,7 @@ def largest_error_after_pct(times, values, target, start):
 class ModelArray:
     """The eight rings of one model deck, counted together on a vring that
     the stand-in load has kept settled. loads maps (temperature, supply) to
-    the rings' current from vring, shared by the sessions of one bench."""
+    the rings' current from vring, and each counted run adds its own."""
 
     def __init__(self, corner, session, period, loads):
         self.corner = corner
@@ -507,22 +512,93 @@ def nominal_frequencies(corner, code, period, loads):
     return [frequencies[ring] for ring in RINGS]
 
 
+class MacroRun:
+    """One drawn macro's session, driven from a thread of its own, with a
+    copy of the loads measured before it that only its own runs update."""
+
+    def __init__(self, corner, code, period, loads, macro):
+        self.corner = corner
+        self.code = code
+        self.period = period
+        self.loads = dict(loads)
+        self.macro = macro
+        self.name = f"model_macro{macro}"
+        self.measured = {}
+        self.note = None
+        self.failure = None
+        self.session = None
+        self.ended = False
+        self.lock = threading.Lock()
+
+    def run(self, finished):
+        try:
+            self._run()
+        except Exception as failure:
+            self.failure = failure
+        finally:
+            finished.put(self)
+
+    def _run(self):
+        self._check_ended()
+        session = Session(self.corner, self.name, model_deck(self.corner, self.code, self.macro))
+        with session:
+            with self.lock:
+                self.session = session
+            self._check_ended()
+            array = ModelArray(self.corner, session, self.period, self.loads)
+            for temp, vdd, counting in model_conditions(self.macro):
+                self.measured[(temp, vdd)] = array.counted(temp, vdd, self.code, counting)
+        seed = macro_seed(self.corner, self.macro)
+        self.note = (f"note: {self.name} drawn from seed "
+                     f"{self.corner.seed if seed is None else seed}, in {session.runs} runs, "
+                     f"{array.rings.retries} of them retries; vring within "
+                     f"{array.vring_error_pct:.3f}% of its target while counted")
+
+    def _check_ended(self):
+        if self.ended:
+            raise SimulationError(f"{self.name}: ended because another macro failed")
+
+    def end(self):
+        """Ends the session from another thread; a session still starting
+        is ended by its own thread as soon as it has started."""
+        with self.lock:
+            self.ended = True
+            if self.session is not None:
+                self.session.stop()
+
+
 def model_frequencies(corner, code, period, loads):
     """Frequencies of the drawn rings by (temperature, supply), then by
-    (macro, ring). The first run of each macro is sized for period."""
+    (macro, ring). The macros run side by side, each from its own copy of
+    loads, and the first run of each is sized for period. The first macro to
+    fail ends the others, and its error is raised."""
+    runs = [MacroRun(corner, code, period, loads, macro) for macro in MACROS]
+    finished = queue.Queue()
+    threads = [threading.Thread(target=run.run, args=(finished,), name=run.name)
+               for run in runs]
+    for thread in threads:
+        thread.start()
+
+    failure = None
+    for _ in runs:
+        run = finished.get()
+        if run.failure is not None:
+            failure = run.failure
+            for other in runs:
+                other.end()
+            break
+    for thread in threads:
+        thread.join()
+    if failure is not None:
+        raise failure
+
+    # notes and rows in macro order
     measured = {}
-    for macro in MACROS:
-        name = f"model_macro{macro}"
-        with Session(corner, name, model_deck(corner, code, macro)) as session:
-            array = ModelArray(corner, session, period, loads)
-            for temp, vdd, counting in model_conditions(macro):
-                frequencies = array.counted(temp, vdd, code, counting)
-                row = measured.setdefault((temp, vdd), {})
-                row.update({(macro, ring): value for ring, value in frequencies.items()})
-        seed = macro_seed(corner, macro)
-        print(f"note: {name} drawn from seed {corner.seed if seed is None else seed}, in "
-              f"{session.runs} runs, {array.rings.retries} of them retries; vring within "
-              f"{array.vring_error_pct:.3f}% of its target while counted")
+    for run in runs:
+        print(run.note)
+        for condition, frequencies in run.measured.items():
+            row = measured.setdefault(condition, {})
+            row.update({(run.macro, ring): value for ring, value in frequencies.items()})
     distinct_draws(measured)
     return measured
 

@@ -81,14 +81,23 @@ def preamble(corner, title, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(directory):
+    """Writes the folder's .spiceinit. Two sessions of one bench can start at
+    once, so the file is replaced whole and never seen empty by an ngspice
+    that is starting."""
+    directory.mkdir(parents=True, exist_ok=True)
+    staged = directory / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    staged.write_text(SPICEINIT)
+    os.replace(staged, directory / ".spiceinit")
+
+
 def run(corner, name, deck, timeout_s=1800, tolerated=None):
     """Runs one deck in the corner's folder and returns its result lines.
 
     Any ngspice error, a non-zero exit or a malformed result line raises, so a
     run that did not finish never reads as a figure."""
     directory = corner.directory
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(directory)
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
@@ -165,8 +174,7 @@ class Session:
     def __init__(self, corner, name, deck, timeout_s=1800):
         self.name = name
         self.directory = corner.directory
-        self.directory.mkdir(parents=True, exist_ok=True)
-        (self.directory / ".spiceinit").write_text(SPICEINIT)
+        write_spiceinit(self.directory)
         self.log_path = self.directory / f"{name}.log"
         deck_path = self.directory / f"{name}.sp"
         deck_path.write_text(deck)
@@ -286,6 +294,12 @@ class Session:
         self.log.close()
         if code != 0:
             raise SimulationError(f"{self.name}: ngspice exited with {code}, see {self.log_path}")
+
+    def stop(self):
+        """Ends ngspice from another thread. The thread that drives the
+        session then fails in its next command, and cleans up there."""
+        if self.process.poll() is None:
+            self.process.kill()
 
     def kill(self):
         if self.process.poll() is None:

@@ -580,14 +580,16 @@ evaluations each.
 
 Each macro runs in an ngspice session of its own, because in one deck the
 edges of sixteen rings set the time steps of both macros (failure F19). The
-second macro draws its mismatch from the sample's seed plus 1000. Each model
-deck holds a current sink on vring equal to the rings' expected current until
-the enables rise, so vring stays within about 0.6% of its target when eight
+second macro draws its mismatch from the sample's seed plus 1000. The two
+sessions run at the same time, one ngspice process each. Each model deck
+holds a current sink on vring equal to the rings' expected current until the
+enables rise, so vring stays within about 0.6% of its target when eight
 rings start, counting starts 105 ns after the enable, and a run fails when
 vring leaves 1% of its target while it counts (failure F21). The sink's
-value comes from a 100 ns probe of the nominal array and then from the runs
-already made at the nearest temperatures. The first macro's fit temperatures
-are counted over 40 periods, because eight rings pull each other through
+value comes from a 100 ns probe of the nominal array and the nominal run,
+and then from the same macro's runs already made at the nearest temperatures,
+so neither macro depends on how far the other has got. The first macro's fit
+temperatures are counted over 40 periods, because eight rings pull each other through
 vring and ten periods left 0.13 to 0.29% of scatter that the fit carries to
 -40 and 125 C. The other drawn runs count 20 periods and the nominal array
 10. In the CI run of commit c90eb5e a model run took 4.1 to 4.9 minutes with every

@@ -2,6 +2,7 @@
 # test_model.py        Frequency law, fits, dies and noise of the model
 # ==============================================================================
 import math
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -691,3 +692,138 @@ def test_population_file_round_trip(tmp_path):
             model.load_population(path)
     with pytest.raises(ModelError):
         model.load_population(tmp_path / "never_written.json")
+
+
+# Macros side by side
+WAIT_S = 10.0
+NOMINAL_LOAD = 60e-6
+
+
+class Plan:
+    """How each stand-in macro session behaves, and what it was sent."""
+
+    def __init__(self, loads=(70e-6, 50e-6), periods=(10e-9, 10.1e-9)):
+        self.loads = dict(zip(("model_macro0", "model_macro1"), loads))
+        self.periods = dict(zip(("model_macro0", "model_macro1"), periods))
+        self.after = {}
+        self.failing = {}
+        self.holding = set()
+        self.starting = {}
+        self.sessions = {}
+        self.closed = {name: threading.Event() for name in self.loads}
+
+    def session(self, corner, name, deck):
+        return MacroSession(self, name)
+
+
+class MacroSession(FakeSession):
+    """A macro's session on a thread of its own. Its first run can wait for
+    another session to close, every run can hold until it is stopped, one
+    run can leave vring unsettled, and it can be held while starting."""
+
+    def __init__(self, plan, name):
+        super().__init__(plan.periods[name], load=plan.loads[name])
+        self.plan = plan
+        self.name = name
+        self.state = "running"
+        self.ended = threading.Event()
+        self.standins = []
+        plan.sessions[name] = self
+        if name in plan.starting:
+            plan.starting[name].wait(WAIT_S)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        self.state = "closed" if kind is None else "killed"
+        self.plan.closed[self.name].set()
+
+    def stop(self):
+        self.ended.set()
+
+    def send(self, commands):
+        if self.ended.is_set():
+            raise SimulationError(f"{self.name}: ngspice has stopped")
+        self.standins += [float(command.split("=")[1]) for command in commands
+                          if command.startswith("alter vstandin")]
+        return super().send(commands)
+
+    def transient(self, stop_ns, vectors, step_ns):
+        if self.runs == 0 and self.name in self.plan.after:
+            self.plan.closed[self.plan.after[self.name]].wait(WAIT_S)
+        if self.name in self.plan.holding:
+            self.ended.wait(WAIT_S)
+        if self.ended.is_set():
+            raise SimulationError(f"{self.name}: ngspice has stopped")
+        self.vring = 0.98 if self.runs + 1 == self.plan.failing.get(self.name) else 1.0
+        return super().transient(stop_ns, vectors, step_ns)
+
+
+def side_by_side(monkeypatch, plan, loads=None):
+    monkeypatch.setattr(bench, "Session", plan.session)
+    loads = {(27.0, 1.8): NOMINAL_LOAD} if loads is None else loads
+    return bench.model_frequencies(corner(), 8, 10e-9, loads)
+
+
+@pytest.mark.parametrize("first", ["model_macro0", "model_macro1"])
+def test_each_macro_counts_from_its_own_loads(monkeypatch, capsys, first):
+    plan = Plan()
+    second = ({"model_macro0", "model_macro1"} - {first}).pop()
+    plan.after[second] = first
+    loads = {(27.0, 1.8): NOMINAL_LOAD}
+    measured = side_by_side(monkeypatch, plan, loads)
+
+    # the first stand-in is the nominal load, every later one the macro's own
+    for macro, own in enumerate((70e-6, 50e-6)):
+        standins = plan.sessions[f"model_macro{macro}"].standins
+        assert len(standins) == len(bench.model_conditions(macro))
+        assert standins[0] == pytest.approx(NOMINAL_LOAD)
+        assert standins[1:] == pytest.approx([own] * (len(standins) - 1))
+    assert loads == {(27.0, 1.8): NOMINAL_LOAD}
+
+    # rows and notes in macro order, whichever macro finished first
+    assert list(measured) == [(temp, vdd) for temp, vdd, _ in bench.model_conditions(0)]
+    assert list(measured[(27.0, 1.8)]) == [(macro, ring) for macro in decks.MACROS
+                                           for ring in decks.RINGS]
+    assert measured[(27.0, 1.8)][(0, 3)] == pytest.approx(100e6, rel=1e-9)
+    assert measured[(27.0, 1.8)][(1, 3)] == pytest.approx(1e9 / 10.1, rel=1e-9)
+    assert sorted(measured[(-40.0, 1.8)]) == [(0, ring) for ring in decks.RINGS]
+    notes = capsys.readouterr().out.splitlines()
+    assert [note.split()[1] for note in notes] == ["model_macro0", "model_macro1"]
+    assert "seed 0," in notes[0] and "seed 1000," in notes[1]
+    assert all(session.state == "closed" for session in plan.sessions.values())
+
+
+@pytest.mark.parametrize("failing, other", [("model_macro0", "model_macro1"),
+                                            ("model_macro1", "model_macro0")])
+def test_a_failing_macro_fails_the_bench_and_ends_the_other(monkeypatch, capsys,
+                                                            failing, other):
+    plan = Plan()
+    plan.failing[failing] = 2
+    plan.holding.add(other)
+    monkeypatch.setitem(bench.BENCHES, "model", lambda corner: side_by_side(monkeypatch, plan))
+    monkeypatch.setattr(bench, "corner_from_environment", corner)
+    assert bench.main(["model"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"model failed: {failing}: vring is 2.00% from its target")
+    assert plan.sessions[other].ended.is_set()
+    assert plan.sessions[other].runs == 0
+    assert {session.state for session in plan.sessions.values()} == {"killed"}
+
+
+def test_a_macro_still_starting_is_ended_once_it_has_started(monkeypatch):
+    plan = Plan()
+    plan.failing["model_macro1"] = 1
+    plan.starting["model_macro0"] = threading.Event()
+    ending = bench.MacroRun.end
+
+    def end(run):
+        ending(run)
+        plan.starting["model_macro0"].set()
+
+    monkeypatch.setattr(bench.MacroRun, "end", end)
+    with pytest.raises(SimulationError, match="model_macro1: vring"):
+        side_by_side(monkeypatch, plan)
+    assert plan.sessions["model_macro0"].state == "killed"
+    assert plan.sessions["model_macro0"].runs == 0

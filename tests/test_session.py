@@ -2,11 +2,13 @@
 # test_session.py        ngspice driven run by run through a pipe
 # ==============================================================================
 import shutil
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from agoring.ngspice import Corner, Session, SimulationError
+from agoring.ngspice import SPICEINIT, Corner, Session, SimulationError, write_spiceinit
 from agoring.waveform import rising_edges, window_frequency
 
 DECK = (Path(__file__).parent / "cases" / "pulse_rc.sp").read_text()
@@ -49,6 +51,31 @@ def test_broken_deck_fails(tmp_path):
                                                               "xmissing in out nothing"),
                      timeout_s=60) as session:
             session.transient(20, ["v(out)"], 0.05)
+
+
+def test_session_stopped_from_another_thread_fails_at_once(tmp_path):
+    # about three minutes of simulation if the stop were lost
+    with pytest.raises(SimulationError, match="ngspice has stopped"):
+        with Session(corner(tmp_path), "pulse", DECK, timeout_s=60) as session:
+            session.send(["save v(out)"])
+            stopper = threading.Timer(0.5, session.stop)
+            stopper.start()
+            began = time.monotonic()
+            try:
+                session.transient(2e6, ["v(out)"], 0.05)
+            finally:
+                stopper.join()
+    assert time.monotonic() - began < 20
+    assert session.process.poll() is not None
+    assert session.log.closed
+
+
+def test_spiceinit_is_replaced_whole(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=8\n")
+    write_spiceinit(tmp_path)
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
 
 
 def test_ngspice_is_installed():

@@ -146,8 +146,9 @@ The folders are listed below.
 
 The times below are the wall times of each run in the clean-clone CI run of commit c90eb5e
 (section 6), which had the machine to itself, in which eight or more runs shared the eight cores for most of its time, so they are
-times with every core busy. Every ngspice run is one thread, so its CPU time is at most its wall
-time. The trim, supply, function and model benches each run the trim search first, because
+times with every core busy. Every ngspice run is one thread, so a bench's CPU time is at most its
+wall time, except in the model bench, whose two drawn macros run at the same time in two ngspice
+processes. The trim, supply, function and model benches each run the trim search first, because
 benches share no results, and each command bench's time-out is at least twice its longest time.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |

@@ -84,10 +84,11 @@ the drawn array alone: DRC in KLayout and Magic, LVS in netgen, capacitance extr
 stopped array's power. `signoff/agoring.toml` runs every bench at the locked corners and holds each
 figure to the specification's limits in `signoff/agoring.limits.toml`. The last line of each run
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, with its reason. `signoff/agoring_design.toml` adds the
-design runs that CI does not make (pulling and the op-amp's range). In the CI run of section 6
-the array's configuration ended in `SIGNOFF PASS` and the macro's in `SIGNOFF FAIL`, for the
-reason given in section 1.
+failed is listed in `signoff/pending`, with its reason. `bench/agoring_design.toml` adds the
+design runs that CI does not make (pulling, the op-amp's range, the long window and the flip-flop's
+parasitics), and is kept out of `signoff/` because every configuration there is run in CI. In the
+CI run of section 6 the array's configuration ended in `SIGNOFF PASS` and the macro's in
+`SIGNOFF FAIL`, for the reason given in section 1.
 
 ## 3. Set-up and use
 
@@ -145,8 +146,9 @@ The folders are listed below.
 
 The times below are the wall times of each run in the clean-clone CI run of commit c90eb5e
 (section 6), which had the machine to itself, in which eight or more runs shared the eight cores for most of its time, so they are
-times with every core busy. Every ngspice run is one thread, so its CPU time is at most its wall
-time. The trim, supply, function and model benches each run the trim search first, because
+times with every core busy. Every ngspice run is one thread, so a bench's CPU time is at most its
+wall time, except in the model bench, whose two drawn macros run at the same time in two ngspice
+processes. The trim, supply, function and model benches each run the trim search first, because
 benches share no results, and each command bench's time-out is at least twice its longest time.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |

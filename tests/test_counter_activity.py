@@ -179,8 +179,15 @@ def test_testbench_places_the_waves():
 def test_ports_of_both_netlist_styles():
     ports = counter_activity.netlist_ports(TINY.read_text())
     assert ports == counter_ports()
-    routed = TINY.read_text().replace("input [2:0] sel_a;", "input wire [2:0] sel_a;")
-    assert counter_activity.netlist_ports(routed) == ports
+    # OpenROAD lists the scalar ports first, and the order must not matter
+    text = TINY.read_text()
+    declarations = re.findall(r"^  (?:input|output) .*;\n", text, re.M)
+    reordered = text.replace("".join(declarations), "".join(
+        sorted(declarations, key=lambda line: "[" in line)).replace("input [2", "input wire [2"))
+    assert reordered != text
+    routed = counter_activity.netlist_ports(reordered)
+    assert routed[0] == PortBit("clk", 0, 1, "input") and routed[-1].name == "challenge"
+    assert set(routed) == set(ports) and len(routed) == len(ports)
 
 
 @pytest.mark.parametrize("edit", [

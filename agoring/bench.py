@@ -748,16 +748,17 @@ def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
     return [
         f"note: power split: analog from vdd {analog_vdd_uw:.3f} uW, analog from vref "
         f"{analog_vref_uw:.3f} uW, counter on transistors {transistor.power_uw:.3f} uW",
-        f"note: counter synthesised to {transistor.instances} cells and "
-        f"{transistor.transistors} transistors, with no clock tree or wiring, on the kit's cell "
-        f"SPICE, which gives no junction areas; averaged from {span.begin_ns:.0f} to "
+        f"note: counter of {transistor.instances} cells and {transistor.transistors} "
+        f"transistors, {counter.built_from}; averaged from {span.begin_ns:.0f} to "
         f"{span.end_ns:.0f} ns of its own run, halves {transistor.first_uw:.3f} and "
         f"{transistor.second_uw:.3f} uW",
-        f"note: counter run took {transistor.cpu_s:.1f} s CPU and {transistor.wall_s:.1f} s wall; "
-        f"inv_1 pulls down {counter.pull_down_ua:.1f} uA, as a plain device of its size",
-        f"note: OpenSTA estimate of the same netlist and clocks {counter.sta_uw:.3f} uW ("
+        f"note: counter run took {transistor.cpu_s:.1f} s CPU and {transistor.wall_s:.1f} s wall "
+        f"beside the whole circuit, its {transistor.binned} FETs on the kit's model cards cut to "
+        f"their bins; inv_1 pulls down {counter.pull_down_ua:.1f} uA, as a plain device of its size",
+        f"note: OpenSTA estimate of the same netlist on the slice's own activity "
+        f"({counter.sta_pins} pins annotated from Icarus) {counter.sta_uw:.3f} uW ("
         + ", ".join(f"{name.lower()} {value:.3f}" for name, value in counter.sta_groups.items())
-        + " uW)",
+        + f" uW), {counter.sta_uw - transistor.power_uw:+.3f} uW from the transistor figure",
     ]
 
 
@@ -772,23 +773,39 @@ def print_function_figures(code, function):
 
 
 def bench_function(corner):
-    picked, _ = trim_search(corner)
-    function = whole.run_function(corner, picked.code)
-    analog_uw = function.analog_uw
+    """At the corners where the power row is judged, the counter's own
+    transistor run goes beside the whole circuit's: its netlist is built
+    while the trim search runs, and it starts once the whole circuit has
+    given the first pair's edges."""
+    counter = None
+    if corner.name in COUNTER_POWER_CORNERS:
+        counter = counter_power.CounterRun(
+            corner, lambda: counter_power.prepare_synthesised(corner, whole.RTL))
+    try:
+        picked, _ = trim_search(corner)
+        function = whole.run_function(corner, picked.code,
+                                      first_pair=counter.start if counter else None)
+    except BaseException:
+        if counter is not None:
+            counter.cancel()
+        raise
+    estimate = None
+    if counter is not None:
+        counter.handed_over()
+        estimate = counter.result()
+
     for fault in function.verdict.faults:
         print(f"fault: {fault}")
-    if corner.name in COUNTER_POWER_CORNERS:
-        counter = counter_power.measure(corner, whole.RTL, function)
-        for line in counter_notes(counter, function.supply_uw, function.reference_uw):
+    if estimate is not None:
+        for line in counter_notes(estimate, function.supply_uw, function.reference_uw):
             print(line)
     else:
-        counter = None
-        print(f"note: analog power {analog_uw:.3f} uW (vdd {function.supply_uw:.3f}, vref "
-              f"{function.reference_uw:.3f}); the counter is simulated only at "
+        print(f"note: analog power {function.analog_uw:.3f} uW (vdd {function.supply_uw:.3f}, "
+              f"vref {function.reference_uw:.3f}); the counter is simulated only at "
               + ", ".join(COUNTER_POWER_CORNERS))
     print_function_figures(picked.code, function)
-    if counter is not None:
-        print(f"power_uw = {analog_uw + counter.transistor.power_uw:.3f}")
+    if estimate is not None:
+        print(f"power_uw = {function.analog_uw + estimate.transistor.power_uw:.3f}")
 
 
 def bench_function_long(corner):

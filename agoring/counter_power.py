@@ -8,15 +8,18 @@ estimate of the same netlist and clocks."""
 import json
 import math
 import os
+import queue
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from agoring.decks import EDGE_PS, MISMATCH_OFF, PAIRS
 from agoring import binning
-from agoring.ngspice import SimulationError, preamble, require, run, run_timed, statements
+from agoring.decks import EDGE_PS, MISMATCH_OFF, PAIRS
+from agoring.ngspice import (SimulationError, end_process, preamble, require, run, run_timed,
+                             statements)
 from agoring.whole import CLOCK_NS, PIN_LOAD, PIN_OHMS, pwl
 
 TOP      = "agoring_counter"
@@ -575,13 +578,13 @@ def settled(first_uw, second_uw):
     return spread
 
 
-def simulate(corner, netlist, drive, cell_library=None):
+def simulate(corner, netlist, drive, cell_library=None, started=None):
     cell_library = cell_library or kit_file("spice", f"{LIBRARY}.spice")
     library = corner.directory / "counter_library.spice"
     corner.directory.mkdir(parents=True, exist_ok=True)
     binned = binning.prebinned_library(corner.header, cell_library, library)
     timed = run_timed(corner, "counter", deck(corner, netlist, drive, library),
-                      timeout_s=RUN_TIMEOUT_S)
+                      timeout_s=RUN_TIMEOUT_S, started=started)
     results = timed.results
 
     check_levels(results, drive.pair, corner.vdd)
@@ -727,24 +730,108 @@ def sta_power(directory, netlist, ring_periods):
 
 
 @dataclass(frozen=True)
+class Prepared:
+    """The counter's netlist as the transistor run takes it: its cells'
+    library, the gate-level Verilog and SPEF that OpenSTA reads, and a few
+    words that name what it is built from."""
+    netlist: Netlist
+    cell_library: Path
+    spef: object
+    built_from: str
+
+
+@dataclass(frozen=True)
 class Estimate:
     transistor: CounterPower
     sta_uw: float
     sta_groups: dict
+    sta_pins: int
     pull_down_ua: float
+    built_from: str
 
 
-def measure(corner, sources, function):
-    """The counter's power on transistors over the slice, and OpenSTA's."""
-    drive = pair_drive(function, corner.vdd)
+def prepare_synthesised(corner, sources):
+    """The counter synthesised alone, on the kit's standard-cell SPICE."""
     netlist = synthesise(corner.directory, sources)
+    return Prepared(netlist=netlist, cell_library=kit_file("spice", f"{LIBRARY}.spice"),
+                    spef=None, built_from="Yosys's netlist on the kit's cell SPICE, no wires")
+
+
+def measure(corner, prepared, first, started=None):
+    """The counter's power on transistors over the slice, and OpenSTA's on
+    the same slice's activity."""
+    from agoring import counter_activity
+
+    drive = pair_drive(first, corner.vdd)
     _, pull_down_current = check_sizes(corner)
-    periods = {ring: 1.0 / ring_drive.frequency for ring, ring_drive in drive.rings.items()}
-    total, groups = sta_power(corner.directory, netlist, periods)
-    transistor = simulate(corner, netlist, drive)
-    return Estimate(transistor=transistor, sta_uw=total * 1e6,
-                    sta_groups={name: value * 1e6 for name, value in groups.items()},
-                    pull_down_ua=pull_down_current * 1e6)
+    activity = counter_activity.slice_power(corner.directory / "activity",
+                                            prepared.netlist.verilog, drive, prepared.spef)
+    transistor = simulate(corner, prepared.netlist, drive, prepared.cell_library, started)
+    return Estimate(transistor=transistor, sta_uw=activity.total * 1e6,
+                    sta_groups={name: value * 1e6 for name, value in activity.groups.items()},
+                    sta_pins=activity.annotated, pull_down_ua=pull_down_current * 1e6,
+                    built_from=prepared.built_from)
+
+# ------------------------------------------------------------------------------
+# Run beside the whole circuit
+# ------------------------------------------------------------------------------
+
+
+class CounterRun:
+    """The counter's transistor run on a thread of its own. Its netlist is
+    built at once; its run starts when the whole circuit hands over the
+    first pair (start), and result waits for it."""
+
+    def __init__(self, corner, prepare):
+        self.corner = corner
+        self.prepare = prepare
+        self.first = queue.Queue(maxsize=1)
+        self.cancelled = threading.Event()
+        self.process = None
+        self.estimate = None
+        self.failure = None
+        self.thread = threading.Thread(target=self._work, name="counter", daemon=True)
+        self.thread.start()
+
+    def start(self, first):
+        self.first.put(first)
+
+    def handed_over(self):
+        """Ends the wait of a run that the whole circuit never started."""
+        try:
+            self.first.put_nowait(None)
+        except queue.Full:
+            pass
+
+    def _started(self, process):
+        self.process = process
+        if self.cancelled.is_set():
+            end_process(process)
+
+    def _work(self):
+        try:
+            prepared = self.prepare()
+            first = self.first.get()
+            if first is not None and not self.cancelled.is_set():
+                self.estimate = measure(self.corner, prepared, first, self._started)
+        except Exception as failure:
+            self.failure = failure
+
+    def cancel(self):
+        """Ends the run, or keeps it from starting, and waits for the thread."""
+        self.cancelled.set()
+        self.handed_over()
+        if self.process is not None:
+            end_process(self.process)
+        self.thread.join()
+
+    def result(self):
+        self.thread.join()
+        if self.failure is not None:
+            raise self.failure
+        if self.estimate is None:
+            raise SimulationError("the counter's run ended without a figure")
+        return self.estimate
 
 # ------------------------------------------------------------------------------
 # Parasitics the kit's cell SPICE leaves out

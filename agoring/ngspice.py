@@ -8,6 +8,7 @@ import math
 import os
 import queue
 import re
+import signal
 import subprocess
 import threading
 import time
@@ -106,28 +107,37 @@ class Timed:
     wall_s: float
 
 
-def run_timed(corner, name, deck, timeout_s=1800, tolerated=None):
+def run_timed(corner, name, deck, timeout_s=1800, tolerated=None, started=None):
     """As run, with the CPU and wall time of that ngspice process alone, so
-    that runs side by side in one bench are timed apart."""
+    that runs side by side in one bench are timed apart. started, if given,
+    is called with the process once it runs."""
     directory = corner.directory
     write_spiceinit(directory)
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
 
-    started = time.monotonic()
+    begun = time.monotonic()
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        timer = threading.Timer(timeout_s, process.kill)
+        timer = threading.Timer(timeout_s, end_process, (process,))
         timer.start()
+        try:
+            if started is not None:
+                started(process)
+        except BaseException:
+            end_process(process)
+            os.wait4(process.pid, 0)
+            timer.cancel()
+            raise
         try:
             _, status, usage = os.wait4(process.pid, 0)
         finally:
             expired = timer.finished.is_set()
             timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - started
+    wall = time.monotonic() - begun
     if expired:
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s")
 
@@ -136,6 +146,15 @@ def run_timed(corner, name, deck, timeout_s=1800, tolerated=None):
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log_path}")
     return Timed(results=parse(text, name, log_path, tolerated),
                  cpu_s=usage.ru_utime + usage.ru_stime, wall_s=wall)
+
+
+def end_process(process):
+    """Kills a process that another thread waits for with os.wait4. Popen's
+    own kill polls first, which would reap it under that thread."""
+    try:
+        os.kill(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
 
 
 def check_errors(text, name="deck", log_path=None, tolerated=None):
@@ -192,7 +211,7 @@ class Session:
     """One ngspice process in pipe mode, driven command by command, so that a
     search or a retry needs no new kit load (about 12 s each)."""
 
-    def __init__(self, corner, name, deck, timeout_s=1800):
+    def __init__(self, corner, name, deck, timeout_s=1800, tolerated=None):
         self.name = name
         self.directory = corner.directory
         write_spiceinit(self.directory)
@@ -200,6 +219,7 @@ class Session:
         deck_path = self.directory / f"{name}.sp"
         deck_path.write_text(deck)
         self.timeout_s = timeout_s
+        self.tolerated = tolerated
         self.marks = 0
         self.runs = 0
 
@@ -259,7 +279,8 @@ class Session:
             if (QUESTION.search(self.pending) or self.pending.rstrip().endswith("?")
                     or any(QUESTION.search(line) for line in lines)):
                 self.kill()
-                check_errors("".join(printed) + "\n".join(lines), self.name, self.log_path)
+                check_errors("".join(printed) + "\n".join(lines), self.name, self.log_path,
+                             self.tolerated)
                 raise SimulationError(f"{self.name}: ngspice asked a question, see {self.log_path}")
             if any(line.strip() == mark for line in lines):
                 printed += lines[:[line.strip() for line in lines].index(mark)]
@@ -268,7 +289,7 @@ class Session:
 
         text = "\n".join(printed)
         try:
-            check_errors(text, self.name, self.log_path)
+            check_errors(text, self.name, self.log_path, self.tolerated)
         except SimulationError:
             self.kill()
             raise

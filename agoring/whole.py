@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from agoring import evaluation, waveform
 from agoring.decks import (EDGE_PS, PAIRS, RINGS, frequency_lines, supply_sources, trim_sources,
                            vring_target)
-from agoring.ngspice import ROOT, SimulationError, preamble, require, run
+from agoring.ngspice import ROOT, Session, SimulationError, parse, preamble, require
 
 CLOCK_NS = 20.0
 RESET_NS = 100.0
@@ -26,6 +26,8 @@ ENABLE_OHMS = 200.0
 OUTPUT_LOAD = "20f"
 PIN_LOAD = "2f"
 FREQUENCY_DELAY_NS = 400.0
+STOPPED_SPAN_NS = 2000.0
+PAUSE_MARGIN_NS = 20.0
 FREQUENCY_PERIODS = 40
 SETTLED_FRACTION = 0.01
 SETTLED_DRIFT_V = 1e-3
@@ -44,6 +46,7 @@ REVERSAL_LIMIT_S = 50e-12
 # The long window's run holds about 85 us of co-simulation, some seven times
 # the short one's, and took over 30 minutes beside other runs, so it is bounded
 # by its bench's own time-out rather than by the driver's default.
+RUN_TIMEOUT_S      = 3600
 LONG_RUN_TIMEOUT_S = 7200
 
 # The counter's sources, which Icarus compiles with the wrapper and Yosys
@@ -181,21 +184,32 @@ def deck(corner, code, vvp, long_window=False):
     lines += [f"renable{ring} en{ring}_drive en{ring} {ENABLE_OHMS}" for ring in RINGS]
     lines += [f"cstatus_{pin} {pin} 0 {PIN_LOAD}" for pin in ("busy", "done", "error", "response")]
 
-    # Analysis and measures
-    half = vdd / 2
-    starts = start_times_ns(long_window)
     # XSPICE cuts trtol to 1, which makes the run about 40% longer. At trtol 7
     # the ring frequencies move by about 0.2%, well inside the two counts
     # allowed.
-    lines += [".option xtrtol=7", ".control",
-              "save " + " ".join(f"v(out{ring})" for ring in RINGS)
-              + " v(xtop.vbias) v(xtop.xbias.tap) v(xtop.vring) i(vsupply) i(vreference)",
-              f"tran 0.2n {stop_ns(long_window)}n",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata {VRING_FILE} v(xtop.vring)"]
-    first = starts[0]
-    lines += [
+    lines += [".option xtrtol=7", ".end", ""]
+    return "\n".join(lines)
+
+
+def pause_ns(long_window=False):
+    """Where the run pauses once the first pair's figures are all in."""
+    return start_times_ns(long_window)[0] + FREQUENCY_DELAY_NS + STOPPED_SPAN_NS + PAUSE_MARGIN_NS
+
+
+def run_commands(long_window=False):
+    saved = " ".join(f"v(out{ring})" for ring in RINGS)
+    return [f"save {saved} v(xtop.vbias) v(xtop.xbias.tap) v(xtop.vring) i(vsupply) "
+            "i(vreference)",
+            f"stop when time > {pause_ns(long_window)}n",
+            f"tran 0.2n {stop_ns(long_window)}n"]
+
+
+def first_pair_commands(vdd, vref, long_window=False):
+    """Measures of the settled bias, the first pair and the analog power,
+    all inside the span before the pause."""
+    half = vdd / 2
+    first = start_times_ns(long_window)[0]
+    lines = [
         f"meas tran vbias_start find v(xtop.vbias) at={first}n",
         f"meas tran vbias_early find v(xtop.vbias) at={first / 2}n",
         f"meas tran tap_start find v(xtop.xbias.tap) at={first}n",
@@ -203,13 +217,11 @@ def deck(corner, code, vvp, long_window=False):
         'echo "result vbias_early $&vbias_early"',
         'echo "result tap_start $&tap_start"',
     ]
-    for index, ((ring_a, ring_b), start) in enumerate(zip(PAIRS, starts)):
-        for ring in (ring_a, ring_b):
-            lines += frequency_lines(f"f_p{index}_r{ring}", f"out{ring}", half, first=1,
-                                     periods=FREQUENCY_PERIODS,
-                                     delay_ns=start + FREQUENCY_DELAY_NS)
+    for ring in PAIRS[0]:
+        lines += frequency_lines(f"f_p0_r{ring}", f"out{ring}", half, first=1,
+                                 periods=FREQUENCY_PERIODS, delay_ns=first + FREQUENCY_DELAY_NS)
     window_from = first + FREQUENCY_DELAY_NS
-    window_to = first + FREQUENCY_DELAY_NS + 2000.0
+    window_to = window_from + STOPPED_SPAN_NS
     lines += edge_lines(vdd, first)
     lines += [f"meas tran stopped_r{ring} avg v(out{ring}) from={window_from}n to={window_to}n"
               for ring in STOPPED_RINGS]
@@ -218,11 +230,25 @@ def deck(corner, code, vvp, long_window=False):
         f"meas tran supply_current avg i(vsupply) from={window_from}n to={window_to}n",
         f"meas tran reference_current avg i(vreference) from={window_from}n to={window_to}n",
         f"let supply_uw = -supply_current * {vdd} * 1e6",
-        f"let reference_uw = -reference_current * {corner.vref} * 1e6",
+        f"let reference_uw = -reference_current * {vref} * 1e6",
         'echo "result supply_uw $&supply_uw"',
         'echo "result reference_uw $&reference_uw"',
-        ".endc", ".end", ""]
-    return "\n".join(lines)
+    ]
+    return lines
+
+
+def final_commands(vdd, long_window=False):
+    """Measures of the other pairs, and vring written out."""
+    lines = []
+    for index, ((ring_a, ring_b), start) in enumerate(zip(PAIRS, start_times_ns(long_window))):
+        if index == 0:
+            continue
+        for ring in (ring_a, ring_b):
+            lines += frequency_lines(f"f_p{index}_r{ring}", f"out{ring}", vdd / 2, first=1,
+                                     periods=FREQUENCY_PERIODS,
+                                     delay_ns=start + FREQUENCY_DELAY_NS)
+    lines.append(f"wrdata {VRING_FILE} v(xtop.vring)")
+    return lines
 
 
 def edge_lines(vdd, start_ns):
@@ -327,14 +353,50 @@ class Function:
         return self.supply_uw + self.reference_uw
 
 
-def run_function(corner, code, long_window=False):
+@dataclass(frozen=True)
+class FirstPair:
+    """What the counter's own run needs from the whole circuit: the first
+    pair's edges, the stopped rings' levels and where the window opens."""
+    edges: dict
+    stopped: dict
+    window_s: float
+
+
+def first_window_s(log, long_window=False):
+    windows = evaluation.read_windows(log)
+    if not windows:
+        raise SimulationError("no counting window opened before the pause")
+    return (windows[0].t_ns - start_times_ns(long_window)[0]) * 1e-9
+
+
+def merged(early, late):
+    twice = sorted(set(early) & set(late))
+    if twice:
+        raise SimulationError(f"whole: {', '.join(twice[:5])} measured twice")
+    return {**early, **late}
+
+
+def run_function(corner, code, long_window=False, first_pair=None):
     """The whole circuit over the four fixed pairs, at the short window or
-    with long_window held high."""
+    with long_window held high. The run pauses once the first pair's
+    figures are in, and first_pair, if given, is called there with them."""
     vvp = compile_counter(corner.directory)
     name = "whole"
     (corner.directory / VRING_FILE).unlink(missing_ok=True)
-    limit = {"timeout_s": LONG_RUN_TIMEOUT_S} if long_window else {}
-    results = run(corner, name, deck(corner, code, vvp, long_window), tolerated=REVERSAL, **limit)
+    timeout = LONG_RUN_TIMEOUT_S if long_window else RUN_TIMEOUT_S
+    text = deck(corner, code, vvp, long_window)
+    with Session(corner, name, text, timeout_s=timeout, tolerated=REVERSAL) as session:
+        session.send(run_commands(long_window))
+        early = parse(session.send(first_pair_commands(corner.vdd, corner.vref, long_window)),
+                      name, session.log_path, REVERSAL)
+        if first_pair is not None:
+            log = session.log_path.read_text(errors="replace")
+            first_pair(FirstPair(edges=first_pair_edges(early), stopped=stopped_levels(early),
+                                 window_s=first_window_s(log, long_window)))
+        session.send(["delete all", "resume"])
+        late = parse(session.send(final_commands(corner.vdd, long_window)), name,
+                     session.log_path, REVERSAL)
+    results = merged(early, late)
     log = (corner.directory / f"{name}.log").read_text(errors="replace")
     reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
     if reversals:
@@ -343,11 +405,11 @@ def run_function(corner, code, long_window=False):
         if largest > REVERSAL_LIMIT_S:
             raise SimulationError(f"co-simulation time reversal of {largest * 1e12:.1f} ps")
 
-    vbias, early, tap = require(results, ["vbias_start", "vbias_early", "tap_start"], name)
-    if abs(vbias - tap) > SETTLED_FRACTION * tap or abs(vbias - early) > SETTLED_DRIFT_V:
+    vbias, early_bias, tap = require(results, ["vbias_start", "vbias_early", "tap_start"], name)
+    if abs(vbias - tap) > SETTLED_FRACTION * tap or abs(vbias - early_bias) > SETTLED_DRIFT_V:
         raise SimulationError(
             f"bias not settled before the first start: vbias {vbias:.4f} V, "
-            f"{early:.4f} V earlier, tap {tap:.4f} V")
+            f"{early_bias:.4f} V earlier, tap {tap:.4f} V")
 
     frequencies = {}
     for index, pair in enumerate(PAIRS):

@@ -4,6 +4,7 @@
 import dataclasses
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -254,12 +255,23 @@ def test_pair_drive_from_the_whole_run():
         counter_power.pair_drive(function_of(whole_results(), window_s=-10e-9), 1.8)
 
 
-def test_whole_deck_measures_the_first_pair():
+def test_whole_run_measures_the_first_pair_before_its_pause():
     deck = whole.deck(corner(Path("whole")), 8, Path("counter.vvp"))
+    assert ".control" not in deck and "meas " not in deck
+    early = "\n".join(whole.first_pair_commands(1.8, 1.2))
     for key in ("p0_r0_e1_rise", "p0_r1_e4_fall", "p0_r0_high", "p0_r1_wake_delay",
-                "stopped_r7", "supply_uw", "reference_uw"):
-        assert f'echo "result {key} $&{key}"' in deck
-    assert "stopped_r0" not in deck and "p1_r2_e1_rise" not in deck and "p0_r0_e5_" not in deck
+                "stopped_r7", "supply_uw", "reference_uw", "f_p0_r1", "vbias_start"):
+        assert f'echo "result {key} $&{key}"' in early
+    assert "stopped_r0" not in early and "p1_r2_e1_rise" not in early and "p0_r0_e5_" not in early
+    assert "f_p1_" not in early
+    late = "\n".join(whole.final_commands(1.8))
+    assert "f_p0_" not in late and all(f"f_p{index}_" in late for index in (1, 2, 3))
+
+    # every measure before the pause ends by it: the stopped rings are
+    # averaged from 800 to 2800 ns
+    ends = [float(value) for value in re.findall(r"(?:to|at)=([0-9.]+)n", early)]
+    assert max(ends) == 2800.0 < whole.pause_ns() == 2820.0
+    assert "stop when time > 2820.0n" in whole.run_commands()
 
 
 def test_whole_deck_holds_the_long_window_when_asked():
@@ -268,7 +280,8 @@ def test_whole_deck_holds_the_long_window_when_asked():
     # evaluations 128 cycles plus 540 ns apart, or 1024 cycles plus 540 ns
     assert whole.start_times_ns() == [400.0, 3500.0, 6600.0, 9700.0]
     assert whole.start_times_ns(True) == [400.0, 21420.0, 42440.0, 63460.0]
-    assert "tran 0.2n 12800.0n" in short and "tran 0.2n 84480.0n" in long
+    assert "tran 0.2n 12800.0n" in whole.run_commands()
+    assert "tran 0.2n 84480.0n" in whole.run_commands(long_window=True)
     assert "vlong_window long_window_drive 0 pwl(0 0.0)" in short
     assert "vlong_window long_window_drive 0 pwl(0 1.8)" in long
     # long_window is the last input of the wrapper, so the first node of the
@@ -423,7 +436,9 @@ def test_sta_script_clocks():
 
 
 # Function bench figures
-def test_function_bench_adds_the_counter(monkeypatch, capsys):
+def bench_stand_ins(monkeypatch, counter_fails=False, whole_fails=False, hand_over=True):
+    """The function bench with a stand-in whole circuit and counter run;
+    returns the bench module and a record of the counter's side."""
     from agoring import bench
     from agoring.evaluation import Verdict
 
@@ -434,42 +449,85 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     transistor = CounterPower(power_uw=180.25, first_uw=180.0, second_uw=180.5, binned=4,
                               span=counter_power.slice_after(function.window_s), instances=855,
                               transistors=11538, cpu_s=60.0, wall_s=61.0)
-    estimate = counter_power.Estimate(transistor=transistor, sta_uw=331.0,
-                                      sta_groups={"Sequential": 331.0}, pull_down_ua=295.3)
+    estimate = counter_power.Estimate(transistor=transistor, sta_uw=191.0,
+                                      sta_groups={"Sequential": 191.0}, sta_pins=3546,
+                                      pull_down_ua=295.3, built_from="stand-in cells")
+    record = {"measured": [], "prepared": 0}
+
+    def run_function(corner, code, first_pair=None):
+        if hand_over:
+            first_pair(whole.FirstPair(edges=function.edges, stopped=function.stopped,
+                                       window_s=function.window_s))
+        if whole_fails:
+            raise SimulationError("whole circuit stopped")
+        return function
+
+    def prepare(corner, sources):
+        record["prepared"] += 1
+        return "prepared"
+
+    def measure(corner, prepared, first, started=None):
+        record["measured"].append((prepared, first.window_s))
+        if counter_fails:
+            raise SimulationError("counter run stopped")
+        return estimate
+
     picked = type("Picked", (), {"code": 7})
     monkeypatch.setattr(bench, "trim_search", lambda corner: (picked, 1e-8))
-    monkeypatch.setattr(whole, "run_function", lambda corner, code: function)
-    monkeypatch.setattr(counter_power, "measure", lambda corner, sources, run: estimate)
+    monkeypatch.setattr(whole, "run_function", run_function)
+    monkeypatch.setattr(counter_power, "prepare_synthesised", prepare)
+    monkeypatch.setattr(counter_power, "measure", measure)
+    return bench, record
 
+
+def test_function_bench_adds_the_counter(monkeypatch, capsys):
+    bench, record = bench_stand_ins(monkeypatch)
     bench.bench_function(corner(Path("function")))
     printed = capsys.readouterr().out.splitlines()
     assert "power_uw = 311.250" in printed
     assert "analog_power_uw = 131.000" in printed
-    assert "bit_errors = 0" in printed and "decided_pairs = 3" in printed
-    assert any("OpenSTA" in line and "331.000" in line for line in printed)
+    assert record == {"measured": [("prepared", pytest.approx(310e-9))], "prepared": 1}
+    assert any("+10.750 uW from the transistor figure" in line for line in printed)
 
-    other = dataclasses.replace(corner(Path("function")), name="slow_cold")
-    bench.bench_function(other)
+
+@pytest.mark.parametrize("failing", ["counter", "whole"])
+def test_power_needs_both_runs_finished(monkeypatch, capsys, failing):
+    bench, record = bench_stand_ins(monkeypatch, counter_fails=failing == "counter",
+                                    whole_fails=failing == "whole")
+    with pytest.raises(SimulationError, match=f"{failing} .*stopped"):
+        bench.bench_function(corner(Path("function")))
+    assert "power_uw" not in capsys.readouterr().out
+
+
+def test_counter_without_a_hand_over_gives_no_power(monkeypatch, capsys):
+    bench, record = bench_stand_ins(monkeypatch, hand_over=False)
+    with pytest.raises(SimulationError, match="without a figure"):
+        bench.bench_function(corner(Path("function")))
+    assert record["measured"] == [] and "power_uw" not in capsys.readouterr().out
+
+
+def test_other_corners_run_no_counter(monkeypatch, capsys):
+    bench, record = bench_stand_ins(monkeypatch, hand_over=False)
+    bench.bench_function(dataclasses.replace(corner(Path("function")), name="slow_cold"))
     printed = capsys.readouterr().out.splitlines()
+    assert record == {"measured": [], "prepared": 0}
     assert not any(line.startswith("power_uw") for line in printed)
     assert "analog_power_uw = 131.000" in printed
-    assert "bit_errors = 0" in printed
 
 
 def test_long_window_run_has_its_own_time_out(monkeypatch, tmp_path):
     seen = {}
 
-    def fake_run(corner, name, deck, **options):
-        seen[("long_window pwl(0 1.8)" in deck.replace("_drive 0 ", " "))] = options
+    def fake_session(corner, name, deck, timeout_s, tolerated):
+        seen[("long_window pwl(0 1.8)" in deck.replace("_drive 0 ", " "))] = timeout_s
         raise SimulationError("stopped here")
 
     monkeypatch.setattr(whole, "compile_counter", lambda directory: Path("counter.vvp"))
-    monkeypatch.setattr(whole, "run", fake_run)
+    monkeypatch.setattr(whole, "Session", fake_session)
     for long_window in (False, True):
         with pytest.raises(SimulationError):
             whole.run_function(corner(tmp_path), 8, long_window=long_window)
-    assert seen[True]["timeout_s"] == whole.LONG_RUN_TIMEOUT_S > 1800
-    assert "timeout_s" not in seen[False]
+    assert seen[True] == whole.LONG_RUN_TIMEOUT_S > seen[False] == whole.RUN_TIMEOUT_S >= 1800
 
 
 # Parasitics of the kit's flop

@@ -53,13 +53,16 @@ class RoutedCounter:
 
 
 def flow_module():
-    spec = importlib.util.spec_from_file_location("run_flow", FLOW_SCRIPT)
-    if spec is None:
-        raise SimulationError(f"{FLOW_SCRIPT} is missing")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules.setdefault("run_flow", module)
-    spec.loader.exec_module(module)
-    return module
+    """flow/run_flow.py, which is a script and no package module."""
+    name = "agoring_run_flow"
+    if name not in sys.modules:
+        if not FLOW_SCRIPT.is_file():
+            raise SimulationError(f"{FLOW_SCRIPT} is missing")
+        spec = importlib.util.spec_from_file_location(name, FLOW_SCRIPT)
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[name] = module
+        spec.loader.exec_module(module)
+    return sys.modules[name]
 
 
 def route(directory):
@@ -597,7 +600,7 @@ def reset_deck(corner, routed):
     outputs = [bit.node for bit in netlist.ports if bit.direction == "output"]
     lines += [".option klu bypass=1", ".control",
               "save i(vcounter) " + " ".join(f"v({node})" for node in outputs),
-              f"tran {RESET_STEP_NS}n {RESET_RUN_NS}n 0 {RESET_MAX_NS}n",
+              f"tran {RESET_STEP_NS}n {RESET_RUN_NS + 1.0}n 0 {RESET_MAX_NS}n",
               f"meas tran counter_current avg i(vcounter) from={RESET_RUN_NS / 2}n "
               f"to={RESET_RUN_NS}n",
               'echo "result counter_current $&counter_current"']

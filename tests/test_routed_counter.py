@@ -216,3 +216,21 @@ def test_renamed_cell_for_the_size_check():
     assert lines[-1] == ".ends inverter_extracted" and len(lines) == 5
     with pytest.raises(SimulationError):
         routed_counter.renamed_cell(text, "sky130_fd_sc_hd__inv_2", "other")
+
+
+# Flow
+def test_flow_without_its_home_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(SimulationError, match="FLOW_HOME"):
+        routed_counter.route(tmp_path)
+
+
+def test_flow_without_a_routed_netlist_fails(monkeypatch, tmp_path):
+    module = routed_counter.flow_module()
+    (tmp_path / "6_final.v").write_text("module agoring_counter; endmodule\n")
+    result = module.FlowResult(verilog=tmp_path / "6_final.v", spef=tmp_path / "6_final.spef",
+                               violations=0, setup_ns=1.0, hold_ns=0.1, power_w={}, wall_s=1.0,
+                               cpu_s=1.0)
+    monkeypatch.setattr(module, "run_flow", lambda work: result)
+    with pytest.raises(SimulationError, match="6_final.spef"):
+        routed_counter.route(tmp_path)

@@ -422,6 +422,11 @@ def routed_subcircuit(modules, library, spef):
     if not instances:
         raise SimulationError(f"{TOP} holds no cell")
 
+    # A SPEF net must reach a cell or a port, or its capacitor would float.
+    for bit, (net, _) in wire.items():
+        if not terminals.get(bit):
+            raise SimulationError(f"SPEF net {net} reaches no cell or port")
+
     # Every node and instance name once, in ngspice's lower case
     port_bits = {bit for port in ports_of.values() for bit in port["bits"]}
     inner = [name for bit, name in nodes.items() if bit not in port_bits]

@@ -116,8 +116,9 @@ def run_flow(work):
     if set(power) != {"slow", "fast"}:
         raise FlowError(f"power of both corners not found in {reports / '6_finish.rpt'}: {power}")
 
-    return FlowResult(verilog=results / "6_final.v", spef=results / "6_final.spef", violations=violations, setup_ns=setup,
-                      hold_ns=hold, power_w=power, wall_s=wall, cpu_s=cpu)
+    return FlowResult(verilog=results / "6_final.v", spef=results / "6_final.spef",
+                      violations=violations, setup_ns=setup, hold_ns=hold, power_w=power,
+                      wall_s=wall, cpu_s=cpu)
 
 # ------------------------------------------------------------------------------
 # Results

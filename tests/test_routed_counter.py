@@ -145,13 +145,20 @@ def module(cells=None):
             "sky130_fd_sc_hd__conb_1": {"ports": tie}}
 
 
-def spef_with(**extra):
+# port nets of the netlist above, beside the two nets of the SPEF case
+PORT_NETS = {"clk": 1e-15, "busy": 2e-15, "count[0]": 4e-15}
+
+
+def spef_with(*dropped, **extra):
     spef = routed_counter.read_spef(SPEF)
-    return dataclasses.replace(spef, farads=dict(spef.farads, **extra))
+    farads = dict(spef.farads, **PORT_NETS, **extra)
+    for name in dropped:
+        del farads[name]
+    return dataclasses.replace(spef, farads=farads)
 
 
 def test_routed_subcircuit_known_answer():
-    spef = spef_with(clk=1e-15, busy=2e-15, **{"count[0]": 4e-15})
+    spef = spef_with()
     text, ports, counts = routed_counter.routed_subcircuit(module(), KIT, spef)
     lines = text.splitlines()
     assert ".subckt agoring_counter_cells clk count0 count1 busy vpwr vgnd" in lines
@@ -172,13 +179,19 @@ def test_routed_subcircuit_known_answer():
 
 def test_spef_net_missing_from_the_netlist_fails():
     with pytest.raises(SimulationError, match="ghost"):
-        routed_counter.routed_subcircuit(module(), KIT, spef_with(clk=1e-15, busy=2e-15,
-                                                                  **{"count[0]": 4e-15}, ghost=1e-15))
+        routed_counter.routed_subcircuit(module(), KIT, spef_with(ghost=1e-15))
+
+
+def test_spef_net_on_no_cell_fails():
+    design = module()
+    design["agoring_counter"]["netnames"]["lost"] = {"bits": [9]}
+    with pytest.raises(SimulationError, match="lost"):
+        routed_counter.routed_subcircuit(design, KIT, spef_with(lost=1e-15))
 
 
 def test_routed_net_missing_from_the_spef_fails():
     with pytest.raises(SimulationError, match="busy"):
-        routed_counter.routed_subcircuit(module(), KIT, spef_with(clk=1e-15, **{"count[0]": 4e-15}))
+        routed_counter.routed_subcircuit(module(), KIT, spef_with("busy"))
 
 
 def test_cell_missing_from_the_library_fails():
@@ -186,7 +199,7 @@ def test_cell_missing_from_the_library_fails():
     cells["_0100_"]["type"] = "sky130_fd_sc_hd__inv_2"
     with pytest.raises(SimulationError, match="inv_2"):
         routed_counter.routed_subcircuit(module(cells), KIT,
-                                         spef_with(clk=1e-15, busy=2e-15, **{"count[0]": 4e-15}))
+                                         spef_with())
 
 
 def test_open_input_fails():
@@ -194,7 +207,7 @@ def test_open_input_fails():
     del cells["_0101_"]["connections"]["A"]
     with pytest.raises(SimulationError, match="not connected"):
         routed_counter.routed_subcircuit(module(cells), KIT,
-                                         spef_with(clk=1e-15, busy=2e-15, **{"count[0]": 4e-15}))
+                                         spef_with())
 
 
 def test_colliding_names_fail():
@@ -203,8 +216,7 @@ def test_colliding_names_fail():
     design["agoring_counter"]["cells"]["_0103_"] = {
         "type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [5], "Y": [8]}}
     with pytest.raises(SimulationError, match="collide"):
-        routed_counter.routed_subcircuit(design, KIT, spef_with(clk=1e-15, busy=2e-15, **{"count[0]": 4e-15},
-                                                                 state_3_=1e-15))
+        routed_counter.routed_subcircuit(design, KIT, spef_with(state_3_=1e-15))
 
 
 # Device sizes

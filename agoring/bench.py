@@ -16,7 +16,7 @@ import threading
 
 import numpy
 
-from agoring import counter_power, evaluation, model, trim, waveform, whole
+from agoring import counter_power, evaluation, model, routed_counter, trim, waveform, whole
 from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, PERIODS, RINGS,
                            SETTLE_NS, SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
                            reference_ring_loads, supply_sources, trim_sources, vring_target)
@@ -779,8 +779,7 @@ def bench_function(corner):
     given the first pair's edges."""
     counter = None
     if corner.name in COUNTER_POWER_CORNERS:
-        counter = counter_power.CounterRun(
-            corner, lambda: counter_power.prepare_synthesised(corner, whole.RTL))
+        counter = counter_power.CounterRun(corner, lambda: routed_counter.prepare_routed(corner))
     try:
         picked, _ = trim_search(corner)
         function = whole.run_function(corner, picked.code,

@@ -562,6 +562,22 @@ def check_sizes(corner, library):
                               f"kit's cell SPICE {kit * 1e6:.2f} uA")
     return kit, cell
 
+def prepare_routed(corner):
+    """The routed counter as the function bench's transistor run takes it,
+    flowed and extracted in the run's own folder."""
+    from agoring.counter_power import Prepared
+
+    routed = routed_netlist(corner.directory / "routed")
+    kit, cell = check_sizes(corner, routed.library)
+    built_from = (f"routed by the flow, on Magic's extraction of its {routed.cells} cell types "
+                  f"with their junctions and {routed.capacitors} capacitors, "
+                  f"{routed.wire_farads * 1e12:.3f} pF of it routed wire from the SPEF; "
+                  f"the extracted inv_1 pulls down {cell * 1e6:.1f} uA against the kit "
+                  f"SPICE's {kit * 1e6:.1f} uA")
+    return Prepared(netlist=routed.netlist, cell_library=routed.library, spef=routed.spef,
+                    built_from=built_from)
+
+
 # ------------------------------------------------------------------------------
 # Held in reset
 # ------------------------------------------------------------------------------

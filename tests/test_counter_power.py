@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from agoring import counter_power, whole
+from agoring import counter_power, routed_counter, whole
 from agoring.counter_power import (CounterPower, Netlist, PairDrive, PortBit, RingDrive,
                                    SimulationError)
 from agoring.ngspice import Corner
@@ -462,7 +462,7 @@ def bench_stand_ins(monkeypatch, counter_fails=False, whole_fails=False, hand_ov
             raise SimulationError("whole circuit stopped")
         return function
 
-    def prepare(corner, sources):
+    def prepare(corner):
         record["prepared"] += 1
         return "prepared"
 
@@ -475,7 +475,7 @@ def bench_stand_ins(monkeypatch, counter_fails=False, whole_fails=False, hand_ov
     picked = type("Picked", (), {"code": 7})
     monkeypatch.setattr(bench, "trim_search", lambda corner: (picked, 1e-8))
     monkeypatch.setattr(whole, "run_function", run_function)
-    monkeypatch.setattr(counter_power, "prepare_synthesised", prepare)
+    monkeypatch.setattr(routed_counter, "prepare_routed", prepare)
     monkeypatch.setattr(counter_power, "measure", measure)
     return bench, record
 

@@ -2,7 +2,7 @@
 # Makefile        Build, benches and tests of the agoring macro
 # ==============================================================================
 CONFIG  := signoff/agoring.toml
-ARRAY_CONFIG := signoff/agoring_array.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN_CONFIG := bench/agoring_design.toml
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
@@ -35,9 +35,12 @@ build/logic/counter_tb.vvp: rtl/agoring_counter.sv rtl/sky130_cells.f tb/agoring
 cosim-check:
 	ngspice -b bench/cosim_check.spice
 
+# Every configuration in signoff/, the macro's last; the limits file is only
+# included.
 signoff: layout
-	signoff run $(ARRAY_CONFIG) -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Design runs

@@ -753,8 +753,9 @@ def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
         f"{span.end_ns:.0f} ns of its own run, halves {transistor.first_uw:.3f} and "
         f"{transistor.second_uw:.3f} uW",
         f"note: counter run took {transistor.cpu_s:.1f} s CPU and {transistor.wall_s:.1f} s wall "
-        f"beside the whole circuit, its {transistor.binned} FETs on the kit's model cards cut to "
-        f"their bins; inv_1 pulls down {counter.pull_down_ua:.1f} uA, as a plain device of its size",
+        f"beside the whole circuit, the {transistor.binned} FETs of its cell library on the kit's "
+        f"model cards cut to their bins; the kit's inv_1 pulls down {counter.pull_down_ua:.1f} uA, "
+        "as a plain device of its size",
         f"note: OpenSTA estimate of the same netlist on the slice's own activity "
         f"({counter.sta_pins} pins annotated from Icarus) {counter.sta_uw:.3f} uW ("
         + ", ".join(f"{name.lower()} {value:.3f}" for name, value in counter.sta_groups.items())

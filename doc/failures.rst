@@ -275,3 +275,27 @@ gives the cause and the fix, or says that the failure is still open.
        stay at the short window, and the quiet vring of the temperature
        work is the fix to try.
 
+   * - F28
+     - The counter's transistor run took 6.4 GB and about a minute and a
+       half of set-up for 10,654 transistors, and the routed netlist on
+       extracted cells (13,228 transistors) was killed by the kernel at
+       7.8 GB while two other runs were on the machine.
+     - Each kit FET subcircuit holds 48 binned model cards whose sheet
+       resistance depends on the instance's width, so ngspice copied every
+       card for every instance. The counter's cell library now calls a copy
+       of each FET subcircuit cut to the one bin that its size falls in,
+       with that card placed outside it and its sheet resistance written
+       as a number, so every device of one size shares one card. With
+       mismatch off the cut library drew the same supply current as the
+       kit's to six digits, on the synthesised counter over 40 ns and in a
+       pytest case on three cells. The run takes 0.2 GB and seconds of
+       set-up, and its analysis time fell by about a quarter. With mismatch
+       on the draw differs (0.36% on the counter's power), because the
+       kit's special flop devices draw mismatch inside every card.
+   * - F29
+     - The whole-circuit run, paused with a stop condition on time so that
+       the counter's run could start from the first pair's edges, paused
+       again at once when resumed.
+     - A stop condition on time stays true after the pause. The run deletes
+       it before resuming, which a scratch deck showed to run on to the
+       stop time.

@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function function-long flop-parasitics ring-sweep plots clean pulling opamp-range flow model \
+.PHONY: all test pytest logic cosim-check signoff function function-long function-routed flop-parasitics ring-sweep plots clean pulling opamp-range flow model \
         model-plot
 
 all: test
@@ -66,6 +66,9 @@ model-plot:
 
 function-long: layout
 	signoff sim $(DESIGN_CONFIG) function_long --corner tt --samples 2 -j 2
+
+function-routed: layout
+	signoff sim $(DESIGN_CONFIG) function_routed --corner tt --samples 2 -j 2
 
 flop-parasitics:
 	signoff sim $(DESIGN_CONFIG) flop_parasitics --corner tt

@@ -773,14 +773,19 @@ def print_function_figures(code, function):
     print(f"analog_power_uw = {function.analog_uw:.3f}")
 
 
-def bench_function(corner):
+def bench_function(corner, routed=False):
     """At the corners where the power row is judged, the counter's own
     transistor run goes beside the whole circuit's: its netlist is built
     while the trim search runs, and it starts once the whole circuit has
-    given the first pair's edges."""
+    given the first pair's edges. routed takes the routed counter on
+    extracted cells with its wires, a design run for its cost."""
     counter = None
     if corner.name in COUNTER_POWER_CORNERS:
-        counter = counter_power.CounterRun(corner, lambda: routed_counter.prepare_routed(corner))
+        if routed:
+            prepare = lambda: routed_counter.prepare_routed(corner)
+        else:
+            prepare = lambda: counter_power.prepare_synthesised(corner, whole.RTL)
+        counter = counter_power.CounterRun(corner, prepare)
     try:
         picked, _ = trim_search(corner)
         function = whole.run_function(corner, picked.code,
@@ -948,7 +953,12 @@ def bench_model(corner):
     print(f"model_pair_shift_pp = {shift:.4f}")
 
 
+def bench_function_routed(corner):
+    bench_function(corner, routed=True)
+
+
 BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
+           "function_routed": bench_function_routed,
            "function_long": bench_function_long, "flop_parasitics": bench_flop_parasitics,
            "pulling": bench_pulling, "model": bench_model}
 

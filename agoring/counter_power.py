@@ -51,10 +51,10 @@ STEP_NS            = 0.2
 MAX_STEP_NS = 2.0
 OPTIONS     = ".option klu bypass=1"
 
-# The first-cut counter took 25 CPU-minutes at tt and over 30 at fast_hot, so
-# the run is bounded by the function bench's own time-out rather than by the
-# driver's default of 30 minutes.
-RUN_TIMEOUT_S = 3600
+# The routed counter on extracted cells reached 1.0 of its 1.08 us in an hour
+# with every core busy, so the run is bounded by its design run's own
+# time-out rather than by the driver's default of 30 minutes.
+RUN_TIMEOUT_S = 10800
 
 # The two halves of the slice must agree, because the activity in a window
 # repeats with the counts.

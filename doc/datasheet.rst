@@ -336,42 +336,48 @@ clk: window counter's ripple stages              50 million
 total with two rings                             about 1.55 billion
 ================================================ ==================
 
-That is about 73 uW. The power row takes the counter on transistors in the
-function bench at tt (section 10): Yosys synthesises the counter onto
-sky130_fd_sc_hd (922 cells, 10654 transistors, no clock tree or wiring), and
-ngspice simulates that netlist on the kit's standard-cell SPICE from reset
-into the first pair's window, driven by that pair's frequencies and the rise
-and fall times of its buffers measured in the whole-circuit run. The power is
-the counter's supply current over 32 clk cycles of the window, whose two
-halves must agree within 5%. OpenSTA's report_power of the same netlist and
-clocks is printed beside it. The split is listed below for both samples at
-tt of the CI run of commit 9d9876a (README section 6).
+That is about 73 uW on the kit's cell SPICE. The power row takes the counter
+on transistors in the function bench at tt (section 10). Yosys synthesises
+the counter onto sky130_fd_sc_hd (922 cells, 10654 transistors), and ngspice
+simulates that netlist on the kit's standard-cell SPICE from reset into the
+first pair's window. Every input, the rings' outputs included, is driven
+through 100 ohm with 2 fF, and the running rings have the frequencies and the
+rise and fall times of their buffers that the whole-circuit run measured. The
+whole-circuit run pauses at 2.82 us, once the first pair's figures are in,
+and the counter's run starts there beside it as a second ngspice process. The
+power is the counter's supply current over 32 clk cycles of the window, whose
+two halves must agree within 5%. The kit's FET subcircuits are called through
+copies cut to the model card of each device's bin (failure F28). OpenSTA's
+report_power of the same netlist is printed beside it as a note, on the
+activity of the same slice simulated in Icarus with the kit's cell models and
+read back from a VCD. The split is listed below for both samples of a design
+run of the function bench at tt on commit 03c108e.
 
-=========================== ========== ==========
-Part                        Sample 1   Sample 2
-=========================== ========== ==========
-analog macro, from vdd      123.1 uW   121.1 uW
-analog macro, from vref     9.6 uW     9.6 uW
-counter, on transistors     52.3 uW    52.3 uW
-total                       185.0 uW   183.1 uW
-counter, OpenSTA estimate   122.4 uW   122.2 uW
-=========================== ========== ==========
+=============================================== ========== ==========
+Part                                            Sample 1   Sample 2
+=============================================== ========== ==========
+analog macro, from vdd                          123.1 uW   121.1 uW
+analog macro, from vref                         9.6 uW     9.6 uW
+counter, synthesised, on the kit's cell SPICE   52.6 uW    52.3 uW
+total                                           185.3 uW   183.1 uW
+counter, OpenSTA on the slice's activity        91.2 uW    91.0 uW
+=============================================== ========== ==========
 
-The two halves of the slice gave 52.5 and 52.1 uW in sample 1 and 52.2 and
-52.4 uW in sample 2. Each run took about 18 CPU-minutes and 6.4 GB
-(failure F24). In the CI run of commit c90eb5e, whose whole-circuit deck
-lacked the long_window pin, sample 1's ring drive differed by up to 23 ps in
-its edges and 0.1 ns in its time high, and its counter drew 51.1 uW; sample
-2 drew 52.3 uW in both runs. The figure therefore moves by about 2% with the
-drive's small details. OpenSTA's estimate counts the sequencer's clock, which is
-stopped in the window, and no activity past the first stage of a ripple
-counter.
+The kit's cell SPICE has no junction areas and no wires. The function bench
+can also take the routed counter (``make function-routed``, a design run): it
+runs the stock OpenROAD flow on the counter in its own folder, Magic extracts
+each cell type that the routed netlist uses from the kit's layouts with its
+junctions and inner capacitance, and each routed net's capacitance from the
+SPEF is added to ground (1103 cells, 13228 transistors, 3.8 pF of routed
+wire). Its transistor run takes about 55 CPU-minutes and has not yet been run
+to its end (failure F30), so the power row's figure without the counter's
+junctions and wires stands open in the pending list. OpenSTA on the routed
+netlist with its SPEF gave 134.8 uW in a scratch run on a stand-in drive (rings
+at 112 and 113 MHz), not on a whole-circuit run.
 
-The kit's standard-cell SPICE has no wiring and gives its transistors no
-junction areas, so the transistor figure leaves out the drain junctions and
-the wires inside each cell and between the placed cells. The
-``flop_parasitics`` design run (``make flop-parasitics``, tt) clocks sky130_fd_sc_hd__dfrtp_1 at 50 MHz on the kit's cell SPICE and
-on Magic's extraction of the kit's layout of it, side by side:
+The ``flop_parasitics`` design run (``make
+flop-parasitics``, tt) clocks sky130_fd_sc_hd__dfrtp_1 at 50 MHz on the kit's
+cell SPICE and on Magic's extraction of the kit's layout of it, side by side:
 
 ====================== ============== ============== =======
 Case                   cell SPICE     extracted      ratio
@@ -380,12 +386,6 @@ Q toggling each cycle  40.9 fJ        83.4 fJ        2.04
 clock only, D high     16.8 fJ        42.8 fJ        2.56
 ====================== ============== ============== =======
 
-Scaled by those ratios, the counter would draw about 107 to 134 uW and the
-macro about 237 to 267 uW, within 300 uW; that is an estimate, not a run of
-the counter on extracted cells, which stands open in signoff/pending.
-OpenSTA's Liberty estimate, 2.3 times the transistor figure, falls in the
-same range: with it the macro would draw 255.1 and 252.9 uW. None of these
-figures holds the routed counter's wires between cells.
 
 The counter is placed and routed by the stock OpenROAD flow on
 sky130_fd_sc_hd (``flow`` bench). The eight ring clocks are timed at 5 ns and
@@ -473,8 +473,8 @@ psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, w
 function_tt            0            0                          function, tt, two samples
 function               0            0 in every run             function, two samples at
                                                                each corner
-power                  300 uW       183.1 and 185.0 uW         function, tt, counter on
-                                                               the kit's cell SPICE
+power                  300 uW       183.1 and 185.3 uW         function, tt, design run,
+                                                               counter on the cell SPICE
 loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
 startup_settle         20 us        9.82 us                    startup, slow_cold

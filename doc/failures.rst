@@ -299,3 +299,17 @@ gives the cause and the fix, or says that the failure is still open.
      - A stop condition on time stays true after the pause. The run deletes
        it before resuming, which a scratch deck showed to run on to the
        stop time.
+   * - F30
+     - The clean-clone CI run of commit 7ce55e7 ended in SIGNOFF FAIL. The
+       function bench at tt stopped when the routed counter's transistor run
+       passed its 60-minute time-out at 1.0 of 1.08 us, and the model bench
+       at tt passed its 15-minute time-out.
+     - The routed netlist on extracted cells (13,228 transistors, 62,757
+       capacitors inside the cells) takes about 55 CPU-minutes, and ten to
+       twelve runs shared the eight cores, because the model's two macros and
+       the counter each added a process and a design run stood beside CI for
+       its first 14 minutes. The routed counter's run became a design run
+       (make function-routed), CI's function bench takes the synthesised
+       netlist on the kit's cells again, and the command benches' time-outs
+       were raised to twice the times of that run. CI was not run again
+       before the work stopped.

@@ -475,7 +475,9 @@ def bench_stand_ins(monkeypatch, counter_fails=False, whole_fails=False, hand_ov
     picked = type("Picked", (), {"code": 7})
     monkeypatch.setattr(bench, "trim_search", lambda corner: (picked, 1e-8))
     monkeypatch.setattr(whole, "run_function", run_function)
-    monkeypatch.setattr(routed_counter, "prepare_routed", prepare)
+    monkeypatch.setattr(counter_power, "prepare_synthesised",
+                        lambda corner, sources: prepare(corner))
+    monkeypatch.setattr(routed_counter, "prepare_routed", lambda corner: prepare(corner) + "_routed")
     monkeypatch.setattr(counter_power, "measure", measure)
     return bench, record
 
@@ -488,6 +490,13 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     assert "analog_power_uw = 131.000" in printed
     assert record == {"measured": [("prepared", pytest.approx(310e-9))], "prepared": 1}
     assert any("+10.750 uW from the transistor figure" in line for line in printed)
+
+
+def test_routed_design_run_takes_the_routed_counter(monkeypatch, capsys):
+    bench, record = bench_stand_ins(monkeypatch)
+    bench.bench_function_routed(corner(Path("function")))
+    assert record["measured"] == [("prepared_routed", pytest.approx(310e-9))]
+    assert "power_uw = 311.250" in capsys.readouterr().out.splitlines()
 
 
 @pytest.mark.parametrize("failing", ["counter", "whole"])

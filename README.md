@@ -41,7 +41,7 @@ block figures behind them.
 | psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
 | function_tt | 0 bit errors | 0 in both samples (3 of 4 pairs decided in each run) | function bench, tt, two samples, extracted array | met |
 | function | 0 bit errors | 0 in every run (3 of 4 pairs decided in each) | function bench, three corners, two samples each, extracted array | met |
-| power | ≤ 300 µW | 183.1 and 185.0 µW: analog 130.8 and 132.7 µW, counter 52.3 µW in each | function bench, tt, two samples, extracted array, counter on the kit's standard-cell SPICE | met (see the note on parasitics below) |
+| power | ≤ 300 µW | 183.1 and 185.3 µW: analog 130.8 and 132.7 µW, counter 52.3 and 52.6 µW | function bench, tt, two samples, design run of commit 03c108e, extracted array, synthesised counter on the kit's cell SPICE | met, but not yet with the counter's junctions and wires (pending) |
 | loop_phase_margin | ≥ 45 deg | 73.7 deg worst code (fs) | loop bench, five corners, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
@@ -60,15 +60,17 @@ vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's inpu
 40 to 60 %) and, in the array's own configuration, the stopped array's power from vring. With one
 pair running the analog macro draws 130.8 and 132.7 µW at tt (vdd 121.1 and 123.1 µW, vref 9.6 µW),
 92.5 and 93.9 µW at slow_cold and 189.8 and 192.2 µW at fast_hot. The counter is simulated on
-transistors at tt alone, where the power row judges it, because a run takes about 20 CPU-minutes
-and 6.4 GB. The kit's standard-cell SPICE has no wiring and no junction areas, so the transistor
-figure leaves out the drain junctions and the wires. A design run (`make flop-parasitics`) clocks
-the kit's dfrtp_1 on its cell SPICE and on Magic's extraction of its layout: the extraction takes
-2.04 times the energy a cycle with Q toggling and 2.56 times with the clock alone. Scaled so, the
-counter would draw about 107 to 134 µW and the macro about 237 to 267 µW, an estimate that stands
-open in `signoff/pending` until the counter runs on extracted cells. OpenSTA's Liberty estimate of
-the same netlist and clocks, 122.2 and 122.4 µW, falls in that range (macro 252.9 and 255.1 µW).
-The routed counter's wires between cells are in none of these figures. A design run of the whole circuit with the long window (`make function-long`, tt, two samples) gave no wrong response bit, but one ring in each sample counted 2.2 to 3.9 counts from its frequency times the window, an error under the function row's rule, from pulling through vring (F27, in `signoff/pending`). At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
+transistors at tt alone, where the power row judges it, beside the whole-circuit run and from the
+first pair's measured edges, with every input driven through 100 Ω and 2 fF. In CI it is Yosys's
+netlist on the kit's cell SPICE (922 cells, 10654 transistors), which has no junctions and no
+wires: in a design run of the function bench at tt (commit 03c108e) it drew 52.6 and 52.3 µW, and
+OpenSTA on the same slice's activity from Icarus gave 91.2 and 91.0 µW. The routed netlist on
+Magic-extracted cells with each routed net's SPEF capacitance (1103 cells, 13228 transistors,
+3.8 pF of routed wire) is built by the function bench in its own folder, but its transistor run
+takes about 55 CPU-minutes and did not finish in CI (failure F30), so it is the design run
+`make function-routed` and stands open in `signoff/pending`. Each counter run on the synthesised
+netlist took about 22 CPU-minutes, against the aim of 5.
+A design run of the whole circuit with the long window (`make function-long`, tt, two samples) gave no wrong response bit, but one ring in each sample counted 2.2 to 3.9 counts from its frequency times the window, an error under the function row's rule, from pulling through vring (F27, in `signoff/pending`). At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
 uniqueness over the pairs that the challenge LFSR visits is 0.4985 to 0.4997. The model's pair
 shift over supply, the median over its dies, is 0.076 to 0.351 pp, beside the supply bench's 0.066
 to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their
@@ -79,16 +81,18 @@ design run).
 ## 2. Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
-`make signoff` runs it on both configurations in `signoff/`. `signoff/agoring_array.toml` judges
-the drawn array alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction and the
-stopped array's power. `signoff/agoring.toml` runs every bench at the locked corners and holds each
+`make signoff` runs it on every configuration in `signoff/`, the macro's last.
+`signoff/agoring_array.toml` judges the drawn array alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction and the
+stopped array's power. `signoff/agoring_buffer.toml` holds the output buffer's bench, its three
+rows of the project's own and its planted fault, so that the macro's configuration has two faults
+and the model fault's reruns get four of the eight cores. `signoff/agoring.toml` runs every bench at the locked corners and holds each
 figure to the specification's limits in `signoff/agoring.limits.toml`. The last line of each run
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason. `bench/agoring_design.toml` adds the
 design runs that CI does not make (pulling, the op-amp's range, the long window and the flip-flop's
 parasitics), and is kept out of `signoff/` because every configuration there is run in CI. In the
-CI run of section 6 the array's configuration ended in `SIGNOFF PASS` and the macro's in
-`SIGNOFF FAIL`, for the reason given in section 1.
+last CI run of section 6 the array's and the buffer's configurations ended in `SIGNOFF PASS` and
+the macro's in `SIGNOFF FAIL` (failure F30).
 
 ## 3. Set-up and use
 
@@ -99,8 +103,8 @@ SKY130 PDK under `$PDK_ROOT` and `signoff`. The layout script needs the klayout 
 repository root:
 
 ```
-make function    # whole circuit at typical: trim search, the whole-circuit transient, then the counter on transistors
-make test        # pytest, the counter's Icarus test, the layout, and signoff run on both configurations
+make function    # whole circuit at typical: trim search and the whole-circuit transient, with the routed counter on transistors beside it
+make test        # pytest, the counter's Icarus test, the layout, and signoff run on every configuration
 ```
 
 `bash .ci/run` is what CI runs. It checks the tools, installs what the tests use and then calls
@@ -144,63 +148,59 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the clean-clone CI run of commit c90eb5e
-(section 6), which had the machine to itself, in which eight or more runs shared the eight cores for most of its time, so they are
+The times below are the wall times of each run in the clean-clone CI run of commit 7ce55e7
+(section 6), in which eight or more runs shared the eight cores for most of its time, so they are
 times with every core busy. Every ngspice run is one thread, so a bench's CPU time is at most its
-wall time, except in the model bench, whose two drawn macros run at the same time in two ngspice
-processes. The trim, supply, function and model benches each run the trim search first, because
-benches share no results, and each command bench's time-out is at least twice its longest time.
+wall time, except in the model bench, whose two drawn macros run at the same time, and the function
+bench at tt, whose counter run goes beside its whole-circuit run. The trim, supply, function and
+model benches each run the trim search first, because benches share no results, and each command
+bench's time-out is at least twice its longest time, except as noted.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| psrr | deck, 16 codes | 17 to 25 s | 5 | default |
-| loop | deck, 16 codes, three regulator cases with load steps | 58 to 64 s | 5 | default |
-| startup | deck, two ramps and a release from zero current | 26 to 31 s | 5 | default |
-| outbuf | deck, static buffers and one running ring | 3 s | 5 | default |
-| trim | command, search and array at five temperatures | 2.9 to 3.4 min | 10 | 20 min |
-| supply | command, search and array at two supplies | 2.7 to 3.5 min | 6 | 15 min |
-| function | command, search and 12.8 µs of the whole circuit; at tt also the counter on transistors | 8.9 to 10.5 min at slow_cold and fast_hot, 29.0 and 29.1 min at tt, of which the counter run took 19.7 min | 6 | 90 min |
-| model | command, search, two drawn macros at seven conditions, noise, 1000 dies | 4.1 to 4.9 min | 6 | 15 min |
-| logic | command, Icarus self-checking bench and reset test | 16 s | 1 | 5 min |
-| flow | command, OpenROAD flow of the counter | 4.3 min | 1 | 20 min |
-| array DRC, LVS, extraction, array_idle | analog configuration | a few seconds | 1 | default |
+| psrr | deck, 16 codes | 0.8 to 1.2 min | 5 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | 2.9 to 3.6 min | 5 | default |
+| startup | deck, two ramps and a release from zero current | 1.2 to 1.5 min | 5 | default |
+| outbuf | deck, static buffers and one running ring (buffer configuration) | a few s | 3 | default |
+| trim | command, search and array at five temperatures | 8.8 to 10.4 min | 10 | 25 min |
+| supply | command, search and array at two supplies | 9.1 to 11.4 min | 6 | 25 min |
+| function | command, search and 12.8 µs of the whole circuit; at tt also the counter on transistors beside it | 38.4 to 42.9 min at slow_cold and fast_hot; at tt 27.4 and 26.8 min in the design run of commit 03c108e | 6 | 120 min |
+| model | command, search, two drawn macros side by side at seven conditions, noise, 1000 dies | 13.3 to 14.7 min, and over 15 min at tt | 6 | 30 min |
+| logic | command, Icarus self-checking bench and reset test | 0.8 min | 1 | 5 min |
+| flow | command, OpenROAD flow of the counter | 11.5 min | 1 | 25 min |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
+| function_routed | command, design run, the routed counter on extracted cells | over an hour at tt | 0 | 240 min |
 
-The counter's transistor run took 1184 and 1179 s of CPU time (6.4 GB each) in that CI run,
-about a minute of it in ngspice's set-up of the netlist (failure F24). The function bench at tt
-is the longest run, at 29 minutes, and its time-out is 90 minutes.
+The times above are from the CI run of commit 7ce55e7, in which ten to twelve runs shared the eight
+cores. At tt the function bench synthesises the counter beside the trim search, then runs the whole
+circuit, which pauses at 2.82 µs so that the counter's run can start beside it with the first pair's
+edges. The counter's run took 1322 and 1292 s of CPU time (0.2 GB each) in the design run of commit
+03c108e, so it, not the whole circuit, sets the bench's time.
 
-The planted faults rerun their rows in copies of the project. Their cost in the same CI run is
-listed below, as wall time, which bounds their CPU time.
+The planted faults rerun their rows in copies of the project. The output buffer's fault stands in
+a configuration of its own, so the macro's configuration has two faults and the model fault's six
+reruns get four cores.
 
-| Fault | Reruns | Time |
-|---|---|---|
-| layout_short_bias_comb (array configuration) | LVS of the array | 1 s |
-| circuit_short_buffer_pmos | outbuf at five corners | a few s |
-| logic_settle_one_long | logic bench | a few s |
-| circuit_standard_vt_mirror | model bench at three corners, two samples each, two at a time | 3.8 to 4.6 min a run, 12.9 min in all |
+The faults' times were not recorded, because that CI run failed before its faults stage (F30).
 
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, installs pytest and numpy, and runs `make test`: pytest, the counter's
-Icarus test and logic benches, the layout script, `signoff run` on the array's configuration and
-then on the macro's. Two clean-clone CI runs, each with an empty HOME and the shared documents
-beside it on an 8-core machine, are recorded here, with wall time and CPU time (user and system
-time of `.ci/run`, from bash's `time`).
+Icarus test and logic benches, the layout script, and `signoff run` on every configuration in
+`signoff/` (the array's, the output buffer's, then the macro's). Clean-clone CI runs, each with an
+empty HOME and the shared documents beside it on an 8-core machine, are recorded here, with wall
+time and CPU time (user and system time of `.ci/run`, from bash's `time`).
 
-| Commit | Beside it | Wall time | CPU time | spec | faults | Verdicts |
-|---|---|---|---|---|---|---|
-| c90eb5e | nothing | 48.8 min | 214.0 CPU-min | 35.3 min | 12.9 min | array PASS, macro FAIL (F25), exit 2 |
-| 9d9876a | two design runs of the long window, one core each | 50.9 min | 199.4 CPU-min | 36.8 min | 13.6 min | array PASS, macro OPEN, exit 0 |
-| b95591c | nothing | 45.7 min | 197.4 CPU-min | 32.4 min | 12.9 min | array PASS, macro OPEN, exit 0 |
+| Commit | Beside it | Wall time | CPU time | Verdicts |
+|---|---|---|---|---|
+| c90eb5e | nothing | 48.8 min | 214.0 CPU-min | array PASS, macro FAIL (F25), exit 2 |
+| 9d9876a | two design runs of the long window, one core each | 50.9 min | 199.4 CPU-min | array PASS, macro OPEN, exit 0 |
+| b95591c | nothing | 45.7 min | 197.4 CPU-min | array PASS, macro OPEN, exit 0 |
+| 7ce55e7 | a design run of the function bench at tt (four ngspice processes) for its first 14 minutes | about 95 min | not recorded | array PASS, buffer PASS, macro FAIL (F30) |
 
-The second run's times are longer than they would be alone, by the two cores that the design runs
-took; its CPU time counts CI's own processes only. The third run, of commit b95591c, gave the same
-figures as the second (power 183.1 and 185.0 µW), with counter runs of 1108 and 1072 s of CPU
-time. The commit after it changes documents only, and CI was not run on it before this text was
-written. In both runs most of the spec check is the function bench at tt with its
-two counter runs, and the faults check reruns the model bench six times, two at a time, the op-amp
-fault catching model_agreement in four of six runs (1.27 to 11.03 %). CI is over its aim of 30
-minutes, and near its 200 CPU-minutes, which stands in `signoff/pending`: the counter's transistor run alone
-takes about 20 minutes after the 9-minute whole-circuit run.
+In the run of commit 7ce55e7 the routed counter's transistor run and the model bench at tt passed
+their time-outs (failure F30). The commits after it make the routed counter a design run, take
+CI's counter figure on the synthesised netlist again and raise the time-outs; CI was not run on
+them before this text was written. CI is over its aim of 30 minutes, which stands in
+`signoff/pending`.

@@ -182,7 +182,7 @@ The planted faults rerun their rows in copies of the project. The output buffer'
 a configuration of its own, so the macro's configuration has two faults and the model fault's six
 reruns get four cores.
 
-The faults' times were not recorded, because that CI run failed before its faults stage (F30).
+In that run the model fault could catch nothing, because model_agreement had failed without it at tt (the time-out of F30).
 
 ## 6. Continuous integration
 
@@ -197,7 +197,7 @@ time and CPU time (user and system time of `.ci/run`, from bash's `time`).
 | c90eb5e | nothing | 48.8 min | 214.0 CPU-min | array PASS, macro FAIL (F25), exit 2 |
 | 9d9876a | two design runs of the long window, one core each | 50.9 min | 199.4 CPU-min | array PASS, macro OPEN, exit 0 |
 | b95591c | nothing | 45.7 min | 197.4 CPU-min | array PASS, macro OPEN, exit 0 |
-| 7ce55e7 | a design run of the function bench at tt (four ngspice processes) for its first 14 minutes | about 95 min | not recorded | array PASS, buffer PASS, macro FAIL (F30) |
+| 7ce55e7 | a design run of the function bench at tt (four ngspice processes) for its first 14 minutes | 95.6 min | 639.9 CPU-min | array PASS, buffer PASS, macro FAIL (F30), exit 2 |
 
 In the run of commit 7ce55e7 the routed counter's transistor run and the model bench at tt passed
 their time-outs (failure F30). The commits after it make the routed counter a design run, take

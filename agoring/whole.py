@@ -204,10 +204,20 @@ def run_commands(long_window=False):
             f"tran 0.2n {stop_ns(long_window)}n"]
 
 
+def pair_frequency_lines(index, vdd, long_window=False):
+    """Measures of both rings of pair index, from FREQUENCY_DELAY_NS after
+    its start."""
+    start = start_times_ns(long_window)[index]
+    lines = []
+    for ring in PAIRS[index]:
+        lines += frequency_lines(f"f_p{index}_r{ring}", f"out{ring}", vdd / 2, first=1,
+                                 periods=FREQUENCY_PERIODS, delay_ns=start + FREQUENCY_DELAY_NS)
+    return lines
+
+
 def first_pair_commands(vdd, vref, long_window=False):
     """Measures of the settled bias, the first pair and the analog power,
     all inside the span before the pause."""
-    half = vdd / 2
     first = start_times_ns(long_window)[0]
     lines = [
         f"meas tran vbias_start find v(xtop.vbias) at={first}n",
@@ -217,9 +227,7 @@ def first_pair_commands(vdd, vref, long_window=False):
         'echo "result vbias_early $&vbias_early"',
         'echo "result tap_start $&tap_start"',
     ]
-    for ring in PAIRS[0]:
-        lines += frequency_lines(f"f_p0_r{ring}", f"out{ring}", half, first=1,
-                                 periods=FREQUENCY_PERIODS, delay_ns=first + FREQUENCY_DELAY_NS)
+    lines += pair_frequency_lines(0, vdd, long_window)
     window_from = first + FREQUENCY_DELAY_NS
     window_to = window_from + STOPPED_SPAN_NS
     lines += edge_lines(vdd, first)
@@ -240,13 +248,8 @@ def first_pair_commands(vdd, vref, long_window=False):
 def final_commands(vdd, long_window=False):
     """Measures of the other pairs, and vring written out."""
     lines = []
-    for index, ((ring_a, ring_b), start) in enumerate(zip(PAIRS, start_times_ns(long_window))):
-        if index == 0:
-            continue
-        for ring in (ring_a, ring_b):
-            lines += frequency_lines(f"f_p{index}_r{ring}", f"out{ring}", vdd / 2, first=1,
-                                     periods=FREQUENCY_PERIODS,
-                                     delay_ns=start + FREQUENCY_DELAY_NS)
+    for index in range(1, len(PAIRS)):
+        lines += pair_frequency_lines(index, vdd, long_window)
     lines.append(f"wrdata {VRING_FILE} v(xtop.vring)")
     return lines
 

@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function function-long function-routed flop-parasitics ring-sweep plots clean pulling opamp-range flow model \
+.PHONY: all test pytest logic cosim-check signoff function function-long function-kit-cells flop-parasitics ring-sweep plots clean pulling opamp-range flow model \
         model-plot
 
 all: test
@@ -67,8 +67,8 @@ model-plot:
 function-long: layout
 	signoff sim $(DESIGN_CONFIG) function_long --corner tt --samples 2 -j 2
 
-function-routed: layout
-	signoff sim $(DESIGN_CONFIG) function_routed --corner tt --samples 2 -j 2
+function-kit-cells: layout
+	signoff sim $(DESIGN_CONFIG) function_kit_cells --corner tt --samples 2 -j 2
 
 flop-parasitics:
 	signoff sim $(DESIGN_CONFIG) flop_parasitics --corner tt

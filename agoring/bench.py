@@ -745,7 +745,7 @@ COUNTER_POWER_CORNERS = ("tt",)
 def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
     transistor = counter.transistor
     span = transistor.span
-    return [
+    notes = [
         f"note: power split: analog from vdd {analog_vdd_uw:.3f} uW, analog from vref "
         f"{analog_vref_uw:.3f} uW, counter on transistors {transistor.power_uw:.3f} uW",
         f"note: counter of {transistor.instances} cells and {transistor.transistors} "
@@ -756,11 +756,26 @@ def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
         f"beside the whole circuit, the {transistor.binned} FETs of its cell library on the kit's "
         f"model cards cut to their bins; the kit's inv_1 pulls down {counter.pull_down_ua:.1f} uA, "
         "as a plain device of its size",
+    ]
+    if transistor.phases:
+        plan = transistor.phases
+        lead = plan[:-1]
+        cell_ns = sum(len(phase.cells) * (phase.end_ns - phase.begin_ns) for phase in plan)
+        notes.append(
+            f"note: counter run in {len(plan)} phases of the cells whose pins move: "
+            f"{len(lead)} to {plan[-1].begin_ns:g} ns, then {len(plan[-1].cells)} of "
+            f"{transistor.instances} cells over the slice, {cell_ns / 1e3:.1f} cell-us against "
+            f"{transistor.instances * plan[-1].end_ns / 1e3:.1f} for the whole netlist; "
+            f"{transistor.checked} resting nodes matched the logic at the handovers; the "
+            f"{transistor.instances - len(plan[-1].cells)} resting cells leak "
+            f"{transistor.resting_uw:.4f} uW (in the figure); each device's mismatch drawn "
+            "from the sample's seed")
+    notes.append(
         f"note: OpenSTA estimate of the same netlist on the slice's own activity "
         f"({counter.sta_pins} pins annotated from Icarus) {counter.sta_uw:.3f} uW ("
         + ", ".join(f"{name.lower()} {value:.3f}" for name, value in counter.sta_groups.items())
-        + f" uW), {counter.sta_uw - transistor.power_uw:+.3f} uW from the transistor figure",
-    ]
+        + f" uW), {counter.sta_uw - transistor.power_uw:+.3f} uW from the transistor figure")
+    return notes
 
 
 def print_function_figures(code, function):
@@ -773,12 +788,14 @@ def print_function_figures(code, function):
     print(f"analog_power_uw = {function.analog_uw:.3f}")
 
 
-def bench_function(corner, routed=False):
+def bench_function(corner, routed=True):
     """At the corners where the power row is judged, the counter's own
     transistor run goes beside the whole circuit's: its netlist is built
     while the trim search runs, and it starts once the whole circuit has
-    given the first pair's edges. routed takes the routed counter on
-    extracted cells with its wires, a design run for its cost."""
+    given the first pair's edges. The counter is the routed one on extracted
+    cells with its wires, run in phases of its moving cells; without routed
+    it is the synthesised netlist on the kit's cell SPICE, run whole, a
+    design run."""
     counter = None
     if corner.name in COUNTER_POWER_CORNERS:
         if routed:
@@ -953,12 +970,12 @@ def bench_model(corner):
     print(f"model_pair_shift_pp = {shift:.4f}")
 
 
-def bench_function_routed(corner):
-    bench_function(corner, routed=True)
+def bench_function_kit_cells(corner):
+    bench_function(corner, routed=False)
 
 
 BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
-           "function_routed": bench_function_routed,
+           "function_kit_cells": bench_function_kit_cells,
            "function_long": bench_function_long, "flop_parasitics": bench_flop_parasitics,
            "pulling": bench_pulling, "model": bench_model}
 

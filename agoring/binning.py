@@ -237,3 +237,69 @@ def prebinned_library(header, library, target):
     Path(target).write_text(f"* {Path(library).name} on the kit's FETs cut to one bin, "
                             "written by agoring/binning.py\n" + cuts + text)
     return moved
+
+# ------------------------------------------------------------------------------
+# Mismatch drawn outside ngspice
+# ------------------------------------------------------------------------------
+# ngspice draws each AGAUSS of the kit's FET subcircuits once an instance, in
+# the order the instances stand in the deck, so a deck that holds only some
+# of a netlist's cells gives each device another draw. In this copy each
+# draw is a parameter of its FET subcircuit, passed down from its cell, so
+# that a device keeps its draw in every deck that holds it.
+AGAUSS   = re.compile(r"AGAUSS\(0,\s*1(?:\.0)?,\s*1\)", re.I)
+DRAW     = "mm"
+CELL_KEY = "mm_{device}_{index}"
+
+
+def explicit_mismatch(text):
+    """The library with every AGAUSS(0,1,1) of a subcircuit made a parameter
+    of it, and each cell's calls passing their own; returns the text and,
+    for each cell, the parameter names in order."""
+    lines = text.splitlines()
+    draws = {}
+    subckt = None
+    header = None
+    for number, line in enumerate(lines):
+        found = SUBCKT.match(line)
+        if found:
+            subckt, header = found[1], number
+            continue
+        if line.lower().startswith(".ends"):
+            subckt = None
+            continue
+        if subckt is None or line.startswith("*"):
+            continue
+
+        def name(match):
+            draws.setdefault(subckt, [header, 0])
+            draws[subckt][1] += 1
+            return f"{DRAW}{draws[subckt][1]}"
+        lines[number] = AGAUSS.sub(name, line)
+    for subckt, (header, count) in draws.items():
+        lines[header] += "".join(f" {DRAW}{index}=0" for index in range(1, count + 1))
+
+    counts = {subckt: count for subckt, (_, count) in draws.items()}
+    keys = {}
+    subckt = None
+    for number, line in enumerate(lines):
+        found = SUBCKT.match(line)
+        if found:
+            subckt, header = found[1], number
+            keys[subckt] = []
+            continue
+        if line.lower().startswith(".ends"):
+            subckt = None
+            continue
+        words = line.split()
+        if subckt is None or len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        count = counts.get(words[5], 0)
+        if not count or subckt in counts:
+            continue
+        names = [CELL_KEY.format(device=words[0].lower(), index=index)
+                 for index in range(1, count + 1)]
+        lines[number] += "".join(f" {DRAW}{index}={{{key}}}"
+                                 for index, key in enumerate(names, start=1))
+        lines[header] += "".join(f" {key}=0" for key in names)
+        keys[subckt] += names
+    return "\n".join(lines) + "\n", {cell: names for cell, names in keys.items() if names}

@@ -9,6 +9,7 @@ import json
 import math
 import os
 import queue
+import random
 import re
 import shutil
 import subprocess
@@ -16,7 +17,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from agoring import binning
+from agoring import binning, phases
 from agoring.decks import EDGE_PS, MISMATCH_OFF, PAIRS
 from agoring.ngspice import (SimulationError, end_process, preamble, require, run, run_timed,
                              statements)
@@ -98,6 +99,7 @@ class Netlist:
     ports: tuple
     instances: int
     transistors: int
+    circuit: object = None
 
 
 def kit_file(*parts):
@@ -460,19 +462,35 @@ def stepped_levels(pair):
     return steps
 
 
-def drive_lines(bit, vdd, drive):
-    """Sources on one input bit of the counter."""
+def shifted_pwl(points, vdd, offset_ns):
+    """pwl of (time_ns, level) steps as seen from offset_ns on."""
+    level = points[0][1]
+    later = []
+    for time_ns, new in points[1:]:
+        if abs(time_ns - offset_ns) < EDGE_PS / 1000 + 1e-9:
+            raise SimulationError(f"a step at {time_ns} ns meets a phase's start")
+        if time_ns < offset_ns:
+            level = new
+        else:
+            later.append((time_ns - offset_ns, new))
+    return pwl([(0, level)] + later, vdd)
+
+
+def drive_lines(bit, vdd, drive, offset_ns=0.0):
+    """Sources on one input bit of the counter, with time counted from
+    offset_ns."""
     node = bit.node
     if bit.name == CLOCK_PORT:
         width = CLOCK_NS / 2 - EDGE_PS / 1000
-        source = f"pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {width}n {CLOCK_NS}n)"
+        source = (f"pulse(0 {vdd} {-offset_ns:g}n {EDGE_PS}p {EDGE_PS}p {width}n "
+                  f"{CLOCK_NS}n)")
     elif bit.name == RING_PORT:
         if bit.index in drive.rings:
-            source = drive.rings[bit.index].pulse(vdd, START_NS)
+            source = drive.rings[bit.index].pulse(vdd, START_NS - offset_ns)
         else:
             source = f"dc {drive.stopped[bit.index]}"
     elif bit.name in STEPPED_PORTS:
-        source = pwl(stepped_levels(drive.pair)[node], vdd)
+        source = shifted_pwl(stepped_levels(drive.pair)[node], vdd, offset_ns)
     elif bit.name in HELD_LOW_PORTS:
         source = "dc 0"
     else:
@@ -518,21 +536,29 @@ def deck(corner, netlist, drive, cell_library):
     lines.append(f"xcounter {nodes} vpwr 0 {TOP}_cells")
 
     # Analysis and measures
-    levels = expected_levels(drive.pair)
-    lines += [OPTIONS, ".control",
-              "save i(vcounter) " + " ".join(f"v({node})" for node in levels),
-              f"tran {STEP_NS}n {span.end_ns + 1.0}n 0 {MAX_STEP_NS}n",
-              f"meas tran counter_current avg i(vcounter) from={span.begin_ns}n to={span.end_ns}n",
-              f"meas tran counter_first avg i(vcounter) from={span.begin_ns}n to={span.middle_ns}n",
-              f"meas tran counter_second avg i(vcounter) from={span.middle_ns}n to={span.end_ns}n"]
+    lines += slice_lines(span, drive.pair)
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def slice_lines(span, pair, offset_ns=0.0, extra_ns=1.0):
+    """The analysis to the slice's end and its measures, with time counted
+    from offset_ns."""
+    levels = expected_levels(pair)
+    begin, middle, end = (at - offset_ns for at in (span.begin_ns, span.middle_ns, span.end_ns))
+    lines = [OPTIONS, ".control",
+             "save i(vcounter) " + " ".join(f"v({node})" for node in levels),
+             f"tran {STEP_NS}n {end + extra_ns:g}n 0 {MAX_STEP_NS}n",
+             f"meas tran counter_current avg i(vcounter) from={begin:g}n to={end:g}n",
+             f"meas tran counter_first avg i(vcounter) from={begin:g}n to={middle:g}n",
+             f"meas tran counter_second avg i(vcounter) from={middle:g}n to={end:g}n"]
     for node in levels:
-        for edge, at in (("begin", span.begin_ns), ("end", span.end_ns)):
-            lines.append(f"meas tran level_{node}_{edge} find v({node}) at={at}n")
+        for edge, at in (("begin", begin), ("end", end)):
+            lines.append(f"meas tran level_{node}_{edge} find v({node}) at={at:g}n")
     keys = ["counter_current", "counter_first", "counter_second"] + [
         f"level_{node}_{edge}" for node in levels for edge in ("begin", "end")]
     lines += [f'echo "result {key} $&{key}"' for key in keys]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines + [".endc"]
 
 # ------------------------------------------------------------------------------
 # Run and judge
@@ -550,6 +576,9 @@ class CounterPower:
     binned: int
     cpu_s: float
     wall_s: float
+    resting_uw: float = 0.0
+    phases: tuple = ()
+    checked: int = 0
 
 
 def check_levels(results, pair, vdd):
@@ -578,25 +607,77 @@ def settled(first_uw, second_uw):
     return spread
 
 
-def simulate(corner, netlist, drive, cell_library=None, started=None):
+def simulate(corner, netlist, drive, cell_library=None, started=None, dump=None):
+    """The counter's power over the slice on transistors. With a dump of
+    the Icarus run from time 0 and a netlist that carries its circuit, the
+    run goes in phases of the moving cells; otherwise the whole netlist runs
+    from reset to the slice's end."""
     cell_library = cell_library or kit_file("spice", f"{LIBRARY}.spice")
     library = corner.directory / "counter_library.spice"
     corner.directory.mkdir(parents=True, exist_ok=True)
     binned = binning.prebinned_library(corner.header, cell_library, library)
-    timed = run_timed(corner, "counter", deck(corner, netlist, drive, library),
-                      timeout_s=RUN_TIMEOUT_S, started=started)
-    results = timed.results
+    span = slice_after(drive.window)
+    if dump is None or netlist.circuit is None:
+        timed = run_timed(corner, "counter", deck(corner, netlist, drive, library),
+                          timeout_s=RUN_TIMEOUT_S, started=started)
+        results, resting, plan, checked = timed.results, 0.0, (), 0
+        cpu_s, wall_s = timed.cpu_s, timed.wall_s
+    else:
+        outcome = phased(corner, netlist, drive, library, dump, started)
+        results, resting, plan, checked = (outcome.results, outcome.resting_current,
+                                           outcome.phases, outcome.checked)
+        cpu_s, wall_s = outcome.cpu_s, outcome.wall_s
 
     check_levels(results, drive.pair, corner.vdd)
     current, first, second = require(results, ["counter_current", "counter_first",
                                                "counter_second"], "counter")
-    power, first_uw, second_uw = (supply_power_uw(value, corner.vdd)
+    power, first_uw, second_uw = (supply_power_uw(value + resting, corner.vdd)
                                   for value in (current, first, second))
     settled(first_uw, second_uw)
     return CounterPower(power_uw=power, first_uw=first_uw, second_uw=second_uw,
-                        span=slice_after(drive.window), instances=netlist.instances,
-                        transistors=netlist.transistors, binned=binned, cpu_s=timed.cpu_s,
-                        wall_s=timed.wall_s)
+                        span=span, instances=netlist.instances,
+                        transistors=netlist.transistors, binned=binned, cpu_s=cpu_s,
+                        wall_s=wall_s, resting_uw=-resting * corner.vdd * 1e6,
+                        phases=plan, checked=checked)
+
+
+def phased(corner, netlist, drive, library, dump, started=None):
+    """The run in phases of the cells that move, as phases.run_phases runs
+    them, on the stimulus of the whole netlist's deck."""
+    from agoring import counter_activity
+
+    check_ports(netlist.ports)
+    vdd = corner.vdd
+    span = slice_after(drive.window)
+    circuit = netlist.circuit
+    lines = phases.timelines(dump, counter_activity.SCOPE, circuit)
+    plan = phases.plan(phases.edge_times(circuit, lines), span.begin_ns - phases.SLICE_LEAD_NS,
+                       span.end_ns + 1.0)
+    driven = [bit for bit in netlist.ports if bit.direction == "input"]
+    inputs = phases.Inputs(
+        nodes=tuple(bit.node for bit in driven),
+        lines=lambda offset: [line for bit in driven
+                              for line in drive_lines(bit, vdd, drive, offset)],
+        load=PIN_LOAD)
+    outputs = tuple(bit.node for bit in netlist.ports if bit.direction == "output")
+    drawn_text, keys = binning.explicit_mismatch(Path(library).read_text())
+    drawn = corner.directory / "counter_library_drawn.spice"
+    drawn.write_text(drawn_text)
+    head = [f".include {corner.header}", f".include {drawn}"]
+
+    def draws(instance):
+        return "".join(f" {key}={mismatch_draw(corner.seed, instance.name, key):.6g}"
+                       for key in keys.get(instance.cell, ()))
+
+    return phases.run_phases(corner, circuit, plan, lines, head, inputs, outputs,
+                             lambda offset: slice_lines(span, drive.pair, offset) + [".end"],
+                             (STEP_NS, MAX_STEP_NS, OPTIONS), RUN_TIMEOUT_S, started, draws)
+
+
+def mismatch_draw(seed, instance, key):
+    """One device's standard normal draw, fixed by the sample's seed, the
+    instance and the device, in whatever deck the device stands."""
+    return random.Random(f"{seed}/{instance.lower()}/{key}").gauss(0.0, 1.0)
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -766,7 +847,12 @@ def measure(corner, prepared, first, started=None):
     _, pull_down_current = check_sizes(corner)
     activity = counter_activity.slice_power(corner.directory / "activity",
                                             prepared.netlist.verilog, drive, prepared.spef)
-    transistor = simulate(corner, prepared.netlist, drive, prepared.cell_library, started)
+    dump = None
+    if prepared.netlist.circuit is not None:
+        lead = counter_activity.simulate(corner.directory / "activity_lead",
+                                         prepared.netlist.verilog, drive, dump_from_ns=0.0)
+        dump = counter_activity.read_vcd(lead.read_text(errors="replace"))
+    transistor = simulate(corner, prepared.netlist, drive, prepared.cell_library, started, dump)
     return Estimate(transistor=transistor, sta_uw=activity.total * 1e6,
                     sta_groups={name: value * 1e6 for name, value in activity.groups.items()},
                     sta_pins=activity.annotated, pull_down_ua=pull_down_current * 1e6,

@@ -23,6 +23,7 @@ from agoring.counter_power import (LIBRARY, SUPPLY_PINS, TOP, Netlist, PortBit, 
                                    kit_file, read_subcircuits, tool)
 from agoring.decks import EDGE_PS, MISMATCH_OFF
 from agoring.ngspice import ROOT, Corner, SimulationError, require, run, statements
+from agoring.phases import Circuit, Instance
 
 FLOW_SCRIPT = ROOT / "flow" / "run_flow.py"
 BLACKBOX    = "sky130_fd_sc_hd__blackbox.v"
@@ -384,6 +385,7 @@ def routed_subcircuit(modules, library, spef):
 
     # Cells on the kit's pin order
     body = []
+    instances_of = []
     driven = set()
     loads = set()
     terminals = {bit: 1 for bit in nodes}
@@ -398,12 +400,15 @@ def routed_subcircuit(modules, library, spef):
         connections = dict(cell.get("connections", {}))
         kit_pins, count = library[kind]
         order = []
+        outputs = set()
         for pin in kit_pins:
             if pin in connections:
                 bits = connections.pop(pin)
                 if len(bits) != 1:
                     raise SimulationError(f"pin {pin} of {instance} has {len(bits)} bits")
                 order.append(node(bits[0]))
+                if box[pin]["direction"] == "output":
+                    outputs.add(order[-1])
                 if isinstance(bits[0], int):
                     (driven if box[pin]["direction"] == "output" else loads).add(bits[0])
                     terminals[bits[0]] = terminals.get(bits[0], 0) + 1
@@ -411,6 +416,7 @@ def routed_subcircuit(modules, library, spef):
                 order.append(SUPPLY_PINS[pin])
             elif pin in box and box[pin]["direction"] == "output":
                 order.append(node_name(f"{instance}_{pin}_open"))
+                outputs.add(order[-1])
             else:
                 raise SimulationError(f"pin {pin} of {instance} ({kind}) is not connected")
         if connections:
@@ -419,6 +425,8 @@ def routed_subcircuit(modules, library, spef):
         instances += 1
         transistors += count
         body.append(f"x{node_name(instance)} {' '.join(order)} {kind}")
+        instances_of.append(Instance(f"x{node_name(instance)}", kind, tuple(order),
+                                     frozenset(outputs) - set(CONSTANT_BITS.values())))
     if not instances:
         raise SimulationError(f"{TOP} holds no cell")
 
@@ -463,7 +471,12 @@ def routed_subcircuit(modules, library, spef):
              f".subckt {TOP}_cells {header} vpwr vgnd", *body, f".ends {TOP}_cells", ""]
     counts = {"instances": instances, "transistors": transistors, "capacitors": len(capacitors),
               "farads": total, "nodes": len(node_names) + 2}
-    return "\n".join(lines), tuple(ports), counts
+    aliases = {name: nodes[bit] for bit, names_of_bit in names.items() if bit in nodes
+               for name in names_of_bit}
+    circuit = Circuit(instances=tuple(instances_of),
+                      wires={node(bit): value for bit, (_, value) in wire.items()},
+                      ties=tuple(ties), aliases=aliases)
+    return "\n".join(lines), tuple(ports), counts, circuit
 
 # ------------------------------------------------------------------------------
 # Entry
@@ -492,12 +505,13 @@ def routed_netlist(directory, flow=None):
     spef = read_spef(flow.spef.read_text(errors="replace"))
     if spef.design != TOP:
         raise SimulationError(f"the SPEF is of design {spef.design!r}, not {TOP}")
-    text, ports, counts = routed_subcircuit(modules, library, spef)
+    text, ports, counts, circuit = routed_subcircuit(modules, library, spef)
     check_ports(ports)
     path = directory / "counter_routed.spice"
     path.write_text(text)
     netlist = Netlist(verilog=flow.verilog, spice=path, cells=path, ports=ports,
-                      instances=counts["instances"], transistors=counts["transistors"])
+                      instances=counts["instances"], transistors=counts["transistors"],
+                      circuit=circuit)
     return RoutedCounter(netlist=netlist, library=library_path, spef=flow.spef, flow=flow,
                          cells=len(used), capacitors=counts["capacitors"],
                          wire_farads=counts["farads"], nodes=counts["nodes"])

@@ -43,10 +43,11 @@ STOPPED_RINGS = tuple(ring for ring in RINGS if ring not in PAIRS[0])
 REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
 REVERSAL_LIMIT_S = 50e-12
 
-# The long window's run holds about 85 us of co-simulation, some seven times
-# the short one's, and took over 30 minutes beside other runs, so it is bounded
-# by its bench's own time-out rather than by the driver's default.
-RUN_TIMEOUT_S      = 3600
+# Twice the longest whole-circuit run with every core busy: the short window's
+# took up to 43 minutes at slow_cold in the CI run of commit 7ce55e7. The long
+# window's run holds about 85 us of co-simulation, some seven times the short
+# one's, and took over 30 minutes beside other runs.
+RUN_TIMEOUT_S      = 5400
 LONG_RUN_TIMEOUT_S = 7200
 
 # The counter's sources, which Icarus compiles with the wrapper and Yosys

@@ -187,3 +187,39 @@ def test_cut_library_draws_the_kit_current(tmp_path):
     assert results["kit"]["mean"] < 0 and results["kit"]["idle"] > 0
     assert results["cut"]["mean"] == pytest.approx(results["kit"]["mean"], rel=1e-4)
     assert results["cut"]["idle"] == pytest.approx(results["kit"]["idle"], rel=1e-3)
+
+
+# Mismatch drawn outside ngspice
+DRAWN_LIBRARY = """.subckt fet_cut d g s b mult=1
+.param l = 1 w = 1
++ vth = {0.4+sw_mm*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+* + tox = {AGAUSS(0,1.0,1)}
+m0 d g s b card l = {l} w = {w} delvto = {vth}
+.ends fet_cut
+.subckt special_cut d g s b
+.model special_card nmos
++ toxe = {4e-9+MC_MM_SWITCH*AGAUSS(0,1.0,1)*1e-10} voff = {-0.2+MC_MM_SWITCH*AGAUSS(0, 1, 1)}
+m0 d g s b special_card
+.ends special_cut
+.subckt cell A Y VGND VPWR
+X0 Y A VGND VGND fet_cut w=0.42 l=0.15
+X1 Y A VPWR VPWR fet_cut w=1 l=0.15
+X2 Y A VGND VGND special_cut w=0.36 l=0.15
+C0 A Y 0.1f
+.ends cell
+"""
+
+
+def test_mismatch_draws_become_parameters_of_each_cell():
+    text, keys = binning.explicit_mismatch(DRAWN_LIBRARY)
+    lines = text.splitlines()
+    assert "AGAUSS" not in "".join(line for line in lines if not line.startswith("*"))
+    assert "* + tox = {AGAUSS(0,1.0,1)}" in lines
+    assert ".subckt fet_cut d g s b mult=1 mm1=0" in lines
+    assert ".subckt special_cut d g s b mm1=0 mm2=0" in lines
+    assert "+ vth = {0.4+sw_mm*MC_MM_SWITCH*mm1/sqrt(l*w*mult)}" in lines
+    assert "+ toxe = {4e-9+MC_MM_SWITCH*mm1*1e-10} voff = {-0.2+MC_MM_SWITCH*mm2}" in lines
+    assert keys == {"cell": ["mm_x0_1", "mm_x1_1", "mm_x2_1", "mm_x2_2"]}
+    assert ".subckt cell A Y VGND VPWR mm_x0_1=0 mm_x1_1=0 mm_x2_1=0 mm_x2_2=0" in lines
+    assert "X0 Y A VGND VGND fet_cut w=0.42 l=0.15 mm1={mm_x0_1}" in lines
+    assert "X2 Y A VGND VGND special_cut w=0.36 l=0.15 mm1={mm_x2_1} mm2={mm_x2_2}" in lines

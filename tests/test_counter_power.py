@@ -488,14 +488,14 @@ def test_function_bench_adds_the_counter(monkeypatch, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert "power_uw = 311.250" in printed
     assert "analog_power_uw = 131.000" in printed
-    assert record == {"measured": [("prepared", pytest.approx(310e-9))], "prepared": 1}
+    assert record == {"measured": [("prepared_routed", pytest.approx(310e-9))], "prepared": 1}
     assert any("+10.750 uW from the transistor figure" in line for line in printed)
 
 
-def test_routed_design_run_takes_the_routed_counter(monkeypatch, capsys):
+def test_kit_cells_design_run_takes_the_synthesised_counter(monkeypatch, capsys):
     bench, record = bench_stand_ins(monkeypatch)
-    bench.bench_function_routed(corner(Path("function")))
-    assert record["measured"] == [("prepared_routed", pytest.approx(310e-9))]
+    bench.bench_function_kit_cells(corner(Path("function")))
+    assert record["measured"] == [("prepared", pytest.approx(310e-9))]
     assert "power_uw = 311.250" in capsys.readouterr().out.splitlines()
 
 
@@ -564,3 +564,35 @@ def test_extraction_script_writes_the_named_netlist():
     script = counter_power.extraction_script("sky130_fd_sc_hd__dfrtp_1", "out.spice")
     assert script.splitlines()[0] == "load sky130_fd_sc_hd__dfrtp_1"
     assert "ext2spice cthresh 0" in script and "ext2spice -o out.spice" in script
+
+
+# Phases
+def test_shifted_steps_keep_the_level_at_the_offset():
+    points = [(0, 0), (30.0, 1), (110.0, 0)]
+    assert counter_power.shifted_pwl(points, 1.8, 0.0) == whole.pwl(points, 1.8)
+    assert counter_power.shifted_pwl(points, 1.8, 45.0) == whole.pwl([(0, 1), (65.0, 0)], 1.8)
+    assert counter_power.shifted_pwl(points, 1.8, 200.0) == whole.pwl([(0, 0)], 1.8)
+    with pytest.raises(SimulationError, match="meets a phase's start"):
+        counter_power.shifted_pwl(points, 1.8, 30.0)
+
+
+def test_drive_from_an_offset_shifts_every_source():
+    drive = pair_drive()
+    clock = PortBit("clk", 0, 1, "input")
+    assert " -40n " in counter_power.drive_lines(clock, 1.8, drive, 40.0)[0]
+    ring = PortBit("ring_out", 0, 8, "input")
+    early = counter_power.drive_lines(ring, 1.8, drive)[0]
+    late = counter_power.drive_lines(ring, 1.8, drive, 40.0)[0]
+    delay = lambda line: float(line.split()[5].rstrip("n"))
+    assert delay(early) - delay(late) == pytest.approx(40.0)
+
+
+def test_mismatch_draw_is_fixed_by_seed_instance_and_device():
+    draw = counter_power.mismatch_draw
+    assert draw(3, "x_0762_", "mm_x0_1") == draw(3, "X_0762_", "mm_x0_1")
+    assert len({draw(3, "x_0762_", "mm_x0_1"), draw(4, "x_0762_", "mm_x0_1"),
+                draw(3, "x_0763_", "mm_x0_1"), draw(3, "x_0762_", "mm_x1_1")}) == 4
+    values = [draw(1, f"x{index}", "mm_x0_1") for index in range(2000)]
+    mean = sum(values) / len(values)
+    spread = (sum((value - mean) ** 2 for value in values) / len(values)) ** 0.5
+    assert abs(mean) < 0.1 and abs(spread - 1.0) < 0.1

@@ -159,7 +159,7 @@ def spef_with(*dropped, **extra):
 
 def test_routed_subcircuit_known_answer():
     spef = spef_with()
-    text, ports, counts = routed_counter.routed_subcircuit(module(), KIT, spef)
+    text, ports, counts, _ = routed_counter.routed_subcircuit(module(), KIT, spef)
     lines = text.splitlines()
     assert ".subckt agoring_counter_cells clk count0 count1 busy vpwr vgnd" in lines
     assert "x_0100_ clk vgnd vgnd vpwr vpwr _0001_ sky130_fd_sc_hd__inv_1" in lines
@@ -175,6 +175,18 @@ def test_routed_subcircuit_known_answer():
     assert [bit.node for bit in ports] == ["clk", "count0", "count1", "busy"]
     assert counts == {"instances": 5, "transistors": 8, "capacitors": 5,
                       "farads": pytest.approx(1.6132e-15 + 2.5e-16 + 7e-15), "nodes": 10}
+
+
+def test_routed_circuit_for_the_phased_run():
+    *_, circuit = routed_counter.routed_subcircuit(module(), KIT, spef_with())
+    by_name = {instance.name: instance for instance in circuit.instances}
+    assert by_name["x_0100_"].nodes == ("clk", "vgnd", "vgnd", "vpwr", "vpwr", "_0001_")
+    assert by_name["x_0100_"].outputs == frozenset({"_0001_"})
+    assert by_name["xtie_1"].outputs == frozenset({"net", "tie_1_LO_open"})
+    assert circuit.aliases == {"clk": "clk", "count[0]": "count0", "busy": "busy",
+                               "_0001_": "_0001_", "state[3]": "state_3_", "net": "net"}
+    assert circuit.wires["state_3_"] == 2.5e-16 and circuit.wires["count0"] == 4e-15
+    assert circuit.ties == (("count1", "vgnd"),)
 
 
 def test_spef_net_missing_from_the_netlist_fails():

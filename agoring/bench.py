@@ -763,7 +763,7 @@ def counter_notes(counter, analog_vdd_uw, analog_vref_uw):
         cell_ns = sum(len(phase.cells) * (phase.end_ns - phase.begin_ns) for phase in plan)
         notes.append(
             f"note: counter run in {len(plan)} phases of the cells whose pins move: "
-            f"{len(lead)} to {plan[-1].begin_ns:g} ns, then {len(plan[-1].cells)} of "
+            f"{len(lead)} phases to {plan[-1].begin_ns:g} ns, then {len(plan[-1].cells)} of "
             f"{transistor.instances} cells over the slice, {cell_ns / 1e3:.1f} cell-us against "
             f"{transistor.instances * plan[-1].end_ns / 1e3:.1f} for the whole netlist; "
             f"{transistor.checked} resting nodes matched the logic at the handovers; the "

@@ -313,3 +313,31 @@ gives the cause and the fix, or says that the failure is still open.
        netlist on the kit's cells again, and the command benches' time-outs
        were raised to twice the times of that run. CI was not run again
        before the work stopped.
+   * - F31
+     - The routed counter's transistor run in phases of its moving cells
+       spent most of the time of its first phase-by-phase trials in
+       ngspice's initial operating point: 143 s of a 152 s run for the 943
+       resting cells, and 6 of 45 s for a phase of 131 cells, with a few
+       iterations only.
+     - Each phase handed its node voltages over as .ic lines, some 5000 of
+       them, and each iteration of the initial operating point then took
+       seconds with KLU (a deck without them took 36 ms an iteration). Each
+       node is now held through a switch of 1 milliohm to its handed-over
+       voltage, which opens 5 ps into the phase: the resting cells' run
+       fell to 18 s and the phase of 131 cells to 39 s, and the phased run
+       of the whole slice took 11.8 CPU-minutes against 45 for the whole
+       netlist from reset, with mismatch off, and drew 126.99 against
+       126.90 uW. The resting cells' run also lacked the KLU option of the
+       other decks.
+   * - F32
+     - A deck that holds only some of the counter's cells would give each
+       device a mismatch draw other than the one it had in the phase before.
+     - ngspice draws each AGAUSS of the kit's FET subcircuits once an
+       instance, in the order of the deck. Each draw is now a parameter of
+       the FET's subcircuit, passed down through the cell from a value that
+       the bench draws from the sample's seed, the instance and the device,
+       so a device keeps its draw in every phase. The draws follow the same
+       normal law as the kit's but are not ngspice's own, so the counter's
+       mismatch sample differs from the one ngspice would draw for the
+       whole netlist.
+

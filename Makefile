@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest logic cosim-check signoff function function-long function-kit-cells flop-parasitics ring-sweep plots clean pulling opamp-range flow model \
+.PHONY: all test pytest logic cosim-check signoff function function-long function-kit-cells convergence flop-parasitics ring-sweep plots clean pulling opamp-range flow model \
         model-plot
 
 all: test
@@ -69,6 +69,9 @@ function-long: layout
 
 function-kit-cells: layout
 	signoff sim $(DESIGN_CONFIG) function_kit_cells --corner tt --samples 2 -j 2
+
+convergence:
+	signoff sim $(DESIGN_CONFIG) convergence --corner tt
 
 flop-parasitics:
 	signoff sim $(DESIGN_CONFIG) flop_parasitics --corner tt

@@ -16,7 +16,7 @@ import threading
 
 import numpy
 
-from agoring import counter_power, evaluation, model, routed_counter, trim, waveform, whole
+from agoring import convergence, counter_power, evaluation, model, routed_counter, trim, waveform, whole
 from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, PERIODS, RINGS,
                            SETTLE_NS, SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
                            reference_ring_loads, supply_sources, trim_sources, vring_target)
@@ -977,7 +977,7 @@ def bench_function_kit_cells(corner):
 BENCHES = {"trim": bench_trim, "supply": bench_supply, "function": bench_function,
            "function_kit_cells": bench_function_kit_cells,
            "function_long": bench_function_long, "flop_parasitics": bench_flop_parasitics,
-           "pulling": bench_pulling, "model": bench_model}
+           "pulling": bench_pulling, "model": bench_model, "convergence": convergence.bench}
 
 
 def main(argv):

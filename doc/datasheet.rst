@@ -337,43 +337,62 @@ total with two rings                             about 1.55 billion
 ================================================ ==================
 
 That is about 73 uW on the kit's cell SPICE. The power row takes the counter
-on transistors in the function bench at tt (section 10). Yosys synthesises
-the counter onto sky130_fd_sc_hd (922 cells, 10654 transistors), and ngspice
-simulates that netlist on the kit's standard-cell SPICE from reset into the
-first pair's window. Every input, the rings' outputs included, is driven
-through 100 ohm with 2 fF, and the running rings have the frequencies and the
-rise and fall times of their buffers that the whole-circuit run measured. The
-whole-circuit run pauses at 2.82 us, once the first pair's figures are in,
-and the counter's run starts there beside it as a second ngspice process. The
-power is the counter's supply current over 32 clk cycles of the window, whose
-two halves must agree within 5%. The kit's FET subcircuits are called through
-copies cut to the model card of each device's bin (failure F28). OpenSTA's
-report_power of the same netlist is printed beside it as a note, on the
-activity of the same slice simulated in Icarus with the kit's cell models and
-read back from a VCD. The split is listed below for both samples of a design
-run of the function bench at tt on commit 03c108e.
+on transistors in the function bench at tt (section 10), as the flow routes
+it: the bench runs the stock OpenROAD flow on the counter in its own folder,
+Magic extracts each of the 76 cell types that the routed netlist uses from
+the kit's layouts with its junction areas and perimeters and its inner
+capacitance, and each routed net's capacitance from the SPEF is added to
+ground on that net (1103 cells, 13228 transistors, 3.8 pF of routed wire).
+Every input, the rings' outputs included, is driven through 100 ohm with
+2 fF, and the running rings have the frequencies and the rise and fall times
+of their buffers that the whole-circuit run measured. The whole-circuit run
+pauses at 2.82 us, once the first pair's figures are in, and the counter's
+run starts there beside it. The power is the counter's supply current over
+32 clk cycles of the window, whose two halves must agree within 5%. The kit's
+FET subcircuits are called through copies cut to the model card of each
+device's bin (failure F28).
+
+The counter's run goes in phases in time (failure F31). Icarus simulates the
+same routed netlist under the same stimulus from time 0, and each cell is
+simulated on transistors in a phase only if one of its pins changes within
+10 ns of it; the phases before the slice are chosen on a 10 ns grid for the
+least cell-time, the first holds every cell and starts from the operating
+point in reset, and each later one starts from the node voltages that the
+phases before it left. A node whose driver rests in a phase is held at its
+voltage. At each handover every node with no logic edge within 10 ns must
+sit within 10% of the supply of its logic level in Icarus, or the run fails.
+Over the slice 160 of the 1103 cells move; the 943 others are run alone for
+20 ns from the slice's state, and their supply current over the second half
+is added (0.12 uW). Each device's mismatch is drawn from the sample's seed,
+the instance and the device, so that it keeps its draw in every phase
+(failure F32); the draws follow the kit's normal law but are not ngspice's
+own sequence. On a scratch pair of runs of one routed netlist and one drive
+with mismatch off, the phased run drew 126.99 uW in 11.8 CPU-minutes and the
+whole netlist run from reset 126.90 uW in 45.0 CPU-minutes.
+
+The split is listed below for both samples of a design run of the function
+bench at tt on commit 8d13847 (``make function``, ``signoff sim``, two samples
+side by side, extracted counter, schematic analog blocks around the array as
+everywhere). The counter on the kit's cell SPICE is from the design run of
+commit 03c108e, on the synthesised netlist run whole from reset; that run is
+now the design run ``make function-kit-cells``.
 
 =============================================== ========== ==========
 Part                                            Sample 1   Sample 2
 =============================================== ========== ==========
 analog macro, from vdd                          123.1 uW   121.1 uW
 analog macro, from vref                         9.6 uW     9.6 uW
+counter, routed, on extracted cells and wires   127.2 uW   126.9 uW
+total (power row)                               259.9 uW   257.6 uW
+counter, OpenSTA on the slice's activity        115.4 uW   115.2 uW
 counter, synthesised, on the kit's cell SPICE   52.6 uW    52.3 uW
-total                                           185.3 uW   183.1 uW
-counter, OpenSTA on the slice's activity        91.2 uW    91.0 uW
 =============================================== ========== ==========
 
-The kit's cell SPICE has no junction areas and no wires. The function bench
-can also take the routed counter (``make function-routed``, a design run): it
-runs the stock OpenROAD flow on the counter in its own folder, Magic extracts
-each cell type that the routed netlist uses from the kit's layouts with its
-junctions and inner capacitance, and each routed net's capacitance from the
-SPEF is added to ground (1103 cells, 13228 transistors, 3.8 pF of routed
-wire). Its transistor run takes about 55 CPU-minutes and has not yet been run
-to its end (failure F30), so the power row's figure without the counter's
-junctions and wires stands open in the pending list. OpenSTA on the routed
-netlist with its SPEF gave 134.8 uW in a scratch run on a stand-in drive (rings
-at 112 and 113 MHz), not on a whole-circuit run.
+The counter's run took 770 and 780 CPU-seconds. OpenSTA's estimate is its
+report_power of the routed netlist with its SPEF, on the activity of the same
+slice simulated in Icarus and read back from a VCD (3894 pins annotated),
+11.8 and 11.6 uW below the transistor figure. The architecture restates the
+counter's budget as 130 uW on extracted cells with the routed wires.
 
 The ``flop_parasitics`` design run (``make
 flop-parasitics``, tt) clocks sky130_fd_sc_hd__dfrtp_1 at 50 MHz on the kit's

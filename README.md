@@ -96,10 +96,13 @@ the macro's in `SIGNOFF FAIL` (failure F30).
 
 ## 3. Set-up and use
 
-The machine image provides ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout, the
-SKY130 PDK under `$PDK_ROOT` and `signoff`. The layout script needs the klayout Python module of
-`$PYTHON_EXE`. pytest is the only other requirement of the tests, and `.ci/run` installs it.
-`make plots` also needs matplotlib, which CI does not use. Two commands cover normal use, from the
+`.ci/run` installs or checks everything the project uses. From Debian it installs make and
+rsync if they are missing. From the machine image it requires ngspice 45 with d_cosim, Icarus
+Verilog 13 (iverilog and vvp), Yosys with read_slang, OpenROAD, OpenSTA (sta), Magic, netgen,
+KLayout, `signoff`, the stock OpenROAD flow scripts in `$FLOW_HOME` and the SKY130 PDK under
+`$PDK_ROOT`. From pip it installs pytest, which runs the tests, and numpy, which the model and the
+benches import; it also checks that `$PYTHON_EXE` has the klayout Python module, which the
+layout script needs. `make plots` also needs matplotlib, which CI does not use. Two commands cover normal use, from the
 repository root:
 
 ```
@@ -121,6 +124,8 @@ Other targets are listed below.
 | `make ring-sweep` | ring frequency against vbias at three corners (design run, not in CI) |
 | `make pulling` | one fixed pair alone and together, tt, two seeds (design run, not in CI) |
 | `make function-long` | the whole circuit with the long window at tt, two samples (design run, not in CI, about an hour) |
+| `make function-kit-cells` | the function bench at tt, two samples, with the synthesised counter on the kit's cell SPICE run whole (design run, not in CI) |
+| `make convergence` | two uncoupled rings alone and together at five largest steps and two tolerance settings, tt (design run, not in CI) |
 | `make flop-parasitics` | the kit's dfrtp_1 on its cell SPICE and on Magic's extraction, tt (design run, not in CI) |
 | `make opamp-range` | the op-amp's follower error over the DAC window (design run, not in CI) |
 | `make model` | the model bench at tt, two samples, in build/model |

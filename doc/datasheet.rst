@@ -388,7 +388,9 @@ counter, OpenSTA on the slice's activity        115.4 uW   115.2 uW
 counter, synthesised, on the kit's cell SPICE   52.6 uW    52.3 uW
 =============================================== ========== ==========
 
-The counter's run took 770 and 780 CPU-seconds. OpenSTA's estimate is its
+The counter's run took 770 and 780 CPU-seconds. In the CI run of commit
+d53122e, with every core busy, the same bench gave 127.2 and 126.8 uW for the
+counter and 259.9 and 257.5 uW in all, in 908.7 and 899.4 CPU-seconds. OpenSTA's estimate is its
 report_power of the routed netlist with its SPEF, on the activity of the same
 slice simulated in Icarus and read back from a VCD (3894 pins annotated),
 11.8 and 11.6 uW below the transistor figure. The architecture restates the
@@ -470,11 +472,48 @@ stopped power from vring 0.00033 uW tt, 0.00019 uW slow_cold, 0.148 uW fast_hot 
 C_ring, the regulator and the bias generator stay outside the drawn core, in
 the schematic bias block.
 
+Simulation accuracy
+-------------------
+
+The ``convergence`` design run (``make convergence``, tt, commit aa4d40e,
+schematic rings with mismatch off) runs two rings, each with its output buffer
+and the counter's input load and each on its own ideal vring and vbias at the
+DAC's code 8, so that nothing couples them. Each ring is run alone and both
+together, ring b's loop loaded by 0.05 or 0.3 fF more, at five largest steps
+and two tolerance settings; each frequency is taken over 100 periods after
+100 ns. The control is the change of the pair's fractional difference from
+alone to together.
+
+========== ======== ============ ============ ============ ========== ========
+tolerances largest  ring a alone b, +0.05 fF  b, +0.3 fF   control    CPU
+           step                                                       
+========== ======== ============ ============ ============ ========== ========
+default    200 ps   90.7752 MHz  -0.0515 %    -0.2486 %    0.1785 pp  26.1 s
+default    100 ps   91.0926 MHz  -0.0385 %    -0.1877 %    0.0026 pp  37.3 s
+default    50 ps    91.1882 MHz  -0.0357 %    -0.2170 %    0.0011 pp  58.4 s
+default    20 ps    91.2178 MHz  -0.0356 %    -0.2102 %    0.0004 pp  124.3 s
+default    10 ps    91.2224 MHz  -0.0356 %    -0.2104 %    0.0001 pp  244.4 s
+tight      200 ps   91.2662 MHz  -0.0366 %    -0.2166 %    0.0339 pp  78.7 s
+tight      100 ps   91.2257 MHz  -0.0300 %    -0.2145 %    0.0190 pp  71.7 s
+tight      50 ps    91.2209 MHz  -0.0366 %    -0.2114 %    0.0033 pp  74.5 s
+tight      20 ps    91.2239 MHz  -0.0368 %    -0.2123 %    0.0012 pp  121.2 s
+tight      10 ps    91.2254 MHz  -0.0357 %    -0.2105 %    0.0000 pp  225.6 s
+========== ======== ============ ============ ============ ========== ========
+
+The default tolerances are ngspice's, the tight ones reltol 1e-4 and trtol 1.
+The CPU time is that of the setting's seven ring runs. The coarsest setting at
+which a ring moves by less than 0.005% to the next finer step and the control
+holds within 0.005 pp is the tight tolerances at 50 ps (0.0033% and
+0.0033 pp). At 200 ps with the default tolerances, where every ring bench
+runs today, a lone ring runs 0.41% slower than at 100 ps and the uncoupled
+pair ends 0.18 pp off its alone difference; no bench has been moved to the
+chosen setting yet, which stands in the pending list.
+
 10. Results
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, from the CI run of commit 9d9876a (README section 6), with two
+figure, from the CI run of commit d53122e (README section 6), with two
 mismatch samples where the row takes them.
 
 ====================== ============ ========================== ===========================
@@ -492,12 +531,12 @@ psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, w
 function_tt            0            0                          function, tt, two samples
 function               0            0 in every run             function, two samples at
                                                                each corner
-power                  300 uW       183.1 and 185.3 uW         function, tt, design run,
-                                                               counter on the cell SPICE
+power                  300 uW       259.9 and 257.5 uW         function, tt, routed counter
+                                                               on extracted cells, wires
 loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
 startup_settle         20 us        9.82 us                    startup, slow_cold
-uniqueness             0.45 to 0.55 0.4986 to 0.4998           model, extracted array,
+uniqueness             0.45 to 0.55 0.4987 to 0.4998           model, extracted array,
                                                                two samples at each corner
 model_agreement        2 %          0.55 to 1.04 %             model, extracted array,
                                                                two samples at each corner

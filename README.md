@@ -27,7 +27,7 @@ holds it simulates the extraction.
 ## 1. Results
 
 The table below gives every row of the specification as it stands, from the clean-clone CI run of
-commit 9d9876a recorded in section 6, with the kit's mismatch models where the row takes samples.
+commit d53122e recorded in section 6, with the kit's mismatch models where the row takes samples.
 That run ended in SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A figure from
 the extracted array says so; the blocks around the array are schematic. The datasheet holds the
 block figures behind them.
@@ -41,7 +41,7 @@ block figures behind them.
 | psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
 | function_tt | 0 bit errors | 0 in both samples (3 of 4 pairs decided in each run) | function bench, tt, two samples, extracted array | met |
 | function | 0 bit errors | 0 in every run (3 of 4 pairs decided in each) | function bench, three corners, two samples each, extracted array | met |
-| power | ≤ 300 µW | 183.1 and 185.3 µW: analog 130.8 and 132.7 µW, counter 52.3 and 52.6 µW | function bench, tt, two samples, design run of commit 03c108e, extracted array, synthesised counter on the kit's cell SPICE | met, but not yet with the counter's junctions and wires (pending) |
+| power | ≤ 300 µW | 259.9 and 257.5 µW: analog 132.7 and 130.8 µW, counter 127.2 and 126.8 µW | function bench, tt, two samples, extracted array, routed counter on Magic-extracted cells with its SPEF wires | met |
 | loop_phase_margin | ≥ 45 deg | 73.7 deg worst code (fs) | loop bench, five corners, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
@@ -50,10 +50,10 @@ block figures behind them.
 | flow_violations | 0 | 0 | flow bench (OpenROAD, sky130_fd_sc_hd) | met |
 | flow_setup_slack | ≥ 0 ns | 2.653 ns | flow bench, slow and fast corners, 5% derate | met |
 | flow_hold_slack | ≥ 0 ns | 0.303 ns | flow bench, slow and fast corners, 5% derate | met |
-| uniqueness | 0.45 to 0.55 | 0.4986 to 0.4998 | model bench, 1000 model dies from the extracted array's rings, three corners, two samples each | met |
+| uniqueness | 0.45 to 0.55 | 0.4987 to 0.4998 | model bench, 1000 model dies from the extracted array's rings, three corners, two samples each | met |
 | model_agreement | ≤ 2 % | 0.55 to 1.04 % | model bench, extracted array, three corners, two samples each | met |
-| ber_native (stretch) | ≤ 1 % | 0.49 to 1.60 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed at slow_cold (1.60 and 1.13 %), pending |
-| ber_worst (stretch) | ≤ 5 % | 5.66 to 12.1 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed at every corner, pending |
+| ber_native (stretch) | ≤ 1 % | 0.53 to 1.60 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed at slow_cold (1.60 %), pending |
+| ber_worst (stretch) | ≤ 5 % | 5.27 to 10.42 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed in every run, pending |
 
 Four rows of the project's own are met in the same runs: the output buffer's static current from
 vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.5 %,
@@ -61,18 +61,20 @@ vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's inpu
 pair running the analog macro draws 130.8 and 132.7 µW at tt (vdd 121.1 and 123.1 µW, vref 9.6 µW),
 92.5 and 93.9 µW at slow_cold and 189.8 and 192.2 µW at fast_hot. The counter is simulated on
 transistors at tt alone, where the power row judges it, beside the whole-circuit run and from the
-first pair's measured edges, with every input driven through 100 Ω and 2 fF. In CI it is Yosys's
-netlist on the kit's cell SPICE (922 cells, 10654 transistors), which has no junctions and no
-wires: in a design run of the function bench at tt (commit 03c108e) it drew 52.6 and 52.3 µW, and
-OpenSTA on the same slice's activity from Icarus gave 91.2 and 91.0 µW. The routed netlist on
-Magic-extracted cells with each routed net's SPEF capacitance (1103 cells, 13228 transistors,
-3.8 pF of routed wire) is built by the function bench in its own folder, but its transistor run
-takes about 55 CPU-minutes and did not finish in CI (failure F30), so it is the design run
-`make function-routed` and stands open in `signoff/pending`. Each counter run on the synthesised
-netlist took about 22 CPU-minutes, against the aim of 5.
-A design run of the whole circuit with the long window (`make function-long`, tt, two samples) gave no wrong response bit, but one ring in each sample counted 2.2 to 3.9 counts from its frequency times the window, an error under the function row's rule, from pulling through vring (F27, in `signoff/pending`). At the 128-cycle window the model's native rate is 2.71 to 5.48 % over every bit. Its
-uniqueness over the pairs that the challenge LFSR visits is 0.4985 to 0.4997. The model's pair
-shift over supply, the median over its dies, is 0.076 to 0.351 pp, beside the supply bench's 0.066
+first pair's measured edges, with every input driven through 100 Ω and 2 fF. It is the netlist
+that the OpenROAD flow routes in the bench's own folder, on Magic's extraction of the kit's layout
+of each cell it uses, with junctions, and with each routed net's SPEF capacitance to ground (1103
+cells, 13228 transistors, 3.8 pF of routed wire). It draws 127.2 and 126.8 µW in the CI run, where
+OpenSTA on the same slice's activity from Icarus gives 115.4 and 115.2 µW. The run goes in phases
+of the cells whose pins move (failures F31 and F32): 15 and 16 phases, 160 of the 1103 cells over
+the slice, with the 943 resting cells' leakage (0.12 µW) added. It took 908.7 and 899.4 CPU-seconds
+in CI, against the aim of 5 CPU-minutes (pending); on a scratch pair of runs with mismatch off the
+phased run drew 126.99 µW in 11.8 CPU-minutes and the whole routed netlist from reset 126.90 µW in
+45.0. On the kit's cell SPICE, which has no junctions and no wires, the synthesised counter drew
+52.6 and 52.3 µW (design run of commit 03c108e, now `make function-kit-cells`).
+A design run of the whole circuit with the long window (`make function-long`, tt, two samples) gave no wrong response bit, but one ring in each sample counted 2.2 to 3.9 counts from its frequency times the window, an error under the function row's rule, from pulling through vring (F27, in `signoff/pending`). At the 128-cycle window the model's native rate is 2.70 to 5.52 % over every bit. Its
+uniqueness over the pairs that the challenge LFSR visits is 0.4979 to 0.4999. The model's pair
+shift over supply, the median over its dies, is 0.070 to 0.377 pp, beside the supply bench's 0.066
 to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their
 reasons: the pulling of a close pair through vring (0.23 and 0.35 pp against 0.1 pp, design run)
 and the regulator's rejection of vdd at the ff, 125 C, 1.62 V crossing (21.8 dB against 25 dB,
@@ -91,8 +93,8 @@ is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 failed is listed in `signoff/pending`, with its reason. `bench/agoring_design.toml` adds the
 design runs that CI does not make (pulling, the op-amp's range, the long window and the flip-flop's
 parasitics), and is kept out of `signoff/` because every configuration there is run in CI. In the
-last CI run of section 6 the array's and the buffer's configurations ended in `SIGNOFF PASS` and
-the macro's in `SIGNOFF FAIL` (failure F30).
+last CI run of section 6 (commit d53122e) the array's and the buffer's configurations ended in
+`SIGNOFF PASS` and the macro's in `SIGNOFF OPEN`: only temp_drift_skewed failed, and it is pending.
 
 ## 3. Set-up and use
 
@@ -153,41 +155,47 @@ The folders are listed below.
 
 ## 5. Benches and CPU time
 
-The times below are the wall times of each run in the clean-clone CI run of commit 7ce55e7
-(section 6), in which eight or more runs shared the eight cores for most of its time, so they are
-times with every core busy. Every ngspice run is one thread, so a bench's CPU time is at most its
-wall time, except in the model bench, whose two drawn macros run at the same time, and the function
-bench at tt, whose counter run goes beside its whole-circuit run. The trim, supply, function and
-model benches each run the trim search first, because benches share no results, and each command
-bench's time-out is at least twice its longest time, except as noted.
+The times below are the wall times of each run in the clean-clone CI run of commit d53122e
+(section 6), with nothing else on the machine but ten or more runs sharing its eight cores for
+most of the spec stage, so they are times with every core busy. Every ngspice run is one thread,
+so a bench's CPU time is at most its wall time, except in the model bench, whose two drawn macros
+run at the same time, and the function bench at tt, whose counter run goes beside its
+whole-circuit run. The trim, supply, function and model benches each run the trim search first,
+because benches share no results, and each command bench's time-out is at least twice its longest
+time.
 
 | Bench | Kind | Time a run | Runs in CI | Time-out |
 |---|---|---|---|---|
-| psrr | deck, 16 codes | 0.8 to 1.2 min | 5 | default |
-| loop | deck, 16 codes, three regulator cases with load steps | 2.9 to 3.6 min | 5 | default |
-| startup | deck, two ramps and a release from zero current | 1.2 to 1.5 min | 5 | default |
+| psrr | deck, 16 codes | 0.4 to 0.9 min | 5 | default |
+| loop | deck, 16 codes, three regulator cases with load steps | up to 3.6 min (7ce55e7) | 5 | default |
+| startup | deck, two ramps and a release from zero current | up to 1.5 min (7ce55e7) | 5 | default |
 | outbuf | deck, static buffers and one running ring (buffer configuration) | a few s | 3 | default |
-| trim | command, search and array at five temperatures | 8.8 to 10.4 min | 10 | 25 min |
-| supply | command, search and array at two supplies | 9.1 to 11.4 min | 6 | 25 min |
-| function | command, search and 12.8 µs of the whole circuit; at tt also the counter on transistors beside it | 38.4 to 42.9 min at slow_cold and fast_hot; at tt 27.4 and 26.8 min in the design run of commit 03c108e | 6 | 120 min |
-| model | command, search, two drawn macros side by side at seven conditions, noise, 1000 dies | 13.3 to 14.7 min, and over 15 min at tt | 6 | 30 min |
-| logic | command, Icarus self-checking bench and reset test | 0.8 min | 1 | 5 min |
-| flow | command, OpenROAD flow of the counter | 11.5 min | 1 | 25 min |
+| trim | command, search and array at five temperatures | 7.3 to 8.6 min | 10 | 25 min |
+| supply | command, search and array at two supplies | 2.0 to 8.3 min | 6 | 25 min |
+| function | command, search and 12.8 µs of the whole circuit; at tt also the flow, the extraction and the counter on transistors beside it | 37.4 to 41.8 min | 6 | 120 min |
+| model | command, search, two drawn macros side by side at seven conditions, noise, 1000 dies | 11.6 to 17.2 min | 6 | 30 min |
+| logic | command, Icarus self-checking bench and reset test | 0.7 min | 1 | 5 min |
+| flow | command, OpenROAD flow of the counter | 9.8 min | 1 | 25 min |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
-| function_routed | command, design run, the routed counter on extracted cells | over an hour at tt | 0 | 240 min |
+| function_kit_cells | command, design run, the synthesised counter on the kit's cell SPICE run whole | 27.4 and 26.8 min at tt (03c108e) | 0 | 240 min |
+| convergence | command, design run, 50 runs of two uncoupled rings, four side by side | 4.9 min at tt (aa4d40e, alone on the machine), 1062 CPU-s | 0 | 90 min |
 
-The times above are from the CI run of commit 7ce55e7, in which ten to twelve runs shared the eight
-cores. At tt the function bench synthesises the counter beside the trim search, then runs the whole
-circuit, which pauses at 2.82 µs so that the counter's run can start beside it with the first pair's
-edges. The counter's run took 1322 and 1292 s of CPU time (0.2 GB each) in the design run of commit
-03c108e, so it, not the whole circuit, sets the bench's time.
+The loop and startup decks ran in the last minute of the spec stage, and their folders give no
+start time apart from the psrr decks', so their times are those of commit 7ce55e7. At tt the
+function bench runs the flow and extracts the counter's cells on a thread while the trim search
+runs, then runs the whole circuit, which pauses at 2.82 µs so that the counter's run can start
+beside it with the first pair's edges. The counter's run took 908.7 and 899.4 CPU-seconds in CI,
+in 15 and 16 phases, and ended before the whole circuit's. Timeline of the macro's configuration
+in that run, in minutes from the start of `.ci/run`: the six function runs and the model at tt
+from 1.7; the model at slow_cold from 16.9 and at fast_hot from 33.7 (to 46.2); logic at 39.1;
+flow 39.8 to 49.7; the function runs ended between 39.1 and 43.6; the ten trim runs 40.4 to
+57.2; the supply runs 49.7 to 58.4; the decks 56.7 to 58.4; the spec stage ended at 65.1 (3804 s
+in all). The faults stage ran from 65.1 to 83.2: the logic fault 0.8 min, the model fault 18.1 min.
 
 The planted faults rerun their rows in copies of the project. The output buffer's fault stands in
 a configuration of its own, so the macro's configuration has two faults and the model fault's six
 reruns get four cores.
-
-In that run the model fault could catch nothing, because model_agreement had failed without it at tt (the time-out of F30).
 
 ## 6. Continuous integration
 
@@ -203,9 +211,10 @@ time and CPU time (user and system time of `.ci/run`, from bash's `time`).
 | 9d9876a | two design runs of the long window, one core each | 50.9 min | 199.4 CPU-min | array PASS, macro OPEN, exit 0 |
 | b95591c | nothing | 45.7 min | 197.4 CPU-min | array PASS, macro OPEN, exit 0 |
 | 7ce55e7 | a design run of the function bench at tt (four ngspice processes) for its first 14 minutes | 95.6 min | 639.9 CPU-min | array PASS, buffer PASS, macro FAIL (F30), exit 2 |
+| d53122e | nothing | 83.2 min | 576.2 CPU-min | array PASS, buffer PASS, macro OPEN, exit 0 |
 
 In the run of commit 7ce55e7 the routed counter's transistor run and the model bench at tt passed
-their time-outs (failure F30). The commits after it make the routed counter a design run, take
-CI's counter figure on the synthesised netlist again and raise the time-outs; CI was not run on
-them before this text was written. CI is over its aim of 30 minutes, which stands in
-`signoff/pending`.
+their time-outs (failure F30). In the run of commit d53122e the routed counter runs in phases of
+its moving cells and every bench finished within its time-out; the spec stage took 63.4 minutes
+and the faults stage 18.1. That run is far over the aims of 30 minutes and 200 CPU-minutes, and
+stands in `signoff/pending` with its figures.

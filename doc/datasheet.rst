@@ -685,9 +685,10 @@ weights of 1.7, 3.2 and 2.5, which is why the first macro's fit points take
 40 periods.
 
 The histogram below holds the inter-die distances of the 1000 dies of the
-tt sample 1 run in CI (bench/model_plot.py draws the same dies from the
-population that the bench wrote), and each die's share of bits that flip at
-that run's worst condition.
+tt sample 1 run in the CI run of commit d53122e (bench/model_plot.py draws the
+same dies from the population that the bench wrote; mean 0.4998), and each
+die's share of every bit that flips at that run's worst condition, 125 C and
+1.62 V (mean 0.1016).
 
 .. image:: plots/model_distance.png
 

@@ -107,8 +107,9 @@ def run_case(corner, case, stop_ns):
     return dict(zip(case.rings, values)), timed.cpu_s
 
 
-def fraction_pct(first, second):
-    return (second / first - 1.0) * 100.0
+def change_pct(reference, value):
+    """value's change from reference, in percent."""
+    return (value / reference - 1.0) * 100.0
 
 
 @dataclass(frozen=True)
@@ -121,13 +122,16 @@ class Setting:
     cpu_s: float
 
     def control_pp(self, load):
-        alone = fraction_pct(self.alone[("a", 0.0)], self.alone[("b", load)])
+        alone = change_pct(self.alone[("a", 0.0)], self.alone[("b", load)])
         pair = self.together[load]
-        return abs(fraction_pct(pair["a"], pair["b"]) - alone)
+        return abs(change_pct(pair["a"], pair["b"]) - alone)
+
+    def worst_control_pp(self):
+        return max(self.control_pp(load) for load in LOADS_F)
 
     def moved_pct(self, finer):
         """Largest move of a ring's frequency alone to the finer setting."""
-        return max(abs(fraction_pct(finer.alone[key], value)) for key, value in self.alone.items())
+        return max(abs(change_pct(finer.alone[key], value)) for key, value in self.alone.items())
 
 
 def settings(results):
@@ -156,7 +160,7 @@ def choose(table):
         for coarse, fine in zip(steps, steps[1:]):
             setting = table[(tolerance, coarse)]
             moved = setting.moved_pct(table[(tolerance, fine)])
-            control = max(setting.control_pp(load) for load in LOADS_F)
+            control = setting.worst_control_pp()
             if moved < MOVE_PCT and control < CONTROL_PP:
                 candidate = (coarse, setting.cpu_s, tolerance, moved, control)
                 if best is None or (candidate[0], -candidate[1]) > (best[0], -best[1]):
@@ -178,9 +182,9 @@ def bench(corner):
                  if finer else "finest")
         print(f"note: {tolerance} tolerances, largest step {step * 1000:g} ps: ring a "
               f"{setting.alone[('a', 0.0)] / 1e6:.4f} MHz, b with "
-              + ", ".join(f"{load * 1e15:g} fF {fraction_pct(setting.alone[('a', 0.0)], setting.alone[('b', load)]):+.4f}%"
+              + ", ".join(f"{load * 1e15:g} fF {change_pct(setting.alone[('a', 0.0)], setting.alone[('b', load)]):+.4f}%"
                           for load in LOADS_F)
-              + f" alone; control {max(setting.control_pp(load) for load in LOADS_F):.4f} pp; "
+              + f" alone; control {setting.worst_control_pp():.4f} pp; "
               f"move to the next finer step {moved}; {setting.cpu_s:.1f} CPU-s")
     chosen = choose(table)
     if chosen is None:

@@ -18,6 +18,7 @@ from agoring.counter_power import (CLOCK_PORT, HELD_LOW_PORTS, LIBERTY, RING_POR
                                    stopped_level, tool)
 from agoring.decks import EDGE_PS
 from agoring.ngspice import ROOT, SimulationError
+from agoring.phases import padded
 from agoring.whole import CLOCK_NS
 
 BENCH     = "counter_slice"
@@ -359,10 +360,7 @@ def full_width(text):
         width = widths.get(key)
         if width is None:
             raise SimulationError(f"VCD value for an undeclared variable {key}")
-        if len(value) > width:
-            raise SimulationError(f"VCD value b{value} is wider than {key}'s {width} bits")
-        fill = value[0] if value[0] in "xXzZ" else "0"
-        return f"b{value.rjust(width, fill)} {key}"
+        return f"b{padded(value, width, key)} {key}"
 
     return re.sub(r"^b([01xzXZ]+) (\S+)$", pad, text, flags=re.M)
 

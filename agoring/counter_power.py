@@ -623,7 +623,7 @@ def simulate(corner, netlist, drive, cell_library=None, started=None, dump=None)
         results, resting, plan, checked = timed.results, 0.0, (), 0
         cpu_s, wall_s = timed.cpu_s, timed.wall_s
     else:
-        outcome = phased(corner, netlist, drive, library, dump, started)
+        outcome = phased(corner, netlist, drive, library, dump, span, started)
         results, resting, plan, checked = (outcome.results, outcome.resting_current,
                                            outcome.phases, outcome.checked)
         cpu_s, wall_s = outcome.cpu_s, outcome.wall_s
@@ -641,14 +641,13 @@ def simulate(corner, netlist, drive, cell_library=None, started=None, dump=None)
                         phases=plan, checked=checked)
 
 
-def phased(corner, netlist, drive, library, dump, started=None):
+def phased(corner, netlist, drive, library, dump, span, started=None):
     """The run in phases of the cells that move, as phases.run_phases runs
     them, on the stimulus of the whole netlist's deck."""
     from agoring import counter_activity
 
     check_ports(netlist.ports)
     vdd = corner.vdd
-    span = slice_after(drive.window)
     circuit = netlist.circuit
     lines = phases.timelines(dump, counter_activity.SCOPE, circuit)
     plan = phases.plan(phases.edge_times(circuit, lines), span.begin_ns - phases.SLICE_LEAD_NS,

@@ -14,7 +14,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from agoring.ngspice import SimulationError, run_timed
+from agoring.ngspice import SimulationError, require, run_timed
 
 RAILS = ("vpwr", "vgnd")
 
@@ -38,7 +38,8 @@ OVERHEAD_NS = 10.0
 # A resting node lies within this share of the supply of its logic level.
 RAIL_SHARE = 0.1
 
-# The state handed over is the mean of the points of the last STATE_NS.
+# A phase that hands over saves only its last STATE_NS, and hands over the
+# node voltages of its last point.
 STATE_NS = 0.02
 
 # Cell nets stand at the top level of a phase's deck, so ngspice's print of
@@ -102,6 +103,15 @@ class Outcome:
 VECTOR = re.compile(r"^(.*)\[(\d+):(\d+)\]$")
 
 
+def padded(value, width, name):
+    """A vector value at its full width: Icarus drops leading zeros, and an
+    x or z in front stands for every bit it drops."""
+    if len(value) > width:
+        raise SimulationError(f"VCD value b{value} is wider than {name}'s {width} bits")
+    fill = value[0] if value[0] in "xXzZ" else "0"
+    return value.rjust(width, fill)
+
+
 def timelines(dump, scope, circuit):
     """Each node's logic values over time, [(ns, char)], from a VCD Dump of
     the counter's own scope."""
@@ -122,14 +132,8 @@ def timelines(dump, scope, circuit):
             node = circuit.aliases.get(bit)
             if node is None:
                 continue
-            values = []
-            for at, value in changes:
-                fill = value[0] if value[0] in "xXzZ" else "0"
-                padded = value.rjust(len(bits), fill)
-                if len(padded) != len(bits):
-                    raise SimulationError(f"VCD value {value} is wider than {name}")
-                values.append((at, padded[position].lower()))
-            lines[node.lower()] = values
+            lines[node.lower()] = [(at, padded(value, len(bits), name)[position].lower())
+                                   for at, value in changes]
     return lines
 
 
@@ -429,11 +433,8 @@ def run_phases(corner, circuit, phases, lines, head, inputs, outputs, slice_tail
         handed = read_raw(raw.read_text(errors="replace"))
         raw.unlink()
         state.update(handed)
-        following = phases[index + 1].cells
-        leaving = phase.cells - following
-        nodes = {node.lower() for cell in leaving for node in circuit.instances[cell].nodes}
-        nodes |= {node for node in handed if node in lines}
-        checked += check_handover(state, lines, nodes - set(RAILS), phase.end_ns, vdd)
+        checked += check_handover(state, lines, {node for node in handed if node in lines},
+                                  phase.end_ns, vdd)
 
     last = phases[-1]
     name = "counter_slice_phase"
@@ -452,8 +453,6 @@ def run_phases(corner, circuit, phases, lines, head, inputs, outputs, slice_tail
                          timeout_s=timeout_s, started=started)
         cpu += rest.cpu_s
         wall += rest.wall_s
-        if "rest_current" not in rest.results or not math.isfinite(rest.results["rest_current"]):
-            raise SimulationError("the resting cells' run gave no current")
-        current = rest.results["rest_current"]
+        (current,) = require(rest.results, ["rest_current"], "counter_rest")
     return Outcome(results=results, resting_current=current, phases=tuple(phases),
                    checked=checked, cpu_s=cpu, wall_s=wall)

@@ -6,7 +6,6 @@ runs the trim search on the schematic reference ring first, because benches
 share no results, and then simulates the array or the whole circuit at that
 code."""
 
-import dataclasses
 import itertools
 import math
 import queue
@@ -16,10 +15,13 @@ import threading
 
 import numpy
 
-from agoring import convergence, counter_power, evaluation, model, routed_counter, trim, waveform, whole
-from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, PERIODS, RINGS,
-                           SETTLE_NS, SKIP_EDGES, STEP_NS, alter_code, count_of, enable_source,
-                           reference_ring_loads, supply_sources, trim_sources, vring_target)
+from agoring import (array_runs, convergence, counter_power, evaluation, model, routed_counter,
+                     trim, waveform, whole)
+from agoring.array_runs import (COUNTING, SLOWEST_PERIOD_S, SUPPLY_V, Array, Rings, array_deck,
+                                largest_error_after_pct, ring_selects)
+from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, RINGS, STEP_NS,
+                           alter_code, count_of, enable_source, reference_ring_loads,
+                           supply_sources, trim_sources, vring_target)
 from agoring.ngspice import (Session, SimulationError, corner_from_environment, parse, preamble,
                              require, subcircuit_capacitors)
 
@@ -27,87 +29,7 @@ CODES = range(16)
 COLD_C = -40.0
 HOT_C = 125.0
 DRIFT_TEMPS_C = (-40.0, 0.0, 27.0, 85.0, 125.0)
-SUPPLY_V = (1.62, 1.98)
 PULLING_CODE = 8
-
-# ------------------------------------------------------------------------------
-# Run sizing
-# ------------------------------------------------------------------------------
-# A run is sized from the period that the ring is expected to have there, which
-# is the last one measured at the nearest code. The first run of a search knows
-# none and is sized for 50 MHz, about the lowest code at slow_cold. A ring
-# slower than the count's lower limit (80 ns at 32 counts) is an error.
-FIRST_PERIOD_S = 20e-9
-MARGIN = 1.25
-ATTEMPTS = 3
-SLOWEST_PERIOD_S = evaluation.WINDOW_S / trim.MINIMUM_COUNT
-
-COUNTING = waveform.Counting(start=(ENABLE_NS + SETTLE_NS) * 1e-9, skip=SKIP_EDGES,
-                             periods=PERIODS, margin=MARGIN, slowest_period=SLOWEST_PERIOD_S)
-
-# The supply bench compares pairs to a few hundredths of a percent, so it counts
-# once vring has recovered from the step of eight rings starting (about 250 ns
-# to 0.1% in the loop bench's load steps), and over 40 periods, in which rings
-# that differ by more than 0.25% slip by a whole period and so average out most
-# of the pull that they exert on each other through vring.
-SUPPLY_SETTLE_NS = 400.0
-SUPPLY_PERIODS = 40
-SUPPLY_COUNTING = waveform.Counting(start=(ENABLE_NS + SUPPLY_SETTLE_NS) * 1e-9,
-                                    skip=SKIP_EDGES, periods=SUPPLY_PERIODS, margin=MARGIN,
-                                    slowest_period=SLOWEST_PERIOD_S)
-
-
-class Rings:
-    """Ring frequencies from one session, in runs sized from the last period."""
-
-    def __init__(self, session, extra=(), period=FIRST_PERIOD_S, counting=COUNTING):
-        self.session = session
-        self.extra = list(extra)
-        self.period = period
-        self.counting = counting
-        self.retries = 0
-
-    def _run(self, stop_s, outputs):
-        vectors = [f"v({node})" for node in outputs] + self.extra
-        plot, times, values = self.session.transient(stop_s * 1e9, vectors, STEP_NS)
-        return plot, times, values
-
-    def counted(self, outputs, swing, period=None, counting=None):
-        """Frequencies over the counted periods of every output, and the plot
-        number and waveforms of the run that gave them. The run is sized for
-        period, or for the slowest ring of the run before, and counted as
-        counting says, or as the session's own counting."""
-        period = period or self.period
-        counting = counting or self.counting
-        for _ in range(ATTEMPTS):
-            plot, times, values = self._run(counting.length(period), outputs)
-            edges = {node: waveform.rising_edges(times, values[f"v({node})"], swing)
-                     for node in outputs}
-            frequencies = {node: counting.frequency(edges[node]) for node in outputs}
-            short = [node for node, frequency in frequencies.items() if frequency is None]
-            if not short:
-                self.period = max(1.0 / frequency for frequency in frequencies.values())
-                return plot, frequencies, (times, values)
-            period = max(counting.next_period(edges[node], period) for node in short)
-            self.retries += 1
-        raise SimulationError(f"{self.session.name}: too few edges after {ATTEMPTS} runs")
-
-    def windowed(self, outputs, swing, length_s):
-        """Mean frequencies over a window that opens where counting starts."""
-        start = self.counting.start
-        stop = start + length_s + 4 * self.period * MARGIN
-        plot, times, values = self._run(stop, outputs)
-        frequencies = {}
-        for node in outputs:
-            edges = waveform.rising_edges(times, values[f"v({node})"], swing)
-            frequencies[node] = waveform.window_frequency(edges, start, length_s)
-        return plot, frequencies, (times, values)
-
-
-def vring_error_pct(waves, node, target, counting=COUNTING):
-    """vring's error where counting starts, in percent of its target."""
-    times, values = waves
-    return (waveform.value_at(times, values[f"v({node})"], counting.start) / target - 1.0) * 100.0
 
 # ------------------------------------------------------------------------------
 # Reference ring for the trim search
@@ -128,6 +50,7 @@ def reference_deck(corner):
         f"cinput out 0 {INPUT_LOAD}",
     ]
     lines += reference_ring_loads("xring", "ring", "xbuffer", "out")
+    lines.append(".option klu")
     return "\n".join(lines + [".end", ""])
 
 
@@ -153,8 +76,13 @@ class ReferenceRing:
         plot, frequencies, waves = self.rings.counted(["out"], self.corner.vdd,
                                                       nearest_period(self.periods, code))
         self.periods[code] = 1.0 / frequencies["out"]
-        error = vring_error_pct(waves, "vring", vring_target(self.corner.vref))
-        self.vring_error_pct = max(self.vring_error_pct, abs(error))
+        times, values = waves
+        error = largest_error_after_pct(times, values["v(vring)"],
+                                        vring_target(self.corner.vref), COUNTING.start)
+        if error > array_runs.VRING_LIMIT_PCT:
+            raise SimulationError(f"trim search: vring is {error:.2f}% from its target while "
+                                  f"the reference ring is counted at code {code}, {temp:g} C")
+        self.vring_error_pct = max(self.vring_error_pct, error)
         return trim.Reading(count_of(frequencies["out"]), plot)
 
 
@@ -171,88 +99,8 @@ def trim_search(corner):
           f"{list(picked.measured_codes)}, spread {picked.spread} at code {picked.code}"
           f"{'' if picked.bracketed else ', not bracketed'}")
     print(f"note: trim search in {session.runs} runs, {ring.rings.retries} of them retries; "
-          f"vring within {ring.vring_error_pct:.3f}% of its target where counting starts")
+          f"vring within {ring.vring_error_pct:.3f}% of its target while counted")
     return picked, max(cold[picked.code], ring.periods[picked.code])
-
-# ------------------------------------------------------------------------------
-# Array on the whole macro
-# ------------------------------------------------------------------------------
-
-
-def ring_selects():
-    """A select level on each ring's enable, all high."""
-    lines = []
-    for ring in RINGS:
-        lines.append(f"vselect{ring} select{ring} 0 dc 1")
-        lines += enable_source(f"en{ring}", select=f"select{ring}")
-    return lines
-
-
-def array_deck(corner, code, title, mismatch=True, seed=None):
-    """agoring_top with a select level on each ring's enable; without
-    mismatch, the nominal array; with seed, a draw of its own."""
-    lines = [preamble(corner, title, seed)]
-    if not mismatch:
-        lines.append(MISMATCH_OFF)
-    lines += supply_sources(corner.vdd, corner.vref)
-    lines += trim_sources(corner.vdd, code)
-    lines += ring_selects()
-    enables = " ".join(f"en{ring}" for ring in RINGS)
-    outputs = " ".join(f"out{ring}" for ring in RINGS)
-    lines.append(f"xtop vref t0 t1 t2 t3 {enables} {outputs} vdd 0 agoring_top")
-    lines += [f"cinput{ring} out{ring} 0 {INPUT_LOAD}" for ring in RINGS]
-    return "\n".join(lines + [".end", ""])
-
-
-class Array:
-    def __init__(self, corner, session, period=FIRST_PERIOD_S, counting=COUNTING):
-        self.corner = corner
-        self.session = session
-        self.rings = Rings(session, ["v(xtop.vring)"], period, counting)
-        self.vring_error_pct = 0.0
-        session.send(["save " + " ".join(f"v(out{ring})" for ring in RINGS) + " v(xtop.vring)"])
-
-    def _set(self, temp, vdd, code, running):
-        selects = [f"alter vselect{ring} dc = {1 if ring in running else 0}" for ring in RINGS]
-        self.session.send([f"set temp = {temp}", f"alter vsupply dc = {vdd}"]
-                          + alter_code(code, vdd) + selects)
-
-    def _vring(self, waves, counting):
-        error = vring_error_pct(waves, "xtop.vring", vring_target(self.corner.vref), counting)
-        self.vring_error_pct = max(self.vring_error_pct, abs(error))
-
-    def counted(self, temp, vdd, code, running=RINGS, counting=None):
-        """Frequencies of the running rings, by ring, counted as counting
-        says or as the array's own counting."""
-        counting = counting or self.rings.counting
-        self._set(temp, vdd, code, running)
-        _, frequencies, waves = self.rings.counted([f"out{ring}" for ring in running], vdd,
-                                                   counting=counting)
-        self._vring(waves, counting)
-        return {ring: frequencies[f"out{ring}"] for ring in running}
-
-    def windowed(self, temp, vdd, code, running, length_s):
-        self._set(temp, vdd, code, running)
-        _, frequencies, waves = self.rings.windowed([f"out{ring}" for ring in running], vdd,
-                                                    length_s)
-        self._vring(waves, self.rings.counting)
-        return {ring: frequencies[f"out{ring}"] for ring in running}
-
-
-def array_frequencies(corner, code, conditions, name, period=FIRST_PERIOD_S,
-                      counting=COUNTING):
-    """Frequencies of the eight rings, all running, at each (temperature,
-    supply) condition; one list a condition. The first run is sized for
-    period."""
-    with Session(corner, name, array_deck(corner, code, "array at the picked code")) as session:
-        array = Array(corner, session, period, counting)
-        rows = []
-        for temp, vdd in conditions:
-            frequencies = array.counted(temp, vdd, code)
-            rows.append([frequencies[ring] for ring in RINGS])
-    print(f"note: {name} in {session.runs} runs, {array.rings.retries} of them retries; "
-          f"vring within {array.vring_error_pct:.3f}% of its target where counting starts")
-    return rows
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -432,16 +280,6 @@ def mean_after(times, values, start):
     span_times = numpy.concatenate([[start], times[inside]])
     span_values = numpy.concatenate([[numpy.interp(start, times, values)], values[inside]])
     return float(numpy.trapezoid(span_values, span_times) / (span_times[-1] - start))
-
-
-def largest_error_after_pct(times, values, target, start):
-    """Largest |v/target - 1| in percent from start to the end."""
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if len(times) != len(values) or len(times) < 2 or not times[0] <= start < times[-1]:
-        raise SimulationError(f"no waveform to judge after {start * 1e9:.1f} ns")
-    inside = values[times >= start]
-    return float(numpy.max(numpy.abs(inside / target - 1.0)) * 100.0)
 
 
 class ModelArray:
@@ -706,9 +544,7 @@ def bench_trim(corner):
     capacitors = subcircuit_capacitors(corner.netlist.read_text(errors="replace"),
                                        "agoring_array")
     picked, period = trim_search(corner)
-    rows = array_frequencies(corner, picked.code,
-                             [(temp, corner.vdd) for temp in DRIFT_TEMPS_C], "array_drift",
-                             period)
+    rows = array_runs.pairs_over_temperature(corner, picked.code, DRIFT_TEMPS_C, period)
     for temp, row in zip(DRIFT_TEMPS_C, rows):
         print(f"note: at {temp:g} C the rings run at "
               + in_mhz(row) + " MHz")
@@ -718,13 +554,11 @@ def bench_trim(corner):
 
 
 def bench_supply(corner):
-    picked, period = trim_search(corner)
-    low, high = array_frequencies(corner, picked.code,
-                                  [(corner.temp, vdd) for vdd in SUPPLY_V], "array_supply",
-                                  period, SUPPLY_COUNTING)
+    picked, _ = trim_search(corner)
+    low, high = array_runs.pairs_at_supplies(corner, picked.code)
     for vdd, row in zip(SUPPLY_V, (low, high)):
         print(f"note: at {vdd} V the rings run at "
-              + in_mhz(row) + " MHz")
+              + in_mhz(row[ring] for ring in RINGS) + " MHz")
     for ring_a, ring_b in PAIRS:
         print(f"note: pair ({ring_a},{ring_b}) differs by "
               f"{fraction_pct(low[ring_a], low[ring_b]):+.4f}% at {SUPPLY_V[0]} V and "

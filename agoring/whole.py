@@ -188,7 +188,7 @@ def deck(corner, code, vvp, long_window=False):
     # XSPICE cuts trtol to 1, which makes the run about 40% longer. At trtol 7
     # the ring frequencies move by about 0.2%, well inside the two counts
     # allowed.
-    lines += [".option xtrtol=7", ".end", ""]
+    lines += [".option xtrtol=7", ".option klu", ".end", ""]
     return "\n".join(lines)
 
 

@@ -507,7 +507,29 @@ holds within 0.005 pp is the tight tolerances at 50 ps (0.0033% and
 0.0033 pp). At 200 ps with the default tolerances, where every ring bench
 runs today, a lone ring runs 0.41% slower than at 100 ps and the uncoupled
 pair ends 0.18 pp off its alone difference; no bench has been moved to the
-chosen setting yet, which stands in the pending list.
+chosen setting yet, which stands in the pending list. On the extracted macro
+a Newton iteration's device load takes about 2 ms, and two rings running
+for 1.5 us took 589 s at the chosen setting against 148 s at 200 ps with
+the default tolerances (scratch timing at tt, one process alone). KLU, which
+the macro's decks use, takes about a quarter off both.
+
+The benches count the rings as the macro runs them. The trim bench counts
+each fixed pair at each temperature with the other six rings stopped, over
+ten periods from 220 ns after the enable, where the counter opens its
+window. The supply bench runs each fixed pair over the counter's whole
+128-cycle window at 1.62 V, stops it, ramps vdd to 1.98 V over 1 us, and
+runs the pair again over a window, all in one transient. Each ring's
+frequency there is its mean over the window from its edge times. A count
+fails when vring leaves 1% of its target while it is counted, in the trim
+search's reference ring too. The function bench still takes its reference
+frequencies with both rings of a pair running, and the model bench still
+counts the eight rings of each drawn macro together. Both stand in the
+pending list.
+
+With every ring stopped the regulator carries almost no load and cannot
+pull vring down. A supply rising by 360 mV in 20 ns drove vring 18% above
+its target at tt, and a ramp over 1 us 2%, from which it was back within
+0.4% 200 ns after the ramp ended (scratch runs, tt, sample 1).
 
 10. Results
 ===========

@@ -341,3 +341,39 @@ gives the cause and the fix, or says that the failure is still open.
        mismatch sample differs from the one ngspice would draw for the
        whole netlist.
 
+   * - F33
+     - The trim bench counted the eight rings all running at once, on a
+       vring 1.36 to 2.47% from its target where counting started, in every
+       CI run. The error was printed and never failed the run, although the
+       temperature drift row counts each ring on a vring within 1%.
+     - Eight rings starting together pull vring down further than the
+       regulator recovers from in 200 ns, and the macro never runs more
+       than two. Each fixed pair is now counted with the other six rings
+       stopped, from 220 ns after the enable as the counter counts it, in
+       two sessions side by side, and a count fails when vring leaves 1% of
+       its target. The trim search's reference ring fails the same way.
+   * - F34
+     - The first cut of the supply bench, which runs each fixed pair over a
+       window at 1.62 V and again at 1.98 V in one transient, failed both of
+       its design runs: vring was 1.47 and 2.19% from its target inside the
+       window at 1.98 V (tt and slow_cold, sample 1).
+     - vdd stepped up by 360 mV in 20 ns while the rings rested. With no
+       ring running the regulator carries almost no load and cannot pull
+       vring down, and vring rose 18% above its target (scratch run, tt).
+       A ramp over 1 us raised it 2%, and it was back within 0.4% 200 ns
+       after the ramp ended, so vdd now ramps over 1 us and the pair starts
+       300 ns after the ramp.
+   * - F35
+     - A first cut of the function bench's references, each ring counted
+       alone in a second session beside the whole circuit, failed all four
+       of its design runs (tt and slow_cold, two samples each): its next
+       40 periods moved by more than 0.01% for ring 0, 1 or 2 in every run.
+     - Counted from where the counter's window opens, a ring ran 0.15% (tt)
+       and 0.31% (slow_cold) slower than in its next window, because vring
+       and vbias recover from the ring's start for about a microsecond
+       (earlier design runs of the same cut, sample 1). Counted from 1 us
+       on, vring still crept by 0.02% over the next 2 us at slow_cold
+       (scratch run of ring 0 alone). Each ring took about 7 minutes beside
+       twelve other runs, which would have more than doubled the bench, so
+       the cut was not kept and the references are still taken with both
+       rings of a pair running, which stands in the pending list.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from agoring import bench, decks, whole
+from agoring import array_runs, bench, decks, whole
 from agoring.evaluation import Evaluation, EvaluationError, Window, read_windows
 from agoring.ngspice import Corner, SimulationError, subcircuit_capacitors
 from agoring.waveform import WaveformError
@@ -37,7 +37,7 @@ def test_reference_deck_ports_and_loads():
 
 
 def test_array_deck_selects_every_ring():
-    deck = bench.array_deck(corner(), 8, "array").splitlines()
+    deck = array_runs.array_deck(corner(), 8, "array").splitlines()
     top = [line for line in deck if line.startswith("xtop ")]
     assert top == ["xtop vref t0 t1 t2 t3 en0 en1 en2 en3 en4 en5 en6 en7 "
                    "out0 out1 out2 out3 out4 out5 out6 out7 vdd 0 agoring_top"]
@@ -92,20 +92,20 @@ class FakeSession:
 
 def test_sized_run_needs_no_retry():
     session = FakeSession(10e-9)
-    rings = bench.Rings(session)
+    rings = array_runs.Rings(session)
     plot, frequencies, _ = rings.counted(["out"], SWING)
     assert frequencies["out"] == pytest.approx(100e6, rel=1e-9)
     assert (plot, rings.retries) == (1, 0)
-    assert session.stops == [pytest.approx(bench.COUNTING.length(bench.FIRST_PERIOD_S) * 1e9)]
+    assert session.stops == [pytest.approx(array_runs.COUNTING.length(array_runs.FIRST_PERIOD_S) * 1e9)]
 
     # the next run is sized from this one's period
     rings.counted(["out"], SWING)
-    assert session.stops[1] == pytest.approx(bench.COUNTING.length(10e-9) * 1e9)
+    assert session.stops[1] == pytest.approx(array_runs.COUNTING.length(10e-9) * 1e9)
 
 
 def test_slow_ring_is_retried_in_the_session():
     session = FakeSession(30e-9)
-    rings = bench.Rings(session)
+    rings = array_runs.Rings(session)
     plot, frequencies, _ = rings.counted(["out"], SWING)
     assert frequencies["out"] == pytest.approx(1 / 30e-9, rel=1e-9)
     assert plot == len(session.stops) == 2 and rings.retries == 1
@@ -114,8 +114,8 @@ def test_slow_ring_is_retried_in_the_session():
 def test_ring_slower_than_the_bound_fails():
     session = FakeSession(100e-9)
     with pytest.raises(WaveformError):
-        bench.Rings(session).counted(["out"], SWING)
-    assert len(session.stops) <= bench.ATTEMPTS
+        array_runs.Rings(session).counted(["out"], SWING)
+    assert len(session.stops) <= array_runs.ATTEMPTS
 
 
 def test_stopped_ring_fails():
@@ -126,8 +126,8 @@ def test_stopped_ring_fails():
 
     session = Stopped(10e-9)
     with pytest.raises(WaveformError):
-        bench.Rings(session).counted(["out"], SWING)
-    assert session.stops[-1] == pytest.approx(bench.COUNTING.length(bench.SLOWEST_PERIOD_S) * 1e9)
+        array_runs.Rings(session).counted(["out"], SWING)
+    assert session.stops[-1] == pytest.approx(array_runs.COUNTING.length(array_runs.SLOWEST_PERIOD_S) * 1e9)
 
 
 # Pulling
@@ -219,27 +219,8 @@ def test_nearest_period_in_both_orders():
 
 def test_run_sized_for_the_period_asked():
     session = FakeSession(10e-9)
-    rings = bench.Rings(session)
+    rings = array_runs.Rings(session)
     rings.counted(["out"], SWING, 8e-9)
-    assert session.stops == [pytest.approx(bench.COUNTING.length(8e-9) * 1e9)]
+    assert session.stops == [pytest.approx(array_runs.COUNTING.length(8e-9) * 1e9)]
 
 
-# vring where counting starts
-def test_vring_error_known_answer():
-    start = bench.COUNTING.start
-    times = [0.0, start, 2 * start]
-    low = {"v(vring)": [1.0, 1.58 * 0.985, 1.58]}
-    assert bench.vring_error_pct((times, low), "vring", 1.58) == pytest.approx(-1.5)
-    high = {"v(vring)": [1.58, 1.58 * 1.004, 1.0]}
-    assert bench.vring_error_pct((times, high), "vring", 1.58) == pytest.approx(0.4)
-    # taken where counting starts, not at the first or last point
-    assert bench.vring_error_pct(([0.0, 2 * start], {"v(vring)": [1.58, 1.58 * 1.02]}),
-                                 "vring", 1.58) == pytest.approx(1.0)
-
-
-def test_vring_error_without_data_fails():
-    start = bench.COUNTING.start
-    with pytest.raises(WaveformError):
-        bench.vring_error_pct(([0.0, start / 2], {"v(vring)": [1.58, 1.58]}), "vring", 1.58)
-    with pytest.raises(KeyError):
-        bench.vring_error_pct(([0.0, 2 * start], {"v(other)": [1.58, 1.58]}), "vring", 1.58)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agoring import bench, challenge, decks, model, ngspice
+from agoring import array_runs, bench, challenge, decks, model, ngspice
 from agoring.model import ModelError, Population, Ring, Spread
 from agoring.ngspice import Corner, SimulationError
 from agoring.waveform import WaveformError
@@ -456,10 +456,10 @@ def test_nominal_model_deck_turns_mismatch_off_after_the_header():
 
 
 def test_nominal_array_deck_turns_mismatch_off_after_the_header():
-    deck = bench.array_deck(corner(), 8, "nominal", mismatch=False).splitlines()
+    deck = array_runs.array_deck(corner(), 8, "nominal", mismatch=False).splitlines()
     header = deck.index(f".include {corner().header}")
     assert deck.index(decks.MISMATCH_OFF) > header
-    assert decks.MISMATCH_OFF not in bench.array_deck(corner(), 8, "drawn").splitlines()
+    assert decks.MISMATCH_OFF not in array_runs.array_deck(corner(), 8, "drawn").splitlines()
 
 
 def test_model_deck_wires_the_blocks_as_agoring_top():
@@ -559,7 +559,7 @@ def test_mean_after_known_answer():
 def test_vring_error_is_the_worst_after_the_start(values, expected):
     # the first point stands before the start and is not judged
     times = [0.0, 100e-9, 200e-9, 300e-9]
-    assert bench.largest_error_after_pct(times, values, 1.58, 50e-9) == pytest.approx(expected)
+    assert array_runs.largest_error_after_pct(times, values, 1.58, 50e-9) == pytest.approx(expected)
 
 
 # Counting with a stand-in session
@@ -602,27 +602,27 @@ class FakeSession:
 
 def test_array_counts_every_running_ring_as_asked():
     session = FakeSession(10e-9)
-    array = bench.Array(corner(), session, 10e-9, bench.COUNTING)
-    frequencies = array.counted(85.0, 1.98, 8, counting=bench.SUPPLY_COUNTING)
+    array = array_runs.Array(corner(), session, 10e-9, array_runs.COUNTING)
+    frequencies = array.counted(85.0, 1.98, 8, counting=array_runs.PAIR_COUNTING)
     assert sorted(frequencies) == list(decks.RINGS)
     assert all(value == pytest.approx(100e6, rel=1e-9) for value in frequencies.values())
     assert "set temp = 85.0" in session.sent and "alter vsupply dc = 1.98" in session.sent
     assert array.vring_error_pct == pytest.approx(0.0, abs=1e-9)
 
-    # the run is long enough for the supply bench's forty periods, and no longer
-    assert session.stops[-1] == pytest.approx(bench.SUPPLY_COUNTING.length(10e-9) * 1e9,
+    # the run is long enough for the pair's counting, and no longer
+    assert session.stops[-1] == pytest.approx(array_runs.PAIR_COUNTING.length(10e-9) * 1e9,
                                               abs=1e-3)
     array.counted(27.0, 1.8, 8, running=[2, 5])
-    assert session.stops[-1] == pytest.approx(bench.COUNTING.length(10e-9) * 1e9, abs=1e-3)
+    assert session.stops[-1] == pytest.approx(array_runs.COUNTING.length(10e-9) * 1e9, abs=1e-3)
     assert "alter vselect3 dc = 0" in session.sent and "alter vselect5 dc = 1" in session.sent
 
 
 def test_array_fails_on_a_stopped_ring():
     session = FakeSession(10e-9, stopped=("v(out5)",))
-    array = bench.Array(corner(), session, 10e-9, bench.COUNTING)
+    array = array_runs.Array(corner(), session, 10e-9, array_runs.COUNTING)
     with pytest.raises(WaveformError):
         array.counted(27.0, 1.8, 8)
-    assert session.runs <= bench.ATTEMPTS
+    assert session.runs <= array_runs.ATTEMPTS
 
 
 def test_model_array_counts_with_the_stand_in_of_the_last_run():

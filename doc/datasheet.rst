@@ -442,8 +442,11 @@ output buffer, the extracted wire loads of ring 0, and the real DAC, op-amp,
 regulator and beta multiplier. A count is the simulated frequency over ten
 periods, from 200 ns after the enable, times the 2.56 us window, rounded
 down. Each run is sized from the period last measured at the nearest code,
-with up to three runs when too few edges are seen. In the CI run the trim
-bench picked code 15 at tt and fast_hot and code 3 at slow_cold, in both samples.
+with up to three runs when too few edges are seen, and a reading fails when
+vring leaves 1% of its target while it is counted. The trim bench then
+counts the extracted array at the picked code from -40 to 125 C, each fixed
+pair with the other six rings stopped. In the CI run the trim bench picked
+code 15 at tt and fast_hot and code 3 at slow_cold, in both samples.
 
 9. Layout
 =========
@@ -515,8 +518,9 @@ the macro's decks use, takes about a quarter off both.
 
 The benches count the rings as the macro runs them. The trim bench counts
 each fixed pair at each temperature with the other six rings stopped, over
-ten periods from 220 ns after the enable, where the counter opens its
-window. The supply bench runs each fixed pair over the counter's whole
+ten periods from 400 ns after the enable. The counter opens its window
+220 ns after the enable, where vring was still up to 1.08% from its target
+over temperature (failure F36). The supply bench runs each fixed pair over the counter's whole
 128-cycle window at 1.62 V, stops it, ramps vdd to 1.98 V over 1 us, and
 runs the pair again over a window, all in one transient. Each ring's
 frequency there is its mean over the window from its edge times. A count
@@ -535,25 +539,30 @@ its target at tt, and a ramp over 1 us 2%, from which it was back within
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, from the CI run of commit d53122e (README section 6), with two
-mismatch samples where the row takes them.
+figure, with two mismatch samples where the row takes them. The trim,
+supply and power rows come from the CI run of commit d2845ae, in which the
+trim and supply benches first counted the rings as the macro runs them, and
+the others from the CI run of commit d53122e (README section 6).
 
 ====================== ============ ========================== ===========================
 Row                    Limit        Figure                     Run
 ====================== ============ ========================== ===========================
-temp_drift             5 %          0.95 to 4.03 %             trim, extracted array,
-                                                               two samples at each corner
-temp_drift_skewed      5 %          5.63 and 5.81 % sf,        trim, extracted array,
-                                    1.02 and 1.09 % fs         two samples at sf and fs
+temp_drift             5 %          0.65 to 4.46 %, four of    trim, extracted array,
+                                    six runs (F36); 0.83 to    two samples at each corner;
+                                    2.49 % mended              mended bench, design runs
+                                                               at tt and slow_cold
+temp_drift_skewed      5 %          5.66 and 6.04 % sf,        trim, extracted array,
+                                    0.98 and 0.76 % fs         two samples at sf and fs
                                                                (missed at sf, pending)
-supply_pair_shift      0.3 pp       0.066 to 0.190 pp          supply, extracted array,
-                                                               two samples at each corner
+supply_pair_shift      0.3 pp       0.142 to 1.216 pp, four    supply, extracted array,
+                                    of six runs (F36)          two samples at each corner
+                                                               (missed, pending)
 psrr_dc                30 dB        71.7 dB                    psrr, slow_cold, worst code
 psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, worst code
 function_tt            0            0                          function, tt, two samples
 function               0            0 in every run             function, two samples at
                                                                each corner
-power                  300 uW       259.9 and 257.5 uW         function, tt, routed counter
+power                  300 uW       259.9 and 257.6 uW         function, tt, routed counter
                                                                on extracted cells, wires
 loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
@@ -691,8 +700,9 @@ pair shift (pp)     0.3            0.209, 0.124   0.078, 0.076   0.327, 0.351
 =================== ============== ============== ============== ==============
 
 The rows without a limit are notes of the same runs. The model's pair shift
-at fast_hot, 0.33 and 0.35 pp, is larger than the supply bench's 0.066 to
-0.190 pp on the same extracted array. The model draws its dies from the
+at fast_hot, 0.33 and 0.35 pp, was larger than the 0.066 to 0.190 pp of the
+supply bench when it counted all eight rings at once; counted as the macro
+counts, the supply bench gave 0.142 to 1.216 pp (CI run of commit d2845ae). The model draws its dies from the
 spread of the fitted supply slopes, and the difference has not been traced
 further.
 

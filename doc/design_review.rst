@@ -19,8 +19,11 @@ its revision was read once more. The findings that this revision of the
 counter and the model answers are listed here (R19, R22, R25 to R27, R29,
 R30). R20, R21, R23, R24 and R28 concern the temperature compensation at every
 process corner, the trim search and the ring supply's rejection, and enter
-this table with that work. The table below keeps every finding with its
-severity, the fix and the run or test that covers it.
+this table with that work. A fourth review (R31 to R41) measured how
+closely the simulator resolves ring frequencies and whether the benches
+count as the macro counts; where a fix is not built, its row says so. The
+table below keeps every finding with its severity, the fix and the run or
+test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +269,86 @@ severity, the fix and the run or test that covers it.
        is ignored while busy.
      - Icarus self-checking bench (zero loads, loads while busy, the
        register's period and pair counts)
+   * - R31
+     - Close pairs may lock through the shared vring and vbias, so that a
+       bit is set by phase rather than by mismatch; the size of the lock
+       range was mixed with the simulator's own locking at a 0.2 ns step.
+     - high
+     - A lock run and a droop run at the converged step choose between
+       isolated ring supplies and counting the rings in turn, and the
+       model carries the coupling that remains.
+     - Not yet covered: the lock and droop runs are not built, and
+       ``pulling_run`` stands in the pending list
+   * - R32
+     - Three rows were not measured as their texts say: the trim bench
+       counted on a vring 1.36 to 2.47% off its target, the supply bench
+       ran all eight rings at once, and the function bench's reference was
+       taken with both rings running.
+     - high
+     - Benches count as the macro counts and fail on an unsettled vring.
+     - ``temp_drift`` and ``supply_pair_shift`` rows (trim and supply
+       benches, failure F33 and F34); the function reference is not yet
+       mended (``function_reference_alone`` pending, failure F35)
+   * - R33
+     - The counter's power was taken on the kit's cell SPICE, which has
+       no junctions or wires.
+     - high
+     - The routed counter runs on Magic-extracted cells with its SPEF
+       wires, in phases of its moving cells.
+     - ``power`` row (function bench at tt, failures F31 and F32)
+   * - R34
+     - The worst bit error rate may be the fit's own noise, extrapolated
+       from counts pulled by eight rings running.
+     - medium
+     - The fit counts as the macro counts, and a second, later count gives
+       the fit's own spread beside ber_worst.
+     - Not yet covered: ``model_counting`` and ``ber_stretch_rows`` stand
+       in the pending list
+   * - R35
+     - CI ran far over its time, the longest runs starting late and the
+       fault check rerunning the model in rounds.
+     - medium
+     - Longest rows first, the counter's run beside the whole circuit,
+       KLU in the macro's decks, CPU cut in the counter and the model.
+     - The CI run of each landing; ``ci_time`` stands in the pending list
+   * - R36
+     - The counter budget was set on cell SPICE and does not hold on
+       extracted cells with wires.
+     - high
+     - Budget restated on extracted cells with wires.
+     - ``power`` row
+   * - R37
+     - A lock criterion on counts cannot see a lock range under about
+       0.2%.
+     - high
+     - Lock judged on each ring's mean frequency from its edge times over
+       the long window.
+     - Not yet covered: the lock run is not built
+   * - R38
+     - A droop at tt and fast_hot alone misses the low-supply corners,
+       where vring sits close to vdd.
+     - high
+     - Droop runs also at slow_cold and at ff, 125 C from 1.72 V.
+     - Not yet covered: the droop run is not built. The supply bench found
+       that a 20 ns supply step with every ring stopped drives vring 18%
+       high (failure F34)
+   * - R39
+     - Counting in turn would double the whole-circuit run.
+     - medium
+     - Both coupling schemes are costed before the choice.
+     - Not yet covered: no scheme has been costed
+   * - R40
+     - The CI budget did not add up on eight cores.
+     - medium
+     - One budget of 200 CPU-minutes, with what stays over in the
+       pending list.
+     - The CI run of each landing; ``ci_time`` pending
+   * - R41
+     - Ring periods snap to the simulator's step, and uncoupled rings
+       lock at a 0.2 ns step.
+     - high
+     - A convergence run fixes the step for every bench that compares
+       rings, with an uncoupled control beside each two-ring run.
+     - ``convergence`` design run (datasheet, simulation accuracy); the
+       benches have not been moved to its step (``ring_bench_step``
+       pending)

@@ -377,3 +377,20 @@ gives the cause and the fix, or says that the failure is still open.
        twelve other runs, which would have more than doubled the bench, so
        the cut was not kept and the references are still taken with both
        rings of a pair running, which stands in the pending list.
+   * - F36
+     - In the clean-clone CI run of commit d2845ae two trim runs failed
+       (tt sample 2 and slow_cold sample 2): vring was 1.01 and 1.08% from
+       its target while a fixed pair was counted over temperature, and the
+       temperature drift row had no figure there.
+     - The pairs were counted from 220 ns after the enable, where the
+       counter opens its window, and at the ends of the temperature range
+       the regulator had not yet brought vring back within 1% after the
+       pair's start. The drift's pairs are now counted from 400 ns after
+       the enable. The counter's own settle of eight cycles was left as it
+       is; in the whole-circuit runs of the same CI run vring was within
+       0.84% of its target where each window opened. Two supply runs of
+       that CI run (tt sample 2 and fast_hot sample 2) failed the same way
+       at 1.62 V, with 1.01 and 1.14%. The supply bench still counts from
+       where the counter's window opens, so the counter's settle is short
+       at the low supply, which stands with the supply row in the pending
+       list.

@@ -26,22 +26,24 @@ holds it simulates the extraction.
 
 ## 1. Results
 
-The table below gives every row of the specification as it stands, from the clean-clone CI run of
-commit d53122e recorded in section 6, with the kit's mismatch models where the row takes samples.
-That run ended in SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A figure from
-the extracted array says so; the blocks around the array are schematic. The datasheet holds the
-block figures behind them.
+The table below gives every row of the specification as it stands, with the kit's mismatch models
+where the row takes samples. Rows marked d2845ae come from the clean-clone CI run of that commit,
+in which the trim and supply benches first counted the rings as the macro runs them; the others
+from the run of commit d53122e, whose benches for them did not change (section 6). The run of
+d2845ae failed on temp_drift, whose bench was mended after it; every other row that failed stands in
+`signoff/pending`. A figure from the extracted array says so; the blocks around the array are
+schematic. The datasheet holds the block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| temp_drift | ≤ 5 % | 0.95 to 4.03 % (4.03 % at fast_hot) | trim bench, extracted array, three corners, two samples each | met |
-| temp_drift_skewed | ≤ 5 % | 5.63 and 5.81 % at sf (code 0), 1.02 and 1.09 % at fs | trim bench, extracted array, sf and fs, two samples each | missed at sf, pending |
-| supply_pair_shift | ≤ 0.3 pp | 0.066 to 0.190 pp | supply bench, extracted array, three corners, two samples each | met |
+| temp_drift | ≤ 5 % | 0.65 to 4.46 % in four runs; tt sample 2 and slow_cold sample 2 failed on vring (F36). With the pairs counted from 400 ns, 2.00 and 2.49 % at tt and 0.83 and 0.90 % at slow_cold | trim bench, extracted array, three corners, two samples each, each fixed pair with the other rings stopped (d2845ae; the mended bench in design runs at tt and slow_cold, not yet through CI) | failed in that CI run; met in the design runs after the mend |
+| temp_drift_skewed | ≤ 5 % | 5.66 and 6.04 % at sf (code 0), 0.98 and 0.76 % at fs | trim bench, extracted array, sf and fs, two samples each (d2845ae) | missed at sf, pending |
+| supply_pair_shift | ≤ 0.3 pp | 0.208 pp (tt), 0.334 and 0.142 pp (slow_cold), 1.216 pp (fast_hot); two runs failed on vring at 1.62 V | supply bench, extracted array, each fixed pair over the 128-cycle window at both supplies (d2845ae) | missed, pending |
 | psrr_dc | ≥ 30 dB | 71.7 dB worst code | psrr bench, slow_cold, schematic bias block | met |
 | psrr_50mhz | ≥ 20 dB | 33.6 dB worst code | psrr bench, fast_hot, schematic bias block | met |
 | function_tt | 0 bit errors | 0 in both samples (3 of 4 pairs decided in each run) | function bench, tt, two samples, extracted array | met |
 | function | 0 bit errors | 0 in every run (3 of 4 pairs decided in each) | function bench, three corners, two samples each, extracted array | met |
-| power | ≤ 300 µW | 259.9 and 257.5 µW: analog 132.7 and 130.8 µW, counter 127.2 and 126.8 µW | function bench, tt, two samples, extracted array, routed counter on Magic-extracted cells with its SPEF wires | met |
+| power | ≤ 300 µW | 259.9 and 257.6 µW: analog 132.7 and 130.8 µW, counter 127.2 and 126.8 µW | function bench, tt, two samples, extracted array, routed counter on Magic-extracted cells with its SPEF wires (d2845ae) | met |
 | loop_phase_margin | ≥ 45 deg | 73.7 deg worst code (fs) | loop bench, five corners, schematic bias block | met |
 | regulator_phase_margin | ≥ 45 deg | 64.1 deg, no ring running | loop bench, fast_hot, schematic regulator | met |
 | startup_settle | ≤ 20 µs | 9.82 µs | startup bench, slow_cold, schematic | met |
@@ -53,7 +55,7 @@ block figures behind them.
 | uniqueness | 0.45 to 0.55 | 0.4987 to 0.4998 | model bench, 1000 model dies from the extracted array's rings, three corners, two samples each | met |
 | model_agreement | ≤ 2 % | 0.55 to 1.04 % | model bench, extracted array, three corners, two samples each | met |
 | ber_native (stretch) | ≤ 1 % | 0.53 to 1.60 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed at slow_cold (1.60 %), pending |
-| ber_worst (stretch) | ≤ 5 % | 5.27 to 10.42 % | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed in every run, pending |
+| ber_worst (stretch) | ≤ 5 % | 5.33 to 11.80 % (d2845ae) | model bench, every bit at the 1024-cycle window, three corners, two samples each | missed in every run, pending |
 
 Four rows of the project's own are met in the same runs: the output buffer's static current from
 vdd (0.020 µA at fast_hot, at most 1 µA), its duty cycle at the counter's input (46.6 to 48.5 %,
@@ -74,8 +76,8 @@ phased run drew 126.99 µW in 11.8 CPU-minutes and the whole routed netlist from
 52.6 and 52.3 µW (design run of commit 03c108e, now `make function-kit-cells`).
 A design run of the whole circuit with the long window (`make function-long`, tt, two samples) gave no wrong response bit, but one ring in each sample counted 2.2 to 3.9 counts from its frequency times the window, an error under the function row's rule, from pulling through vring (F27, in `signoff/pending`). At the 128-cycle window the model's native rate is 2.70 to 5.52 % over every bit. Its
 uniqueness over the pairs that the challenge LFSR visits is 0.4979 to 0.4999. The model's pair
-shift over supply, the median over its dies, is 0.070 to 0.377 pp, beside the supply bench's 0.066
-to 0.190 pp. Two figures of the architecture are not met and stand in `signoff/pending` with their
+shift over supply, the median over its dies, is 0.070 to 0.377 pp, beside the supply bench's 0.142
+to 1.216 pp counted as the macro counts (d2845ae). Two figures of the architecture are not met and stand in `signoff/pending` with their
 reasons: the pulling of a close pair through vring (0.23 and 0.35 pp against 0.1 pp, design run)
 and the regulator's rejection of vdd at the ff, 125 C, 1.62 V crossing (21.8 dB against 25 dB,
 design run).

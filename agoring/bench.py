@@ -17,7 +17,7 @@ import numpy
 
 from agoring import (array_runs, convergence, counter_power, evaluation, model, routed_counter,
                      trim, waveform, whole)
-from agoring.array_runs import (COUNTING, SLOWEST_PERIOD_S, SUPPLY_V, Array, Rings, array_deck,
+from agoring.array_runs import (SLOWEST_PERIOD_S, SUPPLY_V, Array, Rings, array_deck,
                                 largest_error_after_pct, ring_selects)
 from agoring.decks import (ENABLE_NS, INPUT_LOAD, MACROS, MISMATCH_OFF, PAIRS, RINGS, STEP_NS,
                            alter_code, count_of, enable_source, reference_ring_loads,
@@ -62,11 +62,17 @@ def nearest_period(periods, code):
     return periods[min(periods, key=lambda known: (abs(known - code), known))]
 
 
+# The reference ring is counted where the drift's pairs are, once vring has
+# settled after the ring's start: from 200 ns vring was up to 0.86% from its
+# target, and 1.02% at slow_cold with the op-amp fault planted (failure F37).
+TRIM_COUNTING = array_runs.PAIR_COUNTING
+
+
 class ReferenceRing:
     def __init__(self, corner, session):
         self.corner = corner
         self.session = session
-        self.rings = Rings(session, ["v(vring)"])
+        self.rings = Rings(session, ["v(vring)"], counting=TRIM_COUNTING)
         self.periods = {}
         self.vring_error_pct = 0.0
         session.send(["save v(out) v(vring)"])
@@ -78,7 +84,7 @@ class ReferenceRing:
         self.periods[code] = 1.0 / frequencies["out"]
         times, values = waves
         error = largest_error_after_pct(times, values["v(vring)"],
-                                        vring_target(self.corner.vref), COUNTING.start)
+                                        vring_target(self.corner.vref), TRIM_COUNTING.start)
         if error > array_runs.VRING_LIMIT_PCT:
             raise SimulationError(f"trim search: vring is {error:.2f}% from its target while "
                                   f"the reference ring is counted at code {code}, {temp:g} C")

@@ -440,7 +440,7 @@ not advance, so two honest neighbouring codes may give equal counts.
 In the benches the search runs on a schematic reference ring with its own
 output buffer, the extracted wire loads of ring 0, and the real DAC, op-amp,
 regulator and beta multiplier. A count is the simulated frequency over ten
-periods, from 200 ns after the enable, times the 2.56 us window, rounded
+periods, from 400 ns after the enable, times the 2.56 us window, rounded
 down. Each run is sized from the period last measured at the nearest code,
 with up to three runs when too few edges are seen, and a reading fails when
 vring leaves 1% of its target while it is counted. The trim bench then
@@ -525,7 +525,8 @@ over temperature (failure F36). The supply bench runs each fixed pair over the c
 runs the pair again over a window, all in one transient. Each ring's
 frequency there is its mean over the window from its edge times. A count
 fails when vring leaves 1% of its target while it is counted, in the trim
-search's reference ring too. The function bench still takes its reference
+search's reference ring too, which is therefore counted from 400 ns as well
+(failure F37). The function bench still takes its reference
 frequencies with both rings of a pair running, and the model bench still
 counts the eight rings of each drawn macro together. Both stand in the
 pending list.

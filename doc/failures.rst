@@ -394,3 +394,16 @@ gives the cause and the fix, or says that the failure is still open.
        where the counter's window opens, so the counter's settle is short
        at the low supply, which stands with the supply row in the pending
        list.
+   * - F37
+     - In the same CI run the planted op-amp fault was not caught: one of
+       its six model reruns (slow_cold sample 1) stopped in the trim search,
+       where vring was 1.02% from its target while the reference ring was
+       counted at code 0 and 125 C, and signoff counts a run that gives no
+       value as neither a pass nor a fail.
+     - The trim search counted the reference ring from 200 ns after its
+       enable, where vring was up to 0.86% off even without the fault. It
+       now counts from 400 ns, as the drift's pairs do, so that it counts
+       on a settled vring. In design runs after the CI run, not through
+       CI, the model bench with the fault planted at slow_cold gave an
+       agreement of 4.18 and 4.74% against 2%, so the fault is caught
+       there, and the trim bench at slow_cold gave 0.83 and 0.90%.

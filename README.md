@@ -36,7 +36,7 @@ schematic. The datasheet holds the block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| temp_drift | ≤ 5 % | 0.65 to 4.46 % in four runs; tt sample 2 and slow_cold sample 2 failed on vring (F36). With the pairs counted from 400 ns, 2.00 and 2.49 % at tt and 0.83 and 0.90 % at slow_cold | trim bench, extracted array, three corners, two samples each, each fixed pair with the other rings stopped (d2845ae; the mended bench in design runs at tt and slow_cold, not yet through CI) | failed in that CI run; met in the design runs after the mend |
+| temp_drift | ≤ 5 % | 0.65 to 4.46 % in four runs; tt sample 2 and slow_cold sample 2 failed on vring (F36). With the pairs counted from 400 ns, 2.00 and 2.49 % at tt (trim search still from 200 ns) and 0.83 and 0.90 % at slow_cold (trim search from 400 ns too) | trim bench, extracted array, three corners, two samples each, each fixed pair with the other rings stopped (d2845ae; the mended bench in design runs at tt and slow_cold, not yet through CI) | failed in that CI run; met in the design runs after the mend |
 | temp_drift_skewed | ≤ 5 % | 5.66 and 6.04 % at sf (code 0), 0.98 and 0.76 % at fs | trim bench, extracted array, sf and fs, two samples each (d2845ae) | missed at sf, pending |
 | supply_pair_shift | ≤ 0.3 pp | 0.208 pp (tt), 0.334 and 0.142 pp (slow_cold), 1.216 pp (fast_hot); two runs failed on vring at 1.62 V | supply bench, extracted array, each fixed pair over the 128-cycle window at both supplies (d2845ae) | missed, pending |
 | psrr_dc | ≥ 30 dB | 71.7 dB worst code | psrr bench, slow_cold, schematic bias block | met |
@@ -172,12 +172,12 @@ time.
 | loop | deck, 16 codes, three regulator cases with load steps | up to 3.6 min (7ce55e7) | 5 | default |
 | startup | deck, two ramps and a release from zero current | up to 1.5 min (7ce55e7) | 5 | default |
 | outbuf | deck, static buffers and one running ring (buffer configuration) | a few s | 3 | default |
-| trim | command, search and array at five temperatures | 7.3 to 8.6 min | 10 | 25 min |
-| supply | command, search and array at two supplies | 2.0 to 8.3 min | 6 | 25 min |
-| function | command, search and 12.8 µs of the whole circuit; at tt also the flow, the extraction and the counter on transistors beside it | 37.4 to 41.8 min | 6 | 120 min |
-| model | command, search, two drawn macros side by side at seven conditions, noise, 1000 dies | 11.6 to 17.2 min | 6 | 30 min |
+| trim | command, search and each fixed pair at five temperatures | 11.5 to 15.4 min (d2845ae) | 10 | 45 min |
+| supply | command, search and each fixed pair over the window at both supplies, two sessions | 31.2 to 35.6 min (d2845ae) | 6 | 75 min |
+| function | command, search and 12.8 µs of the whole circuit; at tt also the flow, the extraction and the counter on transistors beside it | 32.8 to 35.5 min (d2845ae, KLU) | 6 | 120 min |
+| model | command, search, two drawn macros side by side at seven conditions, noise, 1000 dies | 12.9 to 16.6 min (d2845ae) | 6 | 40 min |
 | logic | command, Icarus self-checking bench and reset test | 0.7 min | 1 | 5 min |
-| flow | command, OpenROAD flow of the counter | 9.8 min | 1 | 25 min |
+| flow | command, OpenROAD flow of the counter | 13.8 min (d2845ae) | 1 | 30 min |
 | ring_sweep | deck, design run | 1.2 to 1.6 min | 0 | |
 | pulling | command, design run | about 8 min a sample | 0 | 40 min |
 | function_kit_cells | command, design run, the synthesised counter on the kit's cell SPICE run whole | 27.4 and 26.8 min at tt (03c108e) | 0 | 240 min |
@@ -214,9 +214,25 @@ time and CPU time (user and system time of `.ci/run`, from bash's `time`).
 | b95591c | nothing | 45.7 min | 197.4 CPU-min | array PASS, macro OPEN, exit 0 |
 | 7ce55e7 | a design run of the function bench at tt (four ngspice processes) for its first 14 minutes | 95.6 min | 639.9 CPU-min | array PASS, buffer PASS, macro FAIL (F30), exit 2 |
 | d53122e | nothing | 83.2 min | 576.2 CPU-min | array PASS, buffer PASS, macro OPEN, exit 0 |
+| d2845ae | nothing for 86.6 minutes, then two design runs of the trim bench (up to eight ngspice processes) to the end | 114.0 min | 759.5 CPU-min | array PASS, buffer PASS, macro FAIL (F36, F37), exit 2 |
 
 In the run of commit 7ce55e7 the routed counter's transistor run and the model bench at tt passed
 their time-outs (failure F30). In the run of commit d53122e the routed counter runs in phases of
 its moving cells and every bench finished within its time-out; the spec stage took 63.4 minutes
 and the faults stage 18.1. That run is far over the aims of 30 minutes and 200 CPU-minutes, and
 stands in `signoff/pending` with its figures.
+
+In the run of commit d2845ae the trim and supply benches first counted the rings as the macro runs
+them, and the macro's decks ran on KLU. It failed: two trim runs and two supply runs stopped
+because vring was 1.01 to 1.14% from its target 220 ns after a pair's enable (F36), and the
+op-amp fault was not caught, because one of its model reruns stopped in the trim search on a vring
+1.02% off (F37). The trim bench's pairs and the trim search now count from 400 ns. Those changes
+were run only as design runs, not through CI: the trim bench at tt with the pairs mended (2.00 and
+2.49 %), the trim bench at slow_cold with both (0.83 and 0.90 %), and the model bench with the
+op-amp fault planted at slow_cold with both, where model_agreement rose to 4.18 and 4.74 % and so
+catches the fault. Timeline of that run in minutes from the start: the six
+function runs and the model at tt from 1.8, the function runs ending at 34.6 to 37.3; the model at
+slow_cold 18.1 to 34.0 and at fast_hot 33.7 to 48.3; logic 34.6 to 35.2; flow 34.7 to 48.5; the
+ten trim runs 35.2 to 63.6 (11.5 to 15.4 minutes each); the six supply runs 48.7 to 93.9 (31.2
+to 35.6 minutes each, 21.1 for one that stopped); the decks 63.4 to 85.3; the faults stage 94.0 to 114.0, the model fault 17.5
+minutes.

@@ -201,7 +201,6 @@ def model_counting(periods):
 MODEL_COUNTING = model_counting(20)
 FIT_COUNTING = model_counting(40)
 NOMINAL_COUNTING = model_counting(10)
-VRING_LIMIT_PCT = 1.0
 PROBE_NS = 100.0
 NOISE_FILE = "model_noise.txt"
 POPULATION_FILE = "model_population.json"
@@ -321,7 +320,7 @@ class ModelArray:
         start = counting.start
         error = largest_error_after_pct(times, values["v(vring)"],
                                         vring_target(self.corner.vref), start)
-        if error > VRING_LIMIT_PCT:
+        if error > array_runs.VRING_LIMIT_PCT:
             raise SimulationError(f"{self.session.name}: vring is {error:.2f}% from its target "
                                   f"while the rings are counted at {temp:g} C and {vdd:g} V")
         self.vring_error_pct = max(self.vring_error_pct, error)

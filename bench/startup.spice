@@ -92,18 +92,24 @@ foreach ramp 1e-6 100e-6
   let ring_target = v(ring_goal)[$&last]
   let outside = (abs(v(vbias) - target) gt 0.01*target) | (abs(v(vring) - ring_target) gt 0.01*ring_target)
   if outside[$&last] gt 0
-    echo "Error: ramp $ramp, vbias ends outside 1% of $&target V or vring outside 1% of $&ring_target V"
-    quit 1
-  end
-  let index = last
-  while outside[$&index] lt 1
-    let index = index - 1
-  end
-  * Zero when both are already in the band as the supply passes 90%
-  let next = index + 1
-  let settle = (time[$&next] - t90)*1e6
-  if settle lt 0
-    let settle = 0
+    * Not settled within the run, so the settling time is longer than the
+    * 30 us that follow the ramp, which is more than the row's 20 us. The
+    * figure is then that span, a lower bound, and the row fails on it.
+    let vbias_end = v(vbias)[$&last]
+    let vring_end = v(vring)[$&last]
+    let settle = (time[$&last] - t90)*1e6
+    echo "ramp $ramp: not settled by the end of the run (vbias $&vbias_end V against $&target V, vring $&vring_end V against $&ring_target V); the settling time is more than $&settle us"
+  else
+    let index = last
+    while outside[$&index] lt 1
+      let index = index - 1
+    end
+    * Zero when both are already in the band as the supply passes 90%
+    let next = index + 1
+    let settle = (time[$&next] - t90)*1e6
+    if settle lt 0
+      let settle = 0
+    end
   end
 
   * Beta multiplier current, against its PTAT law of 0.268 mV/K across the core

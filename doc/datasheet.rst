@@ -156,6 +156,10 @@ Settling       0.36 us  9.82 us   0.47 us  20 us  startup
 
 The startup bench ramps the supply in 1 us and in 100 us at code 8, with vref
 following the supply up to 1.2 V, and judges settling of both vbias and vring.
+Each ramp is followed by 30 us. Where either is still outside its 1% band at
+the end of the run, the settling time is longer than the run, and the bench
+prints that span after the supply's 90% crossing, a lower bound above the
+row's 20 us, with a line saying so.
 In a ramp the core can start through leakage before the start-up leg
 conducts, and at fast_hot it does. The bench therefore also releases the core
 from its zero-current state with the supply already up. There the start-up
@@ -738,15 +742,17 @@ Fault                                           Caught by                       
 vbias comb one column short (layout script)     LVS of the array                 1 s
 second buffer PMOS at minimum length (outbuf)   buffer_static row (outbuf bench) a few s
 settle step one cycle long (counter RTL)        logic_failures row (logic bench) a few s
-op-amp mirror load in standard-Vt PMOS (opamp)  model_agreement row (model       3.8 to
-                                                bench), 11.0% at fast_hot        4.6 min
-                                                                                 a run, 6
-                                                                                 runs
+op-amp mirror load in standard-Vt PMOS (opamp)  startup_settle row (startup      1 min,
+                                                bench), bias not settled at      5 runs
+                                                slow_cold and sf
 =============================================== ================================ ==========
 
-The op-amp fault was caught in four of its six runs in CI: the agreement
-rose to 4.33 and 4.63% at slow_cold and 10.84 and 11.03% at fast_hot, and
-stayed at 1.99 and 1.27% at tt (CI run of commit 5343636; the run of commit
-c90eb5e gave 1.27 to 11.03%, four of six over 2%). The settle fault gave
-942 failures in the CI run. The faults check took 12.9 minutes of wall time in
-all, the model bench's six runs going two at a time.
+The op-amp fault was aimed at the model_agreement row until commit 0c8c9ab,
+where its six model reruns took 17.5 minutes after the spec stage of the CI
+run of commit d2845ae, and one of them stopped in the trim search (failure
+F37). It is now aimed at the startup_settle row. In a scratch configuration
+of the start-up bench alone with the fault planted (this commit's start-up
+deck, not CI), the starving-gate bias at code 8 ended at 1.0768 V against its
+tap of 1.065 V at sf and at 1.6071 V at slow_cold, so the bench printed lower
+bounds of 39.98 and 40.00 us against 20 us, and the faults check took 56 s;
+without the fault the five corners settled in 0.31 to 9.82 us. The settle fault gave 942 failures in the CI run of commit 5343636.

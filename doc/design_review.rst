@@ -86,7 +86,8 @@ test that covers it.
        85 C and judged at -40 and 125 C.
      - ``model_agreement`` row of the model bench in CI, three corners and
        two samples each: 0.71 to 1.75%; the planted fault
-       ``circuit_standard_vt_mirror`` raises it to 11.4%
+       ``circuit_standard_vt_mirror`` raised it to 11.4% when it was aimed
+       at this row (it is now aimed at ``startup_settle``, see R25)
    * - R7
      - The CI budget summed to about 260 CPU-minutes.
      - high
@@ -235,7 +236,10 @@ test that covers it.
      - medium
      - The model bench counts on a settled vring with fewer periods where a
        sweep showed them enough, and its array decks use KLU (failure F21).
-     - README sections 5 and 6
+       The op-amp fault is judged on the start-up bench, of five runs of
+       one to three minutes, where the starving-gate bias never reaches its
+       tap at ss and -40 C with the fault planted.
+     - README sections 5 and 6; the faults check
    * - R26
      - A counter budget of 60 uW is out of reach once the gate
        synchroniser, the clock gate and the flip-flops left on clk are

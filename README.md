@@ -89,7 +89,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 `signoff/agoring_array.toml` judges the drawn array alone: DRC in KLayout and Magic, LVS in netgen, capacitance extraction and the
 stopped array's power. `signoff/agoring_buffer.toml` holds the output buffer's bench, its three
 rows of the project's own and its planted fault, so that the macro's configuration has two faults
-and the model fault's reruns get four of the eight cores. `signoff/agoring.toml` runs every bench at the locked corners and holds each
+and each fault's reruns get four of the eight cores. `signoff/agoring.toml` runs every bench at the locked corners and holds each
 figure to the specification's limits in `signoff/agoring.limits.toml`. The last line of each run
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason. `bench/agoring_design.toml` adds the
@@ -196,8 +196,10 @@ flow 39.8 to 49.7; the function runs ended between 39.1 and 43.6; the ten trim r
 in all). The faults stage ran from 65.1 to 83.2: the logic fault 0.8 min, the model fault 18.1 min.
 
 The planted faults rerun their rows in copies of the project. The output buffer's fault stands in
-a configuration of its own, so the macro's configuration has two faults and the model fault's six
-reruns get four cores.
+a configuration of its own, so the macro's configuration has two faults and each fault's reruns get
+four cores. The op-amp fault is aimed at the startup_settle row, whose five runs take one to three
+minutes, in place of the model_agreement row, whose six model reruns took 17.5 minutes after the
+spec stage in the run of commit d2845ae (datasheet section 14).
 
 ## 6. Continuous integration
 

@@ -217,7 +217,13 @@ When a pair is enabled vring dips by about 1.5% and is back within 1% some
 150 ns later (function bench, tt). The pair counter therefore waits eight
 clock cycles after raising the enables before it clears and opens the
 window, which costs 160 ns of each evaluation. In the CI run vring was
-within 0.74% of its target where each window opened.
+within 0.74% of its target where each window opened. At 1.62 V the dip is
+slower to recover: with pair (0,1) started and the other rings stopped, vring
+was still 0.56 to 1.05% low 220 ns after the enable (scratch runs, tt, slow_cold
+and fast_hot), and two supply runs of the CI run of commit b451bcb stopped on
+it (failure F38). A doubled error-amplifier tail cut it to 0.13 to 0.43% but
+was reverted (failures F38 and F39); the regulator's settling within the
+counter's settle time stands in the pending list.
 
 6. Output buffer
 ================

@@ -407,3 +407,48 @@ gives the cause and the fix, or says that the failure is still open.
        CI, the model bench with the fault planted at slow_cold gave an
        agreement of 4.18 and 4.74% against 2%, so the fault is caught
        there, and the trim bench at slow_cold gave 0.83 and 0.90%.
+   * - F38
+     - In the clean-clone CI run of commit b451bcb the two supply runs of
+       F36 failed again (tt sample 2 and fast_hot sample 2): vring was 1.01
+       and 1.09% from its target inside the 1.62 V window, which opens
+       220 ns after the pair's enable.
+     - The regulator's error amplifier has a tail of three times ibias, and
+       when a pair starts it pulls the pass gate down too slowly: with pair
+       (0,1) started at 1.62 V, vring dipped by 0.98 to 1.65% and was still
+       0.56 to 1.05% low 220 ns after the enable (scratch runs of the supply
+       bench's deck with the other rings stopped, tt samples 1 and 2,
+       slow_cold and fast_hot sample 1). In the same scratch runs twice
+       C_ring left it 0.66 to 1.17% low, and half the Miller capacitor 0.35
+       to 0.77% low with the regulator's phase margin down to 44.7 deg at
+       fast_hot (52.4 deg with twice the zero resistor). A tail of six
+       times ibias left it 0.17 to 0.36% low with a margin of 61.0 deg, but
+       with every ring stopped vring then stood 1.1% high at fast_hot,
+       because the mirror load left the gate short of vdd. Attempt 1, the
+       doubled tail with the mirror load widened from 16 to 32 um (commit
+       88997b4): 0.13 to 0.43% low where the window opens, 0.64% high with
+       every ring stopped at fast_hot, and in scratch runs of the loop,
+       psrr and startup decks at all five corners a regulator margin of
+       59.6 to 85.6 deg, the psrr rows unchanged and a settling time of
+       0.30 to 6.74 us; the regulator drew 29.8 uA at tt and 36.5 uA at
+       fast_hot with every ring stopped (scratch operating points, sample
+       1), against 24.8 and 29.3 uA before, over the architecture's block
+       budget of 30 uA. In the clean-clone CI run of
+       that commit every supply run gave a figure, 0.263 to 0.431 pp against
+       0.3 (before: 0.142 to 1.216 pp in four runs, 0.208 pp at tt sample
+       1), temp_drift was 0.72 to 4.82%, the power at tt sample 2 268.2 uW
+       and the regulator's margin 59.6 to 85.6 deg. The change was
+       reverted because the same CI run lost the power row's figure at tt
+       sample 1 (F39); it stands in the pending list as regulator_settle.
+   * - F39
+     - In the clean-clone CI run of commit 88997b4 the counter's
+       transistor run at tt sample 1 stopped in its slice phase (phase 14,
+       425 to 1081 ns, 125 of 1103 cells): ngspice reported a breakpoint in
+       the past at 8.6 ns of the phase and then too many iterations without
+       convergence, so the function bench gave no power figure there.
+     - Not found yet. The phase is driven by the edges of the pair's rings
+       from the whole-circuit run, which moved with the regulator change of
+       F38; its sources were checked and rise in time, their closest points
+       1 ps apart. The phase runs with KLU, bypass on and noinit, as in
+       the CI runs of commits d2845ae and b451bcb, where it gave a figure at
+       both samples. The regulator change was reverted, so the committed
+       design runs as in the run of commit b451bcb; the cause is open.

@@ -11,18 +11,12 @@
 * Bias mirror
 * ------------------------------------------------------------------------------
 xmb   ibias ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-* Tail at six times ibias, for slew into the pass gate: when a pair starts,
-* vring's dip is set by how fast the tail can pull the gate down. At three
-* times ibias vring was still 0.56 to 1.05% low where the counter opens its
-* window at 1.62 V (failure F36); at six times it is 0.13 to 0.43% low. The
-* regulator then draws about 36.5 uA at ff and 125 C, where ibias is about
-* 2.2 uA and the low-resistor divider draws about 22 uA.
+* Tail at three times ibias, for gm and slew into the pass gate. With the
+* divider that keeps the regulator within 30 uA at ff and 125 C, where ibias
+* is about 2.2 uA and the low-resistor divider draws about 22 uA.
 xmta  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmtb  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmtc  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmtd  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmte  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmtf  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -31,10 +25,9 @@ xmtf  tail  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  
 xm1   mir   fb    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xm2   gate  vref  tail  vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * Wide, so the gate rises to within about 0.15 V of vdd. The pass needs that
-* at ff and 125 C with every ring stopped. At 16 um with the doubled tail,
-* vring stood 1.1% high there with every ring stopped; at 32 um 0.64%.
-xm3   mir   mir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58 ps=64.58
-xm4   gate  mir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28  as=9.28  pd=64.58 ps=64.58
+* at ff and 125 C with every ring stopped.
+xm3   mir   mir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xm4   gate  mir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Compensation

@@ -29,7 +29,7 @@ holds it simulates the extraction.
 The table below gives every row of the specification as it stands, with the kit's mismatch models
 where the row takes samples. Every figure comes from the clean-clone CI run of commit b451bcb
 (section 6), whose verdict was SIGNOFF OPEN: every row that failed in it stands in
-`signoff/pending`. A figure from the extracted array says so; the blocks around the array are
+`signoff/pending`. The design committed after it is the same (section 6). A figure from the extracted array says so; the blocks around the array are
 schematic. The datasheet holds the block figures behind them.
 
 | Row | Limit | Figure | Run | Status |
@@ -216,6 +216,7 @@ time and CPU time (user and system time of `.ci/run`, from bash's `time`).
 | d53122e | nothing | 83.2 min | 576.2 CPU-min | array PASS, buffer PASS, macro OPEN, exit 0 |
 | d2845ae | nothing for 86.6 minutes, then two design runs of the trim bench (up to eight ngspice processes) to the end | 114.0 min | 759.5 CPU-min | array PASS, buffer PASS, macro FAIL (F36, F37), exit 2 |
 | b451bcb | nothing | 89.6 min | 667.9 CPU-min | array PASS, buffer PASS, macro OPEN, exit 0 |
+| 88997b4 | nothing | 95.2 min | 725.7 CPU-min | array PASS, buffer PASS, macro FAIL (F39), exit 2 |
 
 In the run of commit 7ce55e7 the routed counter's transistor run and the model bench at tt passed
 their time-outs (failure F30). In the run of commit d53122e the routed counter runs in phases of
@@ -235,3 +236,10 @@ value, the faults stage took 1.4 minutes in place of 20.0, and the whole run 89.
 CI's limit of 120 but three times its aim of 30 minutes and 200 CPU-minutes (`ci_time` in
 `signoff/pending`). The two supply runs that stopped in the run of d2845ae stopped again, vring
 being 1.01 and 1.09% off inside the window at 1.62 V (F36). Its timeline is in section 5.
+
+Commit 88997b4 doubled the regulator's error-amplifier tail and widened its mirror load, so that
+vring settles within 1% before the counter's window opens (F38). In its CI run every supply run
+gave a figure (0.263 to 0.431 pp), but the counter's transistor run at tt sample 1 stopped on a
+convergence failure (F39), so the function and power rows had no figure there and the macro
+failed. The change was reverted, so the committed design is that of commit b451bcb, whose run
+gives every figure in section 1; the regulator's settling stands in `signoff/pending`.

@@ -761,4 +761,5 @@ of the start-up bench alone with the fault planted (this commit's start-up
 deck, not CI), the starving-gate bias at code 8 ended at 1.0768 V against its
 tap of 1.065 V at sf and at 1.6071 V at slow_cold, so the bench printed lower
 bounds of 39.98 and 40.00 us against 20 us, and the faults check took 56 s;
-without the fault the five corners settled in 0.31 to 9.82 us. The settle fault gave 942 failures in the CI run of commit 5343636.
+without the fault the five corners settled in 0.31 to 9.82 us. In the clean-clone CI run of commit b451bcb the
+faults check caught it, the faults stage taking 1.4 minutes. The settle fault gave 942 failures in the CI run of commit 5343636.

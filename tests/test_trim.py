@@ -164,3 +164,34 @@ def test_step_back_beyond_the_noise_fails():
     rising[9] = rising[11] + 3
     with pytest.raises(TrimError, match="monotonic"):
         second_insertion(COLD, recorder(hot_from(rising))[0])
+
+
+# A simulated die at fast_hot (ring 0 of the extracted array run alone,
+# mismatch draw 3) whose hot-minus-cold difference keeps its sign across the
+# window, is least inside it at codes 5, 6 and 8, and reads 18 at both ends.
+DIE_COLD = [250, 255, 258, 261, 264, 267, 269, 271, 273, 274, 275, 277, 278, 281, 281, 282]
+DIE_HOT = [268, 271, 275, 278, 281, 282, 284, 287, 288, 291, 292, 294, 294, 297, 297, 300]
+
+
+def test_least_inside_the_window_without_crossing():
+    result = second_insertion(DIE_COLD, recorder(DIE_HOT)[0])
+    assert (result.code, result.spread, result.bracketed) == (5, 15, False)
+
+
+# The same die with a count of rounding taken off or put on some counts
+def shifted(counts, moves):
+    return [count + moves.get(code, 0) for code, count in enumerate(counts)]
+
+
+@pytest.mark.parametrize("cold_moves, hot_moves, code, spread", [
+    ({}, {code: -1 for code in range(1, 16, 2)}, 5, 14),
+    ({code: -1 for code in range(0, 16, 2)}, {}, 5, 15),
+    ({1: -1, 2: -1}, {5: -1, 6: -1}, 5, 14),
+    ({}, {0: -1, 15: -1}, 5, 15),
+    ({}, {5: 1, 6: 1, 8: 1}, 1, 16),
+])
+def test_least_inside_the_window_with_rounding(cold_moves, hot_moves, code, spread):
+    cold = shifted(DIE_COLD, cold_moves)
+    hot = shifted(DIE_HOT, hot_moves)
+    result = second_insertion(cold, recorder(hot)[0])
+    assert (result.code, result.spread, result.bracketed) == (code, spread, False)

@@ -93,17 +93,23 @@ class ReferenceRing:
 
 
 def trim_search(corner):
-    """Production trim on the reference ring: all codes cold, then the search
+    """Production trim on the reference ring: all codes cold, then all codes
     hot, in one session. Returns the result and the slower of the ring's cold
     and hot periods at the picked code."""
     with Session(corner, "trim_search", reference_deck(corner)) as session:
         ring = ReferenceRing(corner, session)
         stored = trim.first_insertion(lambda code: ring.reading(COLD_C, code), CODES)
         cold = dict(ring.periods)
-        picked = trim.second_insertion(stored, lambda code: ring.reading(HOT_C, code), CODES)
-    print(f"note: cold counts {[stored[code] for code in CODES]}, hot codes "
-          f"{list(picked.measured_codes)}, spread {picked.spread} at code {picked.code}"
-          f"{'' if picked.bracketed else ', not bracketed'}")
+        hot = {}
+
+        def hot_reading(code):
+            hot[code] = ring.reading(HOT_C, code)
+            return hot[code]
+
+        picked = trim.second_insertion(stored, hot_reading, CODES)
+    print(f"note: cold counts {[stored[code] for code in CODES]}, hot counts "
+          f"{[hot[code].count for code in picked.measured_codes]}, spread {picked.spread} at "
+          f"code {picked.code}{'' if picked.bracketed else ', not bracketed'}")
     print(f"note: trim search in {session.runs} runs, {ring.rings.retries} of them retries; "
           f"vring within {ring.vring_error_pct:.3f}% of its target while counted")
     return picked, max(cold[picked.code], ring.periods[picked.code])

@@ -16,10 +16,10 @@ CODES = range(16)
 MINIMUM_COUNT = 32
 MAXIMUM_COUNT = 4095
 
-# Near the flat code a step moves the ring by only one or two counts, and each
-# count is rounded down and can move by one in the counter's synchroniser. Two
-# differences may therefore step against the direction by up to two counts
-# without the ring doing so.
+# A count rises with the code, because the code raises the starving gates'
+# bias. Near the top of the window a step adds only a count or two, and each
+# count is rounded down and can move by one in the counter's synchroniser, so
+# a count may fall below the one of the code before by up to two counts.
 NOISE_COUNTS = 2
 
 Measure = Callable[[int], "Reading"]
@@ -106,12 +106,28 @@ def _codes(codes: Iterable[int]) -> list[int]:
 # ------------------------------------------------------------------------------
 # Insertions
 # ------------------------------------------------------------------------------
+def _rising(counts: Mapping[int, int], insertion: str) -> None:
+    listed = sorted(counts)
+    for before, after in zip(listed, listed[1:]):
+        if counts[before] - counts[after] > NOISE_COUNTS:
+            raise TrimError(f"{insertion} counts {[counts[code] for code in listed]} do not rise "
+                            f"with the code: {counts[after]} at code {after} after "
+                            f"{counts[before]} at code {before}")
+
+
+def _insertion(measure: Measure, codes: list[int], minimum: int, maximum: int,
+               insertion: str) -> dict[int, int]:
+    readings = _Readings(minimum, maximum)
+    counts = {code: readings.take(measure(code), code) for code in codes}
+    _rising(counts, insertion)
+    return counts
+
+
 def first_insertion(measure: Measure, codes: Iterable[int] = CODES,
                     minimum_count: int = MINIMUM_COUNT,
                     maximum_count: int = MAXIMUM_COUNT) -> dict[int, int]:
     """Count the reference ring at every code, cold, and return the table."""
-    readings = _Readings(minimum_count, maximum_count)
-    return {code: readings.take(measure(code), code) for code in _codes(codes)}
+    return _insertion(measure, _codes(codes), minimum_count, maximum_count, "cold")
 
 
 def _stored_table(stored: object, codes: list[int], minimum: int,
@@ -127,67 +143,28 @@ def _stored_table(stored: object, codes: list[int], minimum: int,
     else:
         raise TrimError(f"stored counts {stored!r} are missing or garbled")
 
-    return {code: _count(value, code, minimum, maximum) for code, value in zip(codes, values)}
+    table = {code: _count(value, code, minimum, maximum) for code, value in zip(codes, values)}
+    _rising(table, "stored cold")
+    return table
 
 
 def second_insertion(stored: Mapping[int, object] | Sequence[object],
                      measure: Measure, codes: Iterable[int] = CODES,
                      minimum_count: int = MINIMUM_COUNT,
                      maximum_count: int = MAXIMUM_COUNT) -> TrimResult:
-    """Search the hot counts against the stored cold table."""
+    """Count the reference ring at every code, hot, and pick the code whose
+    count differs least from the stored cold one, the lower code on a tie."""
     listed = _codes(codes)
     cold = _stored_table(stored, listed, minimum_count, maximum_count)
-    difference: dict[int, int] = {}
-    measured: list[int] = []
-    readings = _Readings(minimum_count, maximum_count)
+    hot = _insertion(measure, listed, minimum_count, maximum_count, "hot")
+    difference = {code: hot[code] - cold[code] for code in listed}
 
-    def hot_minus_cold(index: int) -> int:
-        code = listed[index]
-        count = readings.take(measure(code), code)
-        measured.append(code)
-        difference[code] = count - cold[code]
-        return difference[code]
-
-    # ends and direction
-    low, high = 0, len(listed) - 1
-    low_difference = hot_minus_cold(low)
-    high_difference = hot_minus_cold(high)
-    rising = high_difference > low_difference
-
-    # past() is true from the crossing upwards, whichever way the data runs
-    def past(value: int) -> bool:
-        return value >= 0 if rising else value <= 0
-
-    # bisection
-    if low_difference == high_difference or past(low_difference):
-        candidates = [low]
-        bracketed = low_difference == 0
-    elif not past(high_difference):
-        candidates = [high]
-        bracketed = False
-    else:
-        while high - low > 1:
-            middle = (low + high) // 2
-            if past(hot_minus_cold(middle)):
-                high = middle
-            else:
-                low = middle
-        candidates = [low, high]
-        bracketed = True
-
-    # Every measured difference must follow the direction of the two ends
-    # within the count noise, so a table or a measurement out of order fails
-    # instead of picking a code.
-    ordered = [difference[code] for code in sorted(difference)]
-    steps = [after - before for before, after in zip(ordered, ordered[1:])]
-    if [step for step in steps if (-step if rising else step) > NOISE_COUNTS]:
-        raise TrimError(f"differences {dict(sorted(difference.items()))} are not monotonic")
-
-    # neighbours of the crossing
-    best = min(candidates, key=lambda index: (abs(difference[listed[index]]), index))
-    code = listed[best]
+    # Over the window the difference can be flat or U-shaped and keep its sign,
+    # so no code is skipped.
+    code = min(listed, key=lambda code: (abs(difference[code]), code))
+    bracketed = min(difference.values()) <= 0 <= max(difference.values())
     return TrimResult(code=code, spread=abs(difference[code]),
-                      measured_codes=tuple(measured), bracketed=bracketed)
+                      measured_codes=tuple(listed), bracketed=bracketed)
 
 
 def pick_code(measure_cold: Measure, measure_hot: Measure,

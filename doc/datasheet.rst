@@ -441,10 +441,14 @@ hold slack          0.303 ns (hold margin 0.3 ns in the flow)
 
 The production trim counts the reference ring at all sixteen codes at the
 first insertion (-40 C) and stores the counts. At the second insertion
-(125 C) it bisects on the sign of the hot count minus the stored cold count,
-then picks the code next to the crossing with the smaller difference, the
-lower code on a tie. A missing, non-finite, implausible or stale count stops
-the search with an error. A reading is stale when its evaluation number does
+(125 C) it counts all sixteen codes again and picks the code whose hot count
+differs least from the stored cold count, the lower code on a tie. Every code
+is counted hot because the difference can be flat or U-shaped over the window
+and keep its sign (section 3). The result also records whether the difference
+reaches zero or changes sign inside the window. A missing, non-finite,
+implausible or stale count stops the search with an error, and so does a count
+more than two counts below that of the code before it, because a higher code
+raises the starving bias. A reading is stale when its evaluation number does
 not advance, so two honest neighbouring codes may give equal counts.
 
 In the benches the search runs on a schematic reference ring with its own

@@ -16,14 +16,14 @@ before it was built (R12 to R18), after the first cut had shown that the rings
 on vdd move too far with the supply. A third review (R19 to R30) measured the
 built macro in the modes that it runs and at the skewed process corners, and
 its revision was read once more. The findings that this revision of the
-counter and the model answers are listed here (R19, R22, R25 to R27, R29,
-R30). R20, R21, R23, R24 and R28 concern the temperature compensation at every
-process corner, the trim search and the ring supply's rejection, and enter
-this table with that work. A fourth review (R31 to R41) measured how
-closely the simulator resolves ring frequencies and whether the benches
-count as the macro counts; where a fix is not built, its row says so. The
-table below keeps every finding with its severity, the fix and the run or
-test that covers it.
+counter, the model and the trim search answers are listed here (R19, R21, R22,
+R25 to R27, R29, R30). R20, R23, R24 and R28 concern the temperature
+compensation at every process corner, the modes of the benches and the ring
+supply's rejection, and enter this table with that work. A fourth review (R31
+to R41) measured how closely the simulator resolves ring frequencies and
+whether the benches count as the macro counts; where a fix is not built, its
+row says so. The table below keeps every finding with its severity, the fix
+and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +91,8 @@ test that covers it.
    * - R7
      - The CI budget summed to about 260 CPU-minutes.
      - high
-     - Bisection on the sign of the hot and cold difference, shared decks
-       with altered temperature, one-minute benches for faults, and a
-       measured time for every bench.
+     - Shared decks with altered temperature, one-minute benches for
+       faults, and a measured time for every bench.
      - README section 6
    * - R8
      - At 0.75% per ring most pairs differ by less than three counts.
@@ -132,7 +131,8 @@ test that covers it.
        temperatures about five times.
      - high
      - The first insertion counts all sixteen codes at -40 C and stores
-       them. The second insertion at 125 C bisects using the stored counts.
+       them. The second insertion at 125 C counts every code against the
+       stored counts.
      - ``agoring/trim.py``, ``tests/test_trim.py``, and every command bench
        that runs the search
    * - S2
@@ -221,6 +221,13 @@ test that covers it.
      - ``power`` row (``function`` bench, the counter's synthesised netlist
        on the kit's standard-cell SPICE); the ``flop_parasitics`` design
        run sizes what that SPICE leaves out
+   * - R21
+     - The trim counted only the end codes where the difference kept its
+       sign, and missed the least spread inside the window.
+     - high
+     - The hot insertion counts all sixteen codes and picks the least
+       difference.
+     - ``tests/test_trim.py`` (flat, U-shaped and rounded differences)
    * - R22
      - The bit error rates were judged only on bits whose counts differ by
        more than two at enrolment (55 to 76% of them). Over every bit the

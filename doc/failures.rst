@@ -452,3 +452,22 @@ gives the cause and the fix, or says that the failure is still open.
        the CI runs of commits d2845ae and b451bcb, where it gave a figure at
        both samples. The regulator change was reverted, so the committed
        design runs as in the run of commit b451bcb; the cause is open.
+   * - F40
+     - The trim picked an end code where the least spread lay inside the
+       window. Ring 0 of the extracted array was run alone at every code at
+       -40 and 125 C in scratch runs (mismatch draws 1 and 3). At fast_hot,
+       draw 3, it picked code 0 with 18 counts against 15 at codes 5, 6
+       and 8, at fast_hot, draw 1, code 15 with 15 counts against 13 at
+       code 7, and at tt, draw 1, code 15 with 4 counts against 3.
+     - The second insertion bisected on the sign of the hot-minus-cold
+       difference. Where the sign never changes it counted only codes 0
+       and 15 and returned the end with the smaller difference, code 0 on
+       a tie. The tests held the no-crossing case only as straight lines,
+       where an end is the least.
+     - The second insertion counts all sixteen codes and picks the least
+       difference, the lower code on a tie. A count more than two counts
+       below that of the code before it fails, in place of the check that
+       the differences follow the direction of the ends. In a design run
+       of the trim bench at tt (two samples, eight cores busy) the search
+       took 32 runs and 3.5 minutes, picked code 11 with 2 and 3 counts,
+       and the extracted array drifted 1.66 and 2.33%.

@@ -14,6 +14,10 @@ def hot_from(differences):
     return [cold + difference for cold, difference in zip(COLD, differences)]
 
 
+def shifted(counts, moves):
+    return [count + moves.get(code, 0) for code, count in enumerate(counts)]
+
+
 def recorder(counts, repeat_at=None, first_evaluation=1):
     """A measure whose evaluation number advances on every call, except at
     code repeat_at, where it hands back the reading before."""
@@ -39,7 +43,7 @@ def test_known_answer_code_9():
     assert (result.code, result.spread, result.bracketed) == (9, 1, True)
     assert cold_calls == list(range(16))
     assert result.measured_codes == tuple(hot_calls)
-    assert len(hot_calls) <= 6
+    assert hot_calls == list(range(16))
 
 
 def test_falling_difference_found_from_data():
@@ -90,7 +94,6 @@ def test_stale_reading():
     with pytest.raises(TrimError, match="stale"):
         first_insertion(recorder(COLD, repeat_at=5)[0])
     hot = hot_from([3 * code - 26 for code in range(16)])
-    # code 7 is measured right after code 15
     with pytest.raises(TrimError, match="stale"):
         second_insertion(COLD, recorder(hot, repeat_at=7)[0])
 
@@ -108,12 +111,12 @@ def test_equal_honest_neighbours_pass():
     assert calls == list(range(16))
 
     # The hot ring moves less with the code than the cold one, so the
-    # difference falls, and codes 9 and 8 are read last with equal counts.
+    # difference falls, and codes 8 and 9 read equal hot counts.
     cold = [250 + 3 * code for code in range(16)]
     hot = [267 + code - (code >= 9) for code in range(16)]
     measure, calls = recorder(hot)
     result = second_insertion(cold, measure)
-    assert calls[-2:] == [9, 8] and hot[9] == hot[8]
+    assert calls == list(range(16)) and hot[9] == hot[8]
     assert (result.code, result.spread, result.bracketed) == (8, 1, True)
 
 
@@ -132,38 +135,50 @@ def test_missing_or_garbled_table(stored):
         second_insertion(stored, recorder(hot)[0])
 
 
-def test_out_of_order_differences():
+def test_hot_count_out_of_order():
     differences = [3 * code - 26 for code in range(16)]
     differences[11] = -40
-    with pytest.raises(TrimError, match="monotonic"):
+    with pytest.raises(TrimError, match="hot counts .* do not rise"):
         second_insertion(COLD, recorder(hot_from(differences))[0])
 
 
-# The falling differences of a simulated die near the flat code, where a count
-# of rounding steps them back by one or two.
-FLAT = {0: 18, 7: 1, 11: 2, 12: -2, 13: -2, 15: 0}
+def test_stored_count_out_of_order():
+    cold = list(COLD)
+    cold[4], cold[5] = cold[5], cold[4]
+    hot = hot_from([3 * code - 26 for code in range(16)])
+    with pytest.raises(TrimError, match="stored cold counts .* do not rise"):
+        second_insertion(cold, recorder(hot)[0])
+    with pytest.raises(TrimError, match="cold counts .* do not rise"):
+        first_insertion(recorder(cold)[0])
 
 
-def flat_differences(at_12=-2):
-    return [18, 15, 12, 9, 6, 4, 2, 1, 1, 1, 1, 2, at_12, -2, -2, 0]
+# A ring that rises by one count per code, where rounding and the
+# synchroniser step some counts back against the code
+FLAT_COLD = [250 + code for code in range(16)]
+FLAT_HOT = [262 + code for code in range(16)]
 
 
-def test_count_noise_against_the_direction_passes():
-    differences = flat_differences()
-    assert {code: differences[code] for code in FLAT} == FLAT
-    measure, calls = recorder(hot_from(differences))
-    result = second_insertion(COLD, measure)
-    assert calls == [0, 15, 7, 11, 13, 12]
-    assert (result.code, result.spread, result.bracketed) == (11, 2, True)
+def test_count_noise_against_the_code_passes():
+    cold = shifted(FLAT_COLD, {6: 2, 7: -1})
+    hot = shifted(FLAT_HOT, {10: 1, 11: -2})
+    assert cold[7] - cold[6] == -2 and hot[11] - hot[10] == -2
+    measure, calls = recorder(hot)
+    result = second_insertion(cold, measure)
+    assert calls == list(range(16))
+    assert (result.code, result.spread, result.bracketed) == (6, 10, False)
+    assert first_insertion(recorder(cold)[0]) == dict(enumerate(cold))
 
 
-def test_step_back_beyond_the_noise_fails():
-    with pytest.raises(TrimError, match="monotonic"):
-        second_insertion(COLD, recorder(hot_from(flat_differences(at_12=5)))[0])
-    rising = [3 * code - 26 for code in range(16)]
-    rising[9] = rising[11] + 3
-    with pytest.raises(TrimError, match="monotonic"):
-        second_insertion(COLD, recorder(hot_from(rising))[0])
+@pytest.mark.parametrize("insertion", ["cold", "hot"])
+@pytest.mark.parametrize("code", [1, 8, 15])
+def test_step_back_beyond_the_noise_fails(insertion, code):
+    counts = shifted(FLAT_COLD if insertion == "cold" else FLAT_HOT, {code: -4})
+    assert counts[code - 1] - counts[code] == 3
+    with pytest.raises(TrimError, match=f"{insertion} counts .* do not rise"):
+        if insertion == "cold":
+            first_insertion(recorder(counts)[0])
+        else:
+            second_insertion(FLAT_COLD, recorder(counts)[0])
 
 
 # A simulated die at fast_hot (ring 0 of the extracted array run alone,
@@ -178,11 +193,14 @@ def test_least_inside_the_window_without_crossing():
     assert (result.code, result.spread, result.bracketed) == (5, 15, False)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_deep_u_shaped_difference(sign):
+    differences = [sign * (3 * abs(code - 10) + 4) for code in range(16)]
+    result = second_insertion(COLD, recorder(hot_from(differences))[0])
+    assert (result.code, result.spread, result.bracketed) == (10, 4, False)
+
+
 # The same die with a count of rounding taken off or put on some counts
-def shifted(counts, moves):
-    return [count + moves.get(code, 0) for code, count in enumerate(counts)]
-
-
 @pytest.mark.parametrize("cold_moves, hot_moves, code, spread", [
     ({}, {code: -1 for code in range(1, 16, 2)}, 5, 14),
     ({code: -1 for code in range(0, 16, 2)}, {}, 5, 15),

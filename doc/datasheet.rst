@@ -115,8 +115,11 @@ fast_hot    1.075       110.5      -1.78          +3.06          13.6
 
 At slow_cold the -40 and 125 C curves cross at 0.985 V. At tt the ring has no
 crossing, and its drift stays within 1.32 to 1.38% from 1.10 to 1.175 V. At
-fast_hot the hot ring stays at least 4.8% above the cold one at every bias, so
-the trim there can only pick the flattest end of the window.
+fast_hot the hot ring stays at least 4.8% above the cold one at every bias.
+Where the curves do not cross, the hot-minus-cold difference keeps its sign
+over the DAC window, and the trim picks the code of least spread inside it.
+In the clean-clone CI run of commit 306f51a that was code 11 at tt in both
+samples and codes 8 and 3 at fast_hot.
 
 .. image:: plots/ring_sweep.png
 
@@ -459,8 +462,19 @@ down. Each run is sized from the period last measured at the nearest code,
 with up to three runs when too few edges are seen, and a reading fails when
 vring leaves 1% of its target while it is counted. The trim bench then
 counts the extracted array at the picked code from -40 to 125 C, each fixed
-pair with the other six rings stopped. In the CI run the trim bench picked
-code 15 at tt and fast_hot and code 3 at slow_cold, in both samples.
+pair with the other six rings stopped. In the clean-clone CI run of commit
+306f51a the search took 32 runs at every corner and sample. The picked codes
+and the reference ring's spread there are listed below.
+
+========= ================ ================ ==========================
+Corner    Sample 1         Sample 2         Difference changes sign
+========= ================ ================ ==========================
+tt        11 (2 counts)    11 (3 counts)    no
+slow_cold 3 (1 count)      3 (1 count)      yes
+fast_hot  8 (12 counts)    3 (15 counts)    no
+sf        0 (17 counts)    3 (18 counts)    no
+fs        5 (1 count)      5 (1 count)      yes
+========= ================ ================ ==========================
 
 9. Layout
 =========
@@ -554,37 +568,33 @@ its target at tt, and a ramp over 1 us 2%, from which it was back within
 ===========
 
 The rows of the specification are listed below with the run that made each
-figure, with two mismatch samples where the row takes them. The trim,
-supply and power rows come from the CI run of commit d2845ae, in which the
-trim and supply benches first counted the rings as the macro runs them, and
-the others from the CI run of commit d53122e (README section 6).
+figure, with two mismatch samples where the row takes them. Every figure
+comes from the clean-clone CI run of commit 306f51a (README section 6).
 
 ====================== ============ ========================== ===========================
 Row                    Limit        Figure                     Run
 ====================== ============ ========================== ===========================
-temp_drift             5 %          0.65 to 4.46 %, four of    trim, extracted array,
-                                    six runs (F36); 0.83 to    two samples at each corner;
-                                    2.49 % mended              mended bench, design runs
-                                                               at tt and slow_cold
-temp_drift_skewed      5 %          5.66 and 6.04 % sf,        trim, extracted array,
-                                    0.98 and 0.76 % fs         two samples at sf and fs
+temp_drift             5 %          0.83 to 4.76 %             trim, extracted array,
+                                                               two samples at each corner
+temp_drift_skewed      5 %          5.59 and 5.97 % sf,        trim, extracted array,
+                                    1.06 and 0.89 % fs         two samples at sf and fs
                                                                (missed at sf, pending)
-supply_pair_shift      0.3 pp       0.142 to 1.216 pp, four    supply, extracted array,
-                                    of six runs (F36)          two samples at each corner
+supply_pair_shift      0.3 pp       0.070 to 0.334 pp, five    supply, extracted array,
+                                    of six runs (F38)          two samples at each corner
                                                                (missed, pending)
 psrr_dc                30 dB        71.7 dB                    psrr, slow_cold, worst code
 psrr_50mhz             20 dB        33.6 dB                    psrr, fast_hot, worst code
 function_tt            0            0                          function, tt, two samples
 function               0            0 in every run             function, two samples at
                                                                each corner
-power                  300 uW       259.9 and 257.6 uW         function, tt, routed counter
+power                  300 uW       257.2 and 254.5 uW         function, tt, routed counter
                                                                on extracted cells, wires
 loop_phase_margin      45 deg       73.7 deg                   loop, fs, worst code
 regulator_phase_margin 45 deg       64.1 deg                   loop, fast_hot, no ring
 startup_settle         20 us        9.82 us                    startup, slow_cold
-uniqueness             0.45 to 0.55 0.4987 to 0.4998           model, extracted array,
+uniqueness             0.45 to 0.55 0.4997 to 0.4998           model, extracted array,
                                                                two samples at each corner
-model_agreement        2 %          0.55 to 1.04 %             model, extracted array,
+model_agreement        2 %          0.43 to 1.31 %             model, extracted array,
                                                                two samples at each corner
 logic_failures         0            0                          logic, Icarus
 logic_reset_unknowns   0            0                          logic, Icarus reset test
@@ -594,8 +604,8 @@ flow_hold_slack        0 ns         +0.303 ns                  flow, slow and fa
 ====================== ============ ========================== ===========================
 
 Each ring's drift at the picked code on the extracted array and the fixed
-pairs' difference against supply are plotted below, from sample 1 of an
-earlier CI run (commit cb66fa5) whose trim and supply figures were the same.
+pairs' difference against supply are plotted below, from sample 1 of the
+same CI run.
 
 .. image:: plots/array_drift.png
 
@@ -603,11 +613,14 @@ earlier CI run (commit cb66fa5) whose trim and supply figures were the same.
 
 The function, supply and trim benches hold the extracted array, and every
 other block in them is schematic. With one pair running the analog macro
-draws 130.8 and 132.7 uW at tt, 92.5 and 93.9 uW at slow_cold and 189.8 and
-192.2 uW at fast_hot (function bench). The counter's share is simulated at tt
+draws 131.8 and 129.9 uW at tt, 93.9 and 92.5 uW at slow_cold and 189.7 and
+184.9 uW at fast_hot (function bench). The counter's share is simulated at tt
 alone, where the power row judges it. The temperature drift at fast_hot is
 close to its limit, and misses it at sf, because the ring has no flat bias
-there (section 3) and the trim picks an end code.
+there (section 3). The trim then picks the code whose reference ring has the
+least spread, codes 8 and 3 at fast_hot and codes 0 and 3 at sf, and that
+code need not be the one at which the array's worst ring drifts least
+(failure F40).
 
 11. Pulling
 ===========

@@ -470,4 +470,11 @@ gives the cause and the fix, or says that the failure is still open.
        the differences follow the direction of the ends. In a design run
        of the trim bench at tt (two samples, eight cores busy) the search
        took 32 runs and 3.5 minutes, picked code 11 with 2 and 3 counts,
-       and the extracted array drifted 1.66 and 2.33%.
+       and the extracted array drifted 1.66 and 2.33%. In the clean-clone
+       CI run of commit 306f51a it picked code 11 at tt, 3 at slow_cold and
+       5 at fs in both samples, codes 8 and 3 at fast_hot and 0 and 3 at
+       sf, and temp_drift held in all six runs (0.83 to 4.76%). The
+       reference ring's least spread is not always the array's least
+       drift. At fast_hot sample 2 the array drifted 4.76% at code 3,
+       against 4.55% at code 15 in the run of commit b451bcb, and at sf
+       5.59 and 5.97% against 5.59 and 5.88%.
